@@ -1,0 +1,55 @@
+CONFIG := signoff/sustain_sink.toml
+PYTHON ?= python3
+CODE ?=
+VDDH ?= 3.6
+
+.PHONY: all typical corners layout model logic test pytest signoff tables clean
+
+all: rtl
+
+include rtl/cosim.mk
+
+# TYPICAL CORNER
+# With CODE given, one operating point prints the core output node. Otherwise the
+# ramp, settle and ripple benches run with the logic in the loop.
+ifeq ($(strip $(CODE)),)
+typical: rtl
+	signoff sim $(CONFIG) ramp --corner tt
+	signoff sim $(CONFIG) settle --corner tt
+	signoff sim $(CONFIG) ripple --corner tt
+else
+typical: rtl
+	signoff sim $(CONFIG) code_point --corner tt --at code=$(CODE) --at vddh=$(VDDH)
+endif
+
+# NOT BUILT YET
+corners:
+	@echo "corners: the crossing runs and the fixed-seed mismatch runs are not built yet (signoff/pending)" >&2; exit 1
+
+layout:
+	@echo "layout: the gdstk unit array and protection layout is not built yet (signoff/pending)" >&2; exit 1
+
+model:
+	@echo "model: the Python mismatch and output-conductance model is not built yet (signoff/pending)" >&2; exit 1
+
+logic:
+	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: rtl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# DESIGN TABLES
+tables:
+	$(PYTHON) design/gmid_tables.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,2 @@
+class AnalysisError(Exception):
+    """A figure cannot be computed honestly from the given input."""

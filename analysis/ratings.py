@@ -1,0 +1,135 @@
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from analysis import AnalysisError
+from analysis.cli import resolve_path, run
+from analysis.table import read_table
+
+NODES = [
+    "iout", "vddh", "vdd", "vddf", "core_out", "core_dump", "mid", "dmid",
+    "vgh", "vsh", "ibg", "hr", "vbn", "vbc",
+]
+LV_NODES = ["vdd", "vddf", "core_out", "core_dump", "ibg", "hr", "vbn", "vbc"]
+CORE_NODES = ["core_out", "core_dump"]
+VSS = "vss"
+PAIRS = ["VGS", "VGD", "VDS", "VGB"]
+
+
+class RatingsError(AnalysisError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    instance: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+# HV DEVICES
+HV_DEVICES = [
+    Device("output shield", "xsh", "iout", "vsh", "mid", VSS),
+    Device("output cascode", "xcas", "mid", "vgh", "core_out", VSS),
+    Device("dump shield", "xdsh", "vddh", "vsh", "dmid", VSS),
+    Device("dump cascode", "xdump", "dmid", "vgh", "core_dump", VSS),
+    Device("IBG cascode", "xib", "vsh", "vdd", "ibg", VSS),
+    Device("VSH mirror diode", "xpd", "vsh", "vsh", "vddh", "vddh"),
+    Device("VGH mirror output", "xpm", "vgh", "vsh", "vddh", "vddh"),
+    Device("VGH replica", "xrep", "vgh", "vgh", "hr", VSS),
+]
+
+
+@dataclass
+class Ratings:
+    lv_max_v: float
+    lv_max_node: str
+    lv_core_max_v: float
+    ibg_max_v: float
+    hv_max_v: float
+    hv_max_device: int
+    hv_max_pair: str
+    hv_max_row: int
+    hv_device_max_v: np.ndarray
+
+    def figures(self, prefix=None):
+        figures = [
+            ("lv_max_v", self.lv_max_v),
+            ("hv_max_v", self.hv_max_v),
+            ("hv_max_device", self.hv_max_device),
+            ("lv_core_max_v", self.lv_core_max_v),
+            ("ibg_max_v", self.ibg_max_v),
+        ]
+        if prefix:
+            return [(f"{prefix}_{name}", value) for name, value in figures]
+        return figures
+
+
+def pair_voltages(table, device, rows):
+    def voltage(node):
+        return np.zeros(rows) if node == VSS else table[node]
+
+    drain, gate, source, body = (
+        voltage(node) for node in (device.drain, device.gate, device.source, device.body)
+    )
+
+    # Drain and source to body are left out on purpose. The kit rates the hv
+    # drain junction for VDDH, and the shield drains sit at IOUT by design.
+    return np.stack([gate - source, gate - drain, drain - source, gate - body])
+
+
+def device_ratings(table):
+    missing = [node for node in NODES if node not in table]
+    if missing:
+        raise RatingsError(f"node column {', '.join(missing)} missing from the table")
+    rows = len(table[NODES[0]])
+
+    # THICK OXIDE
+    stress = np.abs(np.stack([pair_voltages(table, device, rows) for device in HV_DEVICES]))
+    device, pair, row = np.unravel_index(np.argmax(stress), stress.shape)
+
+    # THIN OXIDE
+    # Every lv NMOS body is at VSS and every lv node stays between VSS and its
+    # supply, so the highest lv node to VSS bounds every lv terminal pair.
+    lv = np.stack([table[node] for node in LV_NODES])
+    node, _ = np.unravel_index(np.argmax(lv), lv.shape)
+    core = np.stack([table[node] for node in CORE_NODES])
+
+    return Ratings(
+        lv_max_v=float(lv.max()),
+        lv_max_node=LV_NODES[node],
+        lv_core_max_v=float(core.max()),
+        ibg_max_v=float(table["ibg"].max()),
+        hv_max_v=float(stress.max()),
+        hv_max_device=int(device),
+        hv_max_pair=PAIRS[pair],
+        hv_max_row=int(row),
+        hv_device_max_v=stress.max(axis=(1, 2)),
+    )
+
+
+def read_bench(path):
+    return read_table(path, NODES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m analysis.ratings",
+        description="Largest terminal voltages of the thin- and thick-oxide devices over a bench table.",
+    )
+    parser.add_argument("--table", required=True)
+    parser.add_argument("--prefix", help="name put in front of every figure")
+    args = parser.parse_args(argv)
+    return run(
+        parser.prog,
+        lambda: device_ratings(read_bench(resolve_path(args.table))).figures(args.prefix),
+    )
+
+
+if __name__ == "__main__":
+    sys.exit(main())

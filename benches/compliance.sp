@@ -1,0 +1,113 @@
+sustain-sink full-scale current over the compliance range
+.param vdd=1.2
+.param vddh=3.6
+.include ../spice/dac_core.spice
+.include include/static_rig.spice
+
+* ELECTRODE SIDE
+vout out 0 {vddh}
+vsense out iout 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* FULL SCALE
+let vlogic = 0
+let top = 0
+op
+let const.vlogic[0] = v(vdd)
+let const.top[0] = v(vddh)
+setplot const
+destroy all
+alter vd18 dc = $&vlogic
+alter vd17 dc = $&vlogic
+alter vd16 dc = $&vlogic
+alter vd15 dc = $&vlogic
+alter vd14 dc = $&vlogic
+alter vd13 dc = $&vlogic
+alter vd12 dc = $&vlogic
+alter vd11 dc = $&vlogic
+alter vd10 dc = $&vlogic
+alter vd9 dc = $&vlogic
+alter vd8 dc = $&vlogic
+alter vd7 dc = $&vlogic
+alter vd6 dc = $&vlogic
+alter vd5 dc = $&vlogic
+alter vd4 dc = $&vlogic
+alter vd3 dc = $&vlogic
+alter vd2 dc = $&vlogic
+alter vd1 dc = $&vlogic
+alter vd0 dc = $&vlogic
+
+* IOUT SWEEP
+* IOUT steps by 0.1 V from 1.2 V up to VDDH, the last point exactly at VDDH.
+let points = 1 + ceil((top - 1.2)/0.1 - 1e-6)
+let point = vector(points)
+let iout_ua = vector(points)
+let iout = vector(points)
+let vddh = vector(points)
+let vdd = vector(points)
+let vddf = vector(points)
+let core_out = vector(points)
+let core_dump = vector(points)
+let mid = vector(points)
+let dmid = vector(points)
+let vgh = vector(points)
+let vsh = vector(points)
+let ibg = vector(points)
+let hr = vector(points)
+let vbn = vector(points)
+let vbc = vector(points)
+let shield_idb_ua = vector(points)
+let cascode_idb_ua = vector(points)
+
+let p = 0
+while p < points
+  let level = 1.2 + 0.1*p
+  if p = points - 1
+    let level = top
+  end
+  alter vout dc = $&level
+  op
+  let const.point[p] = p
+  let const.iout_ua[p] = i(vsense)*1e6
+  let const.iout[p] = v(iout)
+  let const.vddh[p] = v(vddh)
+  let const.vdd[p] = v(vdd)
+  let const.vddf[p] = v(xdut.vddf)
+  let const.core_out[p] = v(xdut.core_out)
+  let const.core_dump[p] = v(xdut.core_dump)
+  let const.mid[p] = v(xdut.xprot.mid)
+  let const.dmid[p] = v(xdut.xprot.dmid)
+  let const.vgh[p] = v(xdut.xprot.vgh)
+  let const.vsh[p] = v(xdut.xprot.vsh)
+  let const.ibg[p] = v(xdut.ibg)
+  let const.hr[p] = v(xdut.xprot.hr)
+  let const.vbn[p] = v(xdut.vbn)
+  let const.vbc[p] = v(xdut.vbc)
+  let const.shield_idb_ua[p] = @n.xdut.xprot.xsh.nsg13_hv_nmos[idb]*1e6
+  let const.cascode_idb_ua[p] = @n.xdut.xprot.xcas.nsg13_hv_nmos[idb]*1e6
+  setplot const
+  destroy all
+  let p = p + 1
+end
+
+* FIGURES
+setplot const
+setscale point
+let spread = vecmax(iout_ua) - vecmin(iout_ua)
+let fs_top = iout_ua[points - 1]
+let fs_bottom = iout_ua[0]
+let shield_top = shield_idb_ua[points - 1]
+let cascode_top = cascode_idb_ua[points - 1]
+let cascode_vds_low = mid[0] - core_out[0]
+echo "delta_fs_lsb = $&spread"
+echo "fs_top_ua = $&fs_top"
+echo "fs_bottom_ua = $&fs_bottom"
+echo "shield_idb_ua = $&shield_top"
+echo "cascode_idb_ua = $&cascode_top"
+echo "cascode_vds_low_v = $&cascode_vds_low"
+wrdata compliance.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+.endc
+.end

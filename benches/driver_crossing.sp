@@ -1,0 +1,45 @@
+switch driver crossing
+.param vdd=1.2
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddf_source vddf_supply 0 {vdd-0.03}
+rvddf vddf_supply vddf 100
+
+* INPUT
+vin in_source 0 pulse(0 {vdd} 2n 100p 100p 5n 20n)
+rin in_source a 1k
+xbuf d a vdd 0 sg13g2_buf_2
+
+* DRIVER
+xdriver d swo swd vddf 0 switch_driver
+
+* SWITCH GATE LOADS
+vswitch_bias switch_bias 0 0.6
+xswitch_out switch_bias swo switch_bias 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xswitch_dump switch_bias swd switch_bias 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cwire_out swo 0 5f
+cwire_dump swd 0 5f
+
+* MEASUREMENTS
+.meas tran t_d_rise when v(d)='vdd/2' rise=1
+.meas tran t_d_fall when v(d)='vdd/2' fall=1
+.meas tran t_cross_rise when v(swo)=v(swd) rise=1
+.meas tran t_cross_fall when v(swo)=v(swd) fall=1
+.meas tran crossing_rise_v find v(swo) when v(swo)=v(swd) rise=1
+.meas tran crossing_fall_v find v(swo) when v(swo)=v(swd) fall=1
+.meas tran delay_rise_ns param='(t_cross_rise-t_d_rise)*1e9'
+.meas tran delay_fall_ns param='(t_cross_fall-t_d_fall)*1e9'
+.meas tran gate_max_low min par('max(v(swo),v(swd))')
+.meas tran min_gate_max_v param='gate_max_low'
+.meas tran vddf_charge integ i(vddf_source) from=1n to=12n
+.meas tran vddf_charge_pc param='-vddf_charge*1e12'
+
+* ANALYSIS
+.control
+set num_threads=1
+.endc
+
+.tran 2p 12n
+
+.end

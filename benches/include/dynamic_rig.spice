@@ -1,0 +1,40 @@
+* SUPPLIES
+* The core supply carries the ripple that the bench sets, zero elsewhere.
+vvdd vdd 0 dc {vdd} sin({vdd} {ripple} 1meg)
+vvddh vddh 0 {vddh}
+
+* REFERENCE CURRENT
+* A quiet supply feeds 16 uA through a source whose output resistance is the 100 MOhm shunt.
+vquiet quiet 0 {vdd}
+iref quiet iref 16u
+rshunt quiet iref 100meg
+
+* ELECTRODE
+* The series node starts at VDDH, because with the 100 nF open at DC the operating point
+* would otherwise put IOUT near 0 V.
+* The sense source sits in the electrode branch, so the benches see the current that reaches
+* the tissue, after the pad capacitance has been charged.
+cpad iout 0 5p
+vsense tissue iout 0
+relectrode tissue electrode 1k
+celectrode electrode vddh 100n
+.ic v(electrode)={vddh}
+
+* CLOCK AND RESET
+* Rising clock edges fall at 250 ns plus whole periods. Reset is released at 600 ns,
+* so the synchroniser frees the register by the edge at 1.25 us.
+vclk clk_source 0 pulse(0 {vdd} 250n 1n 1n {tclk/2-1n} {tclk})
+rclk clk_source clk 1k
+cclk clk 0 5f
+vrst rst_source 0 pwl(0 0 600n 0 601n {vdd})
+rrst rst_source rst_n 1k
+crst rst_n 0 5f
+
+* LOGIC
+xlogic rst_n clk code7 code6 code5 code4 code3 code2 code1 code0
++ d18 d17 d16 d15 d14 d13 d12 d11 d10
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 sink_logic_io
+
+* DEVICE UNDER TEST
+xdut iout vddh vdd 0 iref
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core

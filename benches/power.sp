@@ -1,0 +1,76 @@
+sustain-sink supply power at full scale
+.param vdd=1.2
+.param vddh=3.3
+.param ripple=0
+.param tclk=500n
+.include ../spice/dac_core.spice
+.include $ROOT/benches/include/logic_io.spice
+.include include/dynamic_rig.spice
+.include include/save_nodes.spice
+
+* CODE
+* Code 255 from the edge at 1.75 us.
+vcode7 code7_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode7 code7_source code7 1k
+ccode7 code7 0 5f
+vcode6 code6_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode6 code6_source code6 1k
+ccode6 code6 0 5f
+vcode5 code5_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode5 code5_source code5 1k
+ccode5 code5 0 5f
+vcode4 code4_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode4 code4_source code4 1k
+ccode4 code4 0 5f
+vcode3 code3_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode3 code3_source code3 1k
+ccode3 code3 0 5f
+vcode2 code2_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode2 code2_source code2 1k
+ccode2 code2 0 5f
+vcode1 code1_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode1 code1_source code1 1k
+ccode1 code1 0 5f
+vcode0 code0_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rcode0 code0_source code0 1k
+ccode0 code0 0 5f
+
+.tran 1n 6u
+.meas tran iout_min_v min v(iout) from=1.75u to=6u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The tran card runs once here. Quit ends the batch run before ngspice would start it again,
+* which a co-simulation cannot survive.
+run
+let iout_ua = i(vsense)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+
+* POWER
+* The reference current is drawn from the quiet supply and counted at VDD.
+let supply_w = -v(vdd)*i(vvdd) - v(vddh)*i(vvddh) - v(vdd)*i(vquiet)
+meas tran supply_avg_w avg supply_w from=4u to=6u
+meas tran sink_avg_a avg i(vsense) from=4u to=6u
+let total_mw = supply_avg_w*1e3
+let fs_ua = sink_avg_a*1e6
+echo "total_mw = $&total_mw"
+echo "fs_ua = $&fs_ua"
+wrdata power.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+quit
+.endc
+.end

@@ -1,0 +1,290 @@
+sustain-sink supply sequencing with IREF present and absent
+.param vdd=1.2
+.param vddh=3.6
+.param tramp=1u
+.param vdd_on=0
+.param iref_on=1
+.param tvdd=1u
+.param tvddh=1u
+.include ../spice/dac_core.spice
+
+* SUPPLIES
+* With vdd_on at 0 the core supply stays dead while VDDH ramps. Otherwise VDD ramps first.
+vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd*vdd_on})
+vvddh vddh 0 pwl(0 0 {tvddh} 0 {tvddh+tramp} {vddh})
+
+* REFERENCE CURRENT
+* The reference generator has its own quiet supply, which may be up before VDD.
+vquiet quiet 0 {vdd*iref_on}
+iref quiet iref {16u*iref_on}
+rshunt quiet iref 100meg
+
+* ELECTRODE
+vsense pad iout 0
+cpad pad 0 5p
+relectrode pad electrode 1k
+celectrode electrode vddh 100n
+.ic v(electrode)=0
+
+* CONTROLS AT CODE 0
+* The logic is on VDD, so its outputs are low while VDD is down and reset holds code 0 after.
+vd18 dsrc18 0 0
+rd18 dsrc18 d18 1k
+vd17 dsrc17 0 0
+rd17 dsrc17 d17 1k
+vd16 dsrc16 0 0
+rd16 dsrc16 d16 1k
+vd15 dsrc15 0 0
+rd15 dsrc15 d15 1k
+vd14 dsrc14 0 0
+rd14 dsrc14 d14 1k
+vd13 dsrc13 0 0
+rd13 dsrc13 d13 1k
+vd12 dsrc12 0 0
+rd12 dsrc12 d12 1k
+vd11 dsrc11 0 0
+rd11 dsrc11 d11 1k
+vd10 dsrc10 0 0
+rd10 dsrc10 d10 1k
+vd9 dsrc9 0 0
+rd9 dsrc9 d9 1k
+vd8 dsrc8 0 0
+rd8 dsrc8 d8 1k
+vd7 dsrc7 0 0
+rd7 dsrc7 d7 1k
+vd6 dsrc6 0 0
+rd6 dsrc6 d6 1k
+vd5 dsrc5 0 0
+rd5 dsrc5 d5 1k
+vd4 dsrc4 0 0
+rd4 dsrc4 d4 1k
+vd3 dsrc3 0 0
+rd3 dsrc3 d3 1k
+vd2 dsrc2 0 0
+rd2 dsrc2 d2 1k
+vd1 dsrc1 0 0
+rd1 dsrc1 d1 1k
+vd0 dsrc0 0 0
+rd0 dsrc0 d0 1k
+
+* DEVICE UNDER TEST
+xdut iout vddh vdd 0 iref
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core
+.include include/save_nodes.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* CASES
+* Order, IREF and ramp time of each run. VDDH-first runs keep VDD at 0 V throughout.
+let iout_peak = 0
+let ivdd_peak = 0
+let core_peak = 0
+let lv_peak = 0
+let case = 0
+
+alterparam vdd_on = 0
+alterparam iref_on = 1
+alterparam tramp = 1u
+alterparam tvddh = 1u
+reset
+tran 2n 6u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup0.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 0: order 0 iref 1 ramp 1u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 0
+alterparam iref_on = 0
+alterparam tramp = 1u
+alterparam tvddh = 1u
+reset
+tran 2n 6u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup1.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 1: order 0 iref 0 ramp 1u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 1
+alterparam iref_on = 1
+alterparam tramp = 1u
+alterparam tvddh = 3u
+reset
+tran 2n 8u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup2.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 2: order 1 iref 1 ramp 1u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 1
+alterparam iref_on = 0
+alterparam tramp = 1u
+alterparam tvddh = 3u
+reset
+tran 2n 8u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup3.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 3: order 1 iref 0 ramp 1u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 0
+alterparam iref_on = 1
+alterparam tramp = 10u
+alterparam tvddh = 1u
+reset
+tran 2n 25u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup4.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 4: order 0 iref 1 ramp 10u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 1
+alterparam iref_on = 1
+alterparam tramp = 10u
+alterparam tvddh = 12u
+reset
+tran 2n 36u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup5.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+let run_iout = vecmax(abs(iout_ua))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 5: order 1 iref 1 ramp 10u: iout $&run_iout uA, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+* FIGURES
+echo "iout_max_ua = $&iout_peak"
+echo "ivdd_max_ua = $&ivdd_peak"
+echo "vcore_max_v = $&core_peak"
+.endc
+.end

@@ -1,0 +1,80 @@
+sustain-sink output current at code 0
+.param vdd=1.2
+.param vddh=3.6
+.include ../spice/dac_core.spice
+.include include/static_rig.spice
+
+* ELECTRODE SIDE
+vout out 0 {vddh}
+vsense out iout 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* IOUT LEVELS
+* Every control stays at 0 V, so the register holds code 0. IOUT is set to VDDH first,
+* where the row is judged, and then to 1.2 V, the bottom of the compliance range.
+let points = 2
+let point = vector(points)
+let iout_ua = vector(points)
+let iout = vector(points)
+let vddh = vector(points)
+let vdd = vector(points)
+let vddf = vector(points)
+let core_out = vector(points)
+let core_dump = vector(points)
+let mid = vector(points)
+let dmid = vector(points)
+let vgh = vector(points)
+let vsh = vector(points)
+let ibg = vector(points)
+let hr = vector(points)
+let vbn = vector(points)
+let vbc = vector(points)
+let shield_idb_ua = vector(points)
+let cascode_idb_ua = vector(points)
+
+let p = 0
+while p < points
+  if p = 1
+    alter vout dc = 1.2
+  end
+  op
+  let const.point[p] = p
+  let const.iout_ua[p] = i(vsense)*1e6
+  let const.iout[p] = v(iout)
+  let const.vddh[p] = v(vddh)
+  let const.vdd[p] = v(vdd)
+  let const.vddf[p] = v(xdut.vddf)
+  let const.core_out[p] = v(xdut.core_out)
+  let const.core_dump[p] = v(xdut.core_dump)
+  let const.mid[p] = v(xdut.xprot.mid)
+  let const.dmid[p] = v(xdut.xprot.dmid)
+  let const.vgh[p] = v(xdut.xprot.vgh)
+  let const.vsh[p] = v(xdut.xprot.vsh)
+  let const.ibg[p] = v(xdut.ibg)
+  let const.hr[p] = v(xdut.xprot.hr)
+  let const.vbn[p] = v(xdut.vbn)
+  let const.vbc[p] = v(xdut.vbc)
+  let const.shield_idb_ua[p] = @n.xdut.xprot.xsh.nsg13_hv_nmos[idb]*1e6
+  let const.cascode_idb_ua[p] = @n.xdut.xprot.xcas.nsg13_hv_nmos[idb]*1e6
+  setplot const
+  destroy all
+  let p = p + 1
+end
+
+* FIGURES
+setplot const
+setscale point
+let at_vddh = iout_ua[0]
+let at_low = iout_ua[1]
+let core_zero = core_out[0]
+let shield_avalanche = shield_idb_ua[0]
+echo "iout_ua = $&at_vddh"
+echo "iout_low_ua = $&at_low"
+echo "vcore_zero_v = $&core_zero"
+echo "shield_idb_ua = $&shield_avalanche"
+wrdata zero_code.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+.endc
+.end

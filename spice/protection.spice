@@ -1,0 +1,43 @@
+.subckt protection IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD VDDF VSS
+
+* OUTPUT STACK
+* Two hv devices share the electrode swing, so neither sees more than about 1.8 V and
+* impact ionisation stays below 0.01 uA.
+xsh IOUT VSH mid VSS sg13_hv_nmos w=160u l=1u ng=16         $ shield: 16 x 10 um fingers, like the cascode
+xcas mid VGH CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16    $ cascode: moderate inversion at 255 uA, L=1u against DIBL
+cmid mid VSS 40f                                            $ estimated wire load
+
+* DUMP STACK
+* At code 0 a lone dump cascode would carry 3.1 V, above the kit's 3.0 V drain-source limit.
+xdsh VDDH VSH dmid VSS sg13_hv_nmos w=160u l=1u ng=16       $ dump shield, twin of the output shield
+xdump dmid VGH CORE_DUMP VSS sg13_hv_nmos w=160u l=1u ng=16 $ twin of the output cascode
+cdmid dmid VSS 40f
+
+* BLEEDERS
+* Both cascodes always conduct, so neither core node climbs toward VGH at the ends of the code range.
+xbo CORE_OUT VBN VSS VSS sg13_lv_nmos w=1u l=16u ng=1       $ 0.24 to 0.29 uA over the corners
+xbd CORE_DUMP VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ one unit, 4 uA
+
+* CLAMPS
+* Catch edges coupled from IOUT. Their reverse leakage comes from VDDF into the core nodes.
+xko CORE_OUT VDDF dpantenna w=2u l=2u
+xkd CORE_DUMP VDDF dpantenna w=2u l=2u
+
+* IBG CASCODE
+* Gate on VDDF: holds the lv sink below 0.5 V and stops IBG whenever VDD is down. The filtered
+* supply keeps VDD ripple off the sink drain, whose gate overlap would carry it onto VBN.
+xib VSH VDDF IBG VSS sg13_hv_nmos w=10u l=1u ng=1
+
+* VGH REPLICA
+* The PMOS mirror is the only current definition. Both diodes below it take what arrives.
+xpd VSH VSH VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4            $ mirror diode, VSG 0.67 to 0.88 V
+xpm VGH VSH VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4           $ mirror output, 16 uA
+xrep VGH VGH hr VSS sg13_hv_nmos w=10u l=1u ng=1            $ one cascode finger: the cascode's density at 256 uA
+xhd hr hr VSS VSS sg13_lv_nmos w=4u l=4u ng=1               $ headroom: 0.49 to 0.54 V, sets CORE_OUT at full scale
+xcgh VGH VSS cap_cmim w=36u l=36u                           $ about 2 pF
+xrgh VGH VSS VSS rhigh w=0.5u l=34u b=9                     $ about 1 MOhm, pulls VGH to 0 V when IBG stops
+
+* VSH
+* The shield gate is the mirror gate, one VSG below VDDH.
+xcsh VDDH VSH cap_cmim w=26u l=26u                          $ about 1 pF, holds VSH to VDDH
+.ends protection
