@@ -37,7 +37,7 @@ vcode0 code0_source 0 pulse(0 {vdd} {t0-tclk/2+1*tclk} 1n 1n {1*tclk-1n} {2*tclk
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 2n 130.3u
+.tran 10n 130.3u
 .meas tran iout_min_v min v(iout) from=2.25u to=130.25u
 
 .control

@@ -1,19 +1,22 @@
 .subckt cascode_bias IREF VBN VBC IBG VDDF VDD VSS
 
 * REFERENCE STACK
-* IREF drops 0.16 V across a kit resistor before it reaches the diode-connected cascode replica.
+* IREF drops 0.2 V across a kit resistor before it reaches the diode-connected cascode replica.
 * That puts VBC one IR drop above VBN, the source drain voltage the units need at every corner,
-* and keeps every VDD-fed current out of both bias lines.
-xrv IREF VBN VSS rppd w=1u l=37u b=0                $ about 10 kOhm, 0.16 V at 16 uA
-xrc VBN IREF x VSS sg13_lv_nmos w=16u l=1u ng=2     $ replica of the unary cascode, gate on VBC
+* and keeps every VDD-fed current out of both bias lines. The replica's drain is VBN, so at fast
+* and 85 C it runs in triode and gives its units less drain voltage than the cells get. Its gate
+* therefore sits a little above VBC, which centres the full-scale current over the corners.
+xrt IREF tap VSS rppd w=1u l=5u b=0                 $ about 1.3 kOhm, lifts the replica gate 21 mV above VBC
+xrv tap VBN VSS rppd w=1u l=48u b=0                 $ about 12.5 kOhm, 0.2 V at 16 uA
+xrc VBN IREF x VSS sg13_lv_nmos w=16u l=1u ng=2     $ replica of the unary cascode
 xr1 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr2 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr3 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr4 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 cx x VSS 20f
 xcvbn VBN VSS cap_cmim w=40u l=40u                  $ about 2.4 pF, holds VBN against switch kicks
-xcvbc IREF VSS cap_cmim w=20u l=20u                 $ about 0.6 pF
-xrb IREF VBC VSS rppd w=1u l=2u b=0                 $ about 0.5 kOhm, keeps the pad's noise off the cascode gates
+xcvbc tap VSS cap_cmim w=20u l=20u                  $ about 0.6 pF
+xrb tap VBC VSS rppd w=1u l=2u b=0                  $ about 0.5 kOhm, keeps the pad's noise off the cascode gates
 
 * IBG SINK
 * Four units to the protection block. The hv cascode there holds this drain at 0.5 V or less.
@@ -24,7 +27,7 @@ xg4 IBG VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 cibg IBG VSS 30f
 
 * VDDF FILTER
-* 40 kOhm and 20 pF put the pole near 200 kHz, five times below the 1 MHz ripple.
+* 40 kOhm and 60 pF put the pole near 65 kHz, fifteen times below the 1 MHz ripple.
 xrf VDD VDDF VSS rhigh w=1u l=28u b=0                $ 1360 Ohm/sq, about 40 kOhm
-xcf VDDF VSS cap_cmim w=115u l=115u                  $ about 20 pF
+xcf VDDF VSS cap_cmim w=200u l=200u                  $ about 60 pF
 .ends cascode_bias

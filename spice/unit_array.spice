@@ -6,8 +6,8 @@ xs2 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, second quadrant
 xs3 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, third quadrant
 xs4 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, fourth quadrant
 xc b VBC a VSS sg13_lv_nmos w=16u l=1u ng=2      $ cascode: weak inversion, VGS about 0.26 V at 16 uA, L=1u for gain
-xo OUT SWO b VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ switch: triode, about 30 mV drop at 16 uA with VDDF on the gate
-xd DUMP SWD b VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ switch to the dump path
+xo OUT SWO b VSS sg13_lv_nmos w=4u l=0.13u ng=1  $ switch: deep triode at slow and 1.08 V, so the gate's ripple stays off the cascode drain
+xd DUMP SWD b VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ switch to the dump path
 cb b VSS 8f                                      $ estimated wire load of the switch node
 .ends unary_cell
 
@@ -38,8 +38,8 @@ xu4 CORE_OUT CORE_DUMP VBN VBC SWO4 SWD4 VSS unary_cell
 xb8s1 a8 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb8s2 a8 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb8c b8 VBC a8 VSS sg13_lv_nmos w=8u l=1u ng=1             $ half the unary cascode, same density
-xb8o CORE_OUT SWO3 b8 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xb8d CORE_DUMP SWD3 b8 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xb8o CORE_OUT SWO3 b8 VSS sg13_lv_nmos w=2u l=0.13u ng=1     $ switch at the unary current density
+xb8d CORE_DUMP SWD3 b8 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 cb8 b8 VSS 6f
 
 * binary 4 uA, one unit
@@ -54,8 +54,8 @@ cb4 b4 VSS 6f
 xb2s1 a2 VBN m2 VSS sg13_lv_nmos w=8u l=10u ng=1
 xb2s2 m2 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb2c b2 VBC a2 VSS sg13_lv_nmos w=2u l=1u ng=1             $ same density as the unary cascode
-xb2o CORE_OUT SWO1 b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xb2d CORE_DUMP SWD1 b2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xb2o CORE_OUT SWO1 b2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb2d CORE_DUMP SWD1 b2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 cb2 b2 VSS 6f
 
 * binary 1 uA, four units in series
@@ -64,8 +64,8 @@ xb1s2 m11 VBN m12 VSS sg13_lv_nmos w=8u l=10u ng=1
 xb1s3 m12 VBN m13 VSS sg13_lv_nmos w=8u l=10u ng=1
 xb1s4 m13 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb1c b1 VBC a1 VSS sg13_lv_nmos w=1u l=1u ng=1             $ same density as the unary cascode
-xb1o CORE_OUT SWO0 b1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xb1d CORE_DUMP SWD0 b1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xb1o CORE_OUT SWO0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb1d CORE_DUMP SWD0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 cb1 b1 VSS 6f
 
 * dummies, ring around the array

@@ -1,26 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from analysis.linearity import LinearityError, endpoint_linearity
+from support import ROOT, figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
 def test_bent_code_on_offset_ramp():

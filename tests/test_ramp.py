@@ -1,8 +1,3 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -11,22 +6,11 @@ from analysis.linearity import LinearityError
 from analysis.ramp import ramp_figures, sample_codes
 from analysis.table import read_table, write_table
 from analysis.waveform import window_average
+from support import ROOT, figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 FIRST_EDGE = 40e-9
 PERIOD = 500e-9
 WINDOW = 50e-9
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
 def staircase(currents, tau=5e-9, step=0.7e-9):

@@ -1,15 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from analysis.ratings import HV_DEVICES, NODES, RatingsError, device_ratings, read_bench
 from analysis.table import TableError
+from support import ROOT, figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 QUIET = {
@@ -20,13 +15,6 @@ QUIET = {
 
 def bench(*rows):
     return {node: np.array([row.get(node, QUIET[node]) for row in rows]) for node in NODES}
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
 
 
 def test_known_answers_from_file():

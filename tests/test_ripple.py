@@ -1,28 +1,12 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from analysis import AnalysisError
 from analysis.ripple import RippleError, ripple_deviation
 from analysis.table import write_table
+from support import ROOT, figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 1e6
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
 def rippled(amplitude=0.07, mean=128.0):

@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,23 +6,12 @@ import pytest
 from analysis import AnalysisError
 from analysis.settling import SettlingError, settling_time
 from analysis.table import write_table
+from support import ROOT, figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 EDGE = 50e-9
 END = 550e-9
 FINAL_WINDOW = 50e-9
 TAU = 5e-9
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
 
 
 def first_order_step(step=255.0, tau=TAU, stop=600e-9):

@@ -1,22 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from analysis.table import TableError, read_table, write_table
+from support import ROOT, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def run_module(module, args, signoff_dir):
-    env = dict(os.environ, SIGNOFF_DIR=str(signoff_dir))
-    return subprocess.run(
-        [sys.executable, "-m", module, *args], cwd=ROOT, env=env, capture_output=True, text=True
-    )
 
 
 def test_reads_wrdata_columns_and_time():

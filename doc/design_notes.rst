@@ -1,0 +1,55 @@
+Design notes
+============
+
+These notes keep each failure we met while building the first cut, with its cause and its fix. Figures are from the schematic at the typical corner unless a note names another corner.
+
+Circuits
+--------
+
+Mirror diode left open
+   The first DC run of the whole core gave no output current and CORE_OUT at 0 V. An edit had left the gate of the VSH mirror diode on a net of its own, so the mirror, VGH and both cascodes were off. We tied the gate to VSH, and the core nodes came up at 0.50 V at full scale and 0.76 V at code 0.
+
+Ripple through VBC
+   The ripple bench gave 0.22 LSB at code 255 against the 0.1 LSB limit. VBC came from a 4 uA PMOS mirror on VDD, whose current followed the ripple through the output conductance of its sink, so VBC moved by 3.5 mV peak to peak. The unit sources' gate-drain overlap carried that onto VBN (87 uV), and at a gm/ID of 10 that is 0.09 % of the output current. A 200 kOhm resistor in front of VBN did not help, because the coupling is inside the array, and it dropped the full-scale current by 1.3 uA through the gate leakage of the 69 unit gates. We removed the PMOS mirror and take VBC from IREF through a kit resistor, so VBC sits one IR drop above VBN. With 10 kOhm (0.16 V) the ripple fell to 0.09 LSB.
+
+Ripple through the IBG leg
+   With VBC clean, VBN still moved by 52 uV. The hv cascode in the IBG leg had its gate on VDD, so the drain of the lv IBG sink followed the ripple by 78 mV, and its overlap capacitance reached VBN. We moved that gate to VDDF, which still stops IBG when VDD is down. The ripple fell to 0.059 LSB at full scale and 0.040 LSB at mid-scale.
+
+Switch as a source follower at slow
+   At slow, 1.08 V and -20 C the ripple at full scale read 0.099 LSB, and the three-corner run had it at 0.106 LSB. A minimum switch (1 um by 0.13 um) dropped 0.18 V at 16 uA, close to its saturation voltage, so the cascode drain followed the switch gate, which is VDDF, by about 80 %. That ripple reached VBN through the cascodes and the unit gate-drain overlap. Widening the unary switches to 4 um (the binary ones at the same current density) cut the drop to 73 mV, but with its source at 0.45 V and a threshold of 0.54 V the switch still has less than 0.1 V of overdrive at 1.08 V, and the cascode drain still follows VDDF by 70 %. So we also raised the VDDF capacitor from 20 pF to 60 pF. In an AC check at 1 MHz the full-scale current ripple at slow fell from 0.13 uA to 0.036 uA in amplitude.
+
+Bow in the ramp
+   With VBC 0.16 V above VBN the ramp INL rose from 0.06 to 0.12 LSB at typical, a smooth bow peaking near mid-scale. The unit sources then sat close to the knee of their output characteristic, so the code-dependent CORE_OUT (0.50 V at full scale, 0.76 V at code 0) reached their current through the cascode's finite gain. We raised the resistor to 12.5 kOhm (0.2 V). Code 128 then sits 0.05 LSB off the endpoint line at typical, 0.01 LSB at slow and 0.08 LSB at fast in a three-code check.
+
+Dump cascode over its limit
+   The dump cascode alone would carry VDDH minus CORE_DUMP, 3.1 V at VDDH 3.6 V and code 0, above the kit's 3.0 V drain-source limit. We added a dump shield on VSH, the twin of the output shield.
+
+Switch-driver crossing too high
+   The first driver skewed a latch the wrong way, so the falling output waited for the rising one to reach the rail and both edges crossed at 1.14 V. Reversing the skew (narrow input PMOS, wide NMOS stack) brought the crossing to 0.86 V at typical and 0.83 to 0.91 V over the corners.
+
+Benches and tools
+-----------------
+
+Co-simulation run twice
+   A dynamic deck with a ``.tran`` card and ``run`` in its control block ran the analysis twice in batch mode. The second run found the Icarus simulation already used, the d_cosim instance got zero ports, and every output stayed low. Each dynamic deck now runs once from its control block and ends it with ``quit``.
+
+Adc bridge with a band
+   With separate low and high thresholds the input bridge passed an unknown state for part of each clock edge, and the register took 0 to x and x to 1 as two edges, so it left reset one edge early. The bridges now use one threshold at half the supply.
+
+Vectors in the constants plot
+   ``let const.name = value`` creates nothing when ``name`` does not exist yet, so the first code sweep altered every control to an empty value. The sweeps now create their vectors in the constants plot first and assign them by index.
+
+Settling measured at the pin
+   The first settling figure, 10 ns, was the current into the IOUT pin, which the 5 pF pad capacitance supplies at once. The sense source now sits in the electrode branch, so the figure is the current that reaches the tissue through the 1 kOhm, and it includes the pad's 5 ns time constant (34 ns).
+
+Reference without VDD
+   With the first bias, VBC came from a mirror on VDD, so while VDD was down and IREF was present the reference cascode was off and IREF pushed VBN to 1.64 V, above the 1.6 V lv limit. Since VBC comes from IREF itself, the reference conducts without VDD, and the power-up bench shows no lv terminal above the supply.
+
+Open
+----
+
+VGH mirror output at power-up
+   With IBG off, the 1 MOhm resistor pulls VGH toward 0 V, so the output of the VGH mirror carries nearly all of VDDH, 3.60 V at fast with VDDH at 3.6 V, above the kit's 3.0 V limit. A series hv PMOS would split it, but its gate needs a level that holds while VDD is down, and VDDF does not (with its gate at 0 V the mirror output still carries about 3.1 V). The row stays open for the corner work.
+
+Full-scale gain at fast
+   At fast and 85 C the full-scale current is 257.2 uA, 0.2 uA over the 2 LSB band of the electrode sanity rows. The reference cascode replica has its drain at VBN (0.30 V), so it runs in triode with 0.09 V across it, while each cell cascode has 0.24 V. The replica's units then get 13 mV less drain voltage than the cell units (0.209 V against 0.222 V), and at this bias that is 0.7 % of current. Changing the bias resistor does not help, because it moves both drain voltages. A level-shifted reference, whose cascode drain sits at the cells' switch node, would. The rows stay open for the corner work.
