@@ -3,22 +3,26 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 
-.PHONY: all typical corners layout model logic test pytest signoff tables clean
+.PHONY: all setup typical corners layout model logic test pytest signoff tables clean
 
 all: rtl
 
 include rtl/cosim.mk
 
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
 # TYPICAL CORNER
 # With CODE given, one operating point prints the core output node. Otherwise the
 # ramp, settle and ripple benches run with the logic in the loop.
 ifeq ($(strip $(CODE)),)
-typical: rtl
+typical: setup rtl
 	signoff sim $(CONFIG) ramp --corner tt
 	signoff sim $(CONFIG) settle --corner tt
 	signoff sim $(CONFIG) ripple --corner tt
 else
-typical: rtl
+typical: setup rtl
 	signoff sim $(CONFIG) code_point --corner tt --at code=$(CODE) --at vddh=$(VDDH)
 endif
 
@@ -36,7 +40,7 @@ logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
 
 # TESTS
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

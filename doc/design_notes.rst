@@ -19,7 +19,13 @@ Switch as a source follower at slow
    At slow, 1.08 V and -20 C the ripple at full scale read 0.099 LSB, and the three-corner run had it at 0.106 LSB. A minimum switch (1 um by 0.13 um) dropped 0.18 V at 16 uA, close to its saturation voltage, so the cascode drain followed the switch gate, which is VDDF, by about 80 %. That ripple reached VBN through the cascodes and the unit gate-drain overlap. Widening the unary switches to 4 um (the binary ones at the same current density) cut the drop to 73 mV, but with its source at 0.45 V and a threshold of 0.54 V the switch still has less than 0.1 V of overdrive at 1.08 V, and the cascode drain still follows VDDF by 70 %. So we also raised the VDDF capacitor from 20 pF to 60 pF. In an AC check at 1 MHz the full-scale current ripple at slow fell from 0.13 uA to 0.036 uA in amplitude.
 
 Bow in the ramp
-   With VBC 0.16 V above VBN the ramp INL rose from 0.06 to 0.12 LSB at typical, a smooth bow peaking near mid-scale. The unit sources then sat close to the knee of their output characteristic, so the code-dependent CORE_OUT (0.50 V at full scale, 0.76 V at code 0) reached their current through the cascode's finite gain. We raised the resistor to 12.5 kOhm (0.2 V). Code 128 then sits 0.05 LSB off the endpoint line at typical, 0.01 LSB at slow and 0.08 LSB at fast in a three-code check.
+   With VBC 0.16 V above VBN the ramp INL rose from 0.06 to 0.12 LSB at typical, a smooth bow peaking near mid-scale. The unit sources then sat close to the knee of their output characteristic, so the code-dependent CORE_OUT (0.50 V at full scale, 0.76 V at code 0) reached their current through the cascode's finite gain. We raised the resistor to 12.5 kOhm (0.2 V), and the ramp INL at typical came back to 0.077 LSB.
+
+Full-scale gain at fast
+   At fast and 85 C the full-scale current read 257.2 uA, 0.2 uA over the 2 LSB band of the electrode sanity rows, while typical read 255.8 uA and slow 255.1 uA. The reference cascode replica has its drain at VBN (0.30 V at fast), so it ran in triode with 0.09 V across it, while each cell cascode had 0.24 V. The replica's units then got 13 mV less drain voltage than the cell units (0.209 V against 0.222 V), and near the knee of the unit's output characteristic that is 0.7 % of current. Changing the bias resistor moves both drain voltages and does not help. We split the resistor and put the replica's gate 21 mV above VBC, which gives the replica's units a little more drain voltage at every corner. In the ramp bench the full-scale current is then 254.5 uA at typical, 253.9 uA at slow and 255.9 uA at fast. A level-shifted reference, whose cascode drain sits at the cells' switch node, would remove the spread rather than centre it.
+
+Reference without VDD
+   With the first bias, VBC came from a mirror on VDD, so while VDD was down and IREF was present the reference cascode was off and IREF pushed VBN to 1.64 V, above the 1.6 V lv limit. Since VBC comes from IREF itself, the reference conducts without VDD, and the power-up bench shows no lv terminal above the supply.
 
 Dump cascode over its limit
    The dump cascode alone would carry VDDH minus CORE_DUMP, 3.1 V at VDDH 3.6 V and code 0, above the kit's 3.0 V drain-source limit. We added a dump shield on VSH, the twin of the output shield.
@@ -40,16 +46,10 @@ Vectors in the constants plot
    ``let const.name = value`` creates nothing when ``name`` does not exist yet, so the first code sweep altered every control to an empty value. The sweeps now create their vectors in the constants plot first and assign them by index.
 
 Settling measured at the pin
-   The first settling figure, 10 ns, was the current into the IOUT pin, which the 5 pF pad capacitance supplies at once. The sense source now sits in the electrode branch, so the figure is the current that reaches the tissue through the 1 kOhm, and it includes the pad's 5 ns time constant (34 ns).
-
-Reference without VDD
-   With the first bias, VBC came from a mirror on VDD, so while VDD was down and IREF was present the reference cascode was off and IREF pushed VBN to 1.64 V, above the 1.6 V lv limit. Since VBC comes from IREF itself, the reference conducts without VDD, and the power-up bench shows no lv terminal above the supply.
+   The first settling figure, 10 ns, was the current into the IOUT pin, which the 5 pF pad capacitance supplies at once. The sense source now sits in the electrode branch, so the figure is the current that reaches the tissue through the 1 kOhm, and it includes the pad's 5 ns time constant (33 ns).
 
 Open
 ----
 
 VGH mirror output at power-up
-   With IBG off, the 1 MOhm resistor pulls VGH toward 0 V, so the output of the VGH mirror carries nearly all of VDDH, 3.60 V at fast with VDDH at 3.6 V, above the kit's 3.0 V limit. A series hv PMOS would split it, but its gate needs a level that holds while VDD is down, and VDDF does not (with its gate at 0 V the mirror output still carries about 3.1 V). The row stays open for the corner work.
-
-Full-scale gain at fast
-   At fast and 85 C the full-scale current is 257.2 uA, 0.2 uA over the 2 LSB band of the electrode sanity rows. The reference cascode replica has its drain at VBN (0.30 V), so it runs in triode with 0.09 V across it, while each cell cascode has 0.24 V. The replica's units then get 13 mV less drain voltage than the cell units (0.209 V against 0.222 V), and at this bias that is 0.7 % of current. Changing the bias resistor does not help, because it moves both drain voltages. A level-shifted reference, whose cascode drain sits at the cells' switch node, would. The rows stay open for the corner work.
+   With IBG off, the 1 MOhm resistor pulls VGH toward 0 V, so the output of the VGH mirror carries nearly all of VDDH, 3.60 V at fast with VDDH at 3.6 V, above the kit's 3.0 V limit. A series hv PMOS would split it, but its gate needs a level that holds while VDD is down, and VDDF is down then too. The row stays open for the corner work.

@@ -39,7 +39,7 @@ Serious cases
      - VDDH up with VDD down and IREF present. The VGH mirror could turn the cascodes fully on and pull current from the electrode into the dead VDD rail.
      - serious
      - The IBG cascode is gated from VDDF, so IBG stops when VDD is down, and VGH has a 1 MOhm kit resistor to VSS.
-     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows.
+     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows. The hv rating row is missed at fast (3.60 V): with IBG off the VGH mirror output carries all of VDDH. It stands in ``signoff/pending``.
    * - R6
      - 50 mV at 1 MHz on VDD reaches IOUT through switch-gate charge, clamp capacitance and a VDD-gated replica. The plan's paths added to about 0.14 LSB against 0.1.
      - serious
@@ -112,4 +112,4 @@ Second reading
      - fix and coverage
    * - S1
      - A systematic ratio error of the binary cells at one corner (for example 15.48 uA for the four binary cells at slow) gives 0.45 LSB of INL at code 15. The model would draw its random errors around ideal ratios and report a yield near 100 %, and the ramp INL is held only at typical.
-     - The ``static_inl`` and ``static_dnl`` rows hold the mismatch-free DC sweep of all 256 codes at every corner, so the systematic error shows on the transistors. The model must draw its errors around each corner's mismatch-free cell currents from the array run (``model_cell_currents`` pending).
+     - The ``static_inl`` and ``static_dnl`` rows hold the mismatch-free DC sweep of all 256 codes at every corner, so the systematic error shows on the transistors. In that sweep the four binary cells sum to 14.97 LSB at slow (INL of -0.03 LSB at code 15), 14.99 LSB at typical and 15.00 LSB at fast. The model must draw its errors around each corner's mismatch-free cell currents from the array run (``model_cell_currents`` pending).

@@ -30,21 +30,23 @@ This is the first cut: every block exists as transistors, the logic runs in the 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/sustain_sink.toml BENCH --corner tt` at the typical corner (tt, 1.2 V, 27 C, VDDH 3.3 V unless the row names another). The full three-corner table is printed by `make test` and written to `spec/table.md`.
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/sustain_sink.toml` in a clean clone through `.ci/run`. The corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V), and a row that names its own VDDH or temperature runs there at every corner. The full table is written to `build/signoff/sustain_sink/spec/table.md` by each run.
 
-| row | bench | limit | typical, schematic |
-|---|---|---|---|
-| core node, all codes, VDDH and IOUT 3.6 V | core_node | at most 1.0 V | 0.76 V |
-| zero-code current at 85 C, VDDH 3.6 V | zero_code | at most 0.5 uA | 0.28 uA |
-| full-scale change, IOUT 1.2 V to 3.6 V | compliance | at most 0.25 LSB | 0.014 LSB |
-| ripple at code 128 | ripple | at most 0.1 LSB | 0.040 LSB |
-| ripple at code 255 | ripple | at most 0.1 LSB | 0.059 LSB |
-| settling, code 0 to 255 | settle | at most 250 ns | 34 ns |
-| power at code 255 | power | at most 2.0 mW | 1.0 mW |
-| ramp endpoint INL, logic in the loop | ramp | at most 0.25 LSB | 0.06 LSB |
-| ramp DNL | ramp | at most 0.5 LSB | 0.04 LSB |
+| row | bench | limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| core node, all codes, VDDH and IOUT 3.6 V | core_node | at most 1.0 V | 0.76 V | 0.76 V | 0.77 V |
+| zero-code current at 85 C, VDDH 3.6 V | zero_code | at most 0.5 uA | 0.28 uA | 0.27 uA | 0.30 uA |
+| full-scale change, IOUT 1.2 V to 3.6 V | compliance | at most 0.25 LSB | 0.016 LSB | 0.016 LSB | 0.019 LSB |
+| ripple at code 128 | ripple | at most 0.1 LSB | 0.004 LSB | 0.014 LSB | 0.004 LSB |
+| ripple at code 255 | ripple | at most 0.1 LSB | 0.007 LSB | 0.026 LSB | 0.007 LSB |
+| settling, code 0 to 255 | settle | at most 250 ns | 33 ns | 34 ns | 33 ns |
+| power at code 255 | power | at most 2.0 mW | 0.98 mW | | |
+| ramp endpoint INL, logic in the loop | ramp | at most 0.25 LSB | 0.077 LSB | | |
+| ramp DNL | ramp | at most 0.5 LSB | 0.036 LSB | 0.034 LSB | 0.058 LSB |
+| static INL, all 256 codes | core_node | at most 0.25 LSB | 0.073 LSB | 0.034 LSB | 0.102 LSB |
+| full-scale current of the ramp | ramp | 253 to 257 uA | 254.5 uA | 253.9 uA | 255.9 uA |
 
-The ramp figures above were taken before the bias moved to its resistor-defined VBC; the figures of the present circuit at every corner are in the CI log and in `spec/table.md` after a run.
+The model rows (INL and DNL yield, agreement), the logic bench and reset test, the OpenROAD flow and the layout are not built yet, and one power-up rating row is missed at fast. All of them stand in `signoff/pending` with their reasons. A whole `make test` took 955 s on 8 cores.
 
 ## Using it
 
