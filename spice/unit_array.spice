@@ -6,7 +6,7 @@ xs2 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, second quadrant
 xs3 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, third quadrant
 xs4 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, fourth quadrant
 xc b VBC a VSS sg13_lv_nmos w=16u l=1u ng=2      $ cascode: weak inversion, VGS about 0.26 V at 16 uA, L=1u for gain
-xo OUT SWO b VSS sg13_lv_nmos w=4u l=0.13u ng=1  $ switch: deep triode at slow and 1.08 V, so the gate's ripple stays off the cascode drain
+xo OUT SWO b VSS sg13_lv_nmos w=4u l=0.13u ng=1  $ switch: 16 mV drop at 16 uA at typical, 73 mV at slow and 1.08 V
 xd DUMP SWD b VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ switch to the dump path
 cb b VSS 8f                                      $ estimated wire load of the switch node
 .ends unary_cell

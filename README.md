@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from one `
 | static INL, all 256 codes | core_node | at most 0.25 LSB | 0.073 LSB | 0.034 LSB | 0.102 LSB |
 | full-scale current of the ramp | ramp | 253 to 257 uA | 254.5 uA | 253.9 uA | 255.9 uA |
 
-The model rows (INL and DNL yield, agreement), the logic bench and reset test, the OpenROAD flow and the layout are not built yet, and one power-up rating row is missed at fast. All of them stand in `signoff/pending` with their reasons. A whole `make test` took 955 s on 8 cores.
+The model rows (INL and DNL yield, agreement), the logic bench and reset test, the OpenROAD flow and the layout are not built yet, and one power-up rating row is missed at fast. All of them stand in `signoff/pending` with their reasons. A whole `make test` took 1074 s on 8 cores in the last clean-clone run.
 
 ## Using it
 
