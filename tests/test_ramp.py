@@ -6,7 +6,7 @@ from analysis.linearity import LinearityError
 from analysis.ramp import ramp_figures, sample_codes
 from analysis.table import read_table, write_table
 from analysis.waveform import window_average
-from support import ROOT, figures, run_module
+from support import figures, run_module
 
 FIRST_EDGE = 40e-9
 PERIOD = 500e-9

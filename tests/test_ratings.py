@@ -3,7 +3,7 @@ import pytest
 
 from analysis.ratings import HV_DEVICES, NODES, RatingsError, device_ratings, read_bench
 from analysis.table import TableError
-from support import ROOT, figures, run_module
+from support import ROOT, run_module
 
 CASES = ROOT / "tests" / "cases"
 

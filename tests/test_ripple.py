@@ -4,7 +4,7 @@ import pytest
 from analysis import AnalysisError
 from analysis.ripple import RippleError, ripple_deviation
 from analysis.table import write_table
-from support import ROOT, figures, run_module
+from support import figures, run_module
 
 FREQUENCY = 1e6
 

@@ -6,7 +6,7 @@ import pytest
 from analysis import AnalysisError
 from analysis.settling import SettlingError, settling_time
 from analysis.table import write_table
-from support import ROOT, figures, run_module
+from support import figures, run_module
 
 EDGE = 50e-9
 END = 550e-9
