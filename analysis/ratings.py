@@ -10,7 +10,7 @@ from analysis.table import read_table
 
 NODES = [
     "iout", "vddh", "vdd", "vddf", "core_out", "core_dump", "mid", "dmid",
-    "vgh", "vsh", "ibg", "hr", "vbn", "vbc",
+    "vgh", "vsh", "vpm", "vpc", "pc", "ibm", "ibg", "hr", "vbn", "vbc",
 ]
 LV_NODES = ["vdd", "vddf", "core_out", "core_dump", "ibg", "hr", "vbn", "vbc"]
 CORE_NODES = ["core_out", "core_dump"]
@@ -38,9 +38,11 @@ HV_DEVICES = [
     Device("output cascode", "xcas", "mid", "vgh", "core_out", VSS),
     Device("dump shield", "xdsh", "vddh", "vsh", "dmid", VSS),
     Device("dump cascode", "xdump", "dmid", "vgh", "core_dump", VSS),
-    Device("IBG cascode", "xib", "vsh", "vdd", "ibg", VSS),
-    Device("VSH mirror diode", "xpd", "vsh", "vsh", "vddh", "vddh"),
-    Device("VGH mirror output", "xpm", "vgh", "vsh", "vddh", "vddh"),
+    Device("IBG shield", "xibs", "vpm", "vsh", "ibm", VSS),
+    Device("IBG cascode", "xib", "ibm", "vddf", "ibg", VSS),
+    Device("mirror diode", "xpd", "vpm", "vpm", "vddh", "vddh"),
+    Device("VGH mirror output", "xpm", "pc", "vpm", "vddh", "vddh"),
+    Device("VGH mirror cascode", "xpc", "vgh", "vpc", "pc", "vddh"),
     Device("VGH replica", "xrep", "vgh", "vgh", "hr", VSS),
 ]
 
@@ -78,8 +80,10 @@ def pair_voltages(table, device, rows):
         voltage(node) for node in (device.drain, device.gate, device.source, device.body)
     )
 
-    # Drain and source to body are left out on purpose. The kit rates the hv
-    # drain junction for VDDH, and the shield drains sit at IOUT by design.
+    # Drain to body and source to body are not checked. The kit's model card for
+    # sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a
+    # bulk NMOS whose drain is the electrode pin sees VDDH to its body by
+    # construction, so the output and dump stacks cannot meet those two figures.
     return np.stack([gate - source, gate - drain, drain - source, gate - body])
 
 

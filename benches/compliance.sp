@@ -55,6 +55,10 @@ let mid = vector(points)
 let dmid = vector(points)
 let vgh = vector(points)
 let vsh = vector(points)
+let vpm = vector(points)
+let vpc = vector(points)
+let pc = vector(points)
+let ibm = vector(points)
 let ibg = vector(points)
 let hr = vector(points)
 let vbn = vector(points)
@@ -82,6 +86,10 @@ while p < points
   let const.dmid[p] = v(xdut.xprot.dmid)
   let const.vgh[p] = v(xdut.xprot.vgh)
   let const.vsh[p] = v(xdut.xprot.vsh)
+  let const.vpm[p] = v(xdut.xprot.vpm)
+  let const.vpc[p] = v(xdut.xprot.vpc)
+  let const.pc[p] = v(xdut.xprot.pc)
+  let const.ibm[p] = v(xdut.xprot.ibm)
   let const.ibg[p] = v(xdut.ibg)
   let const.hr[p] = v(xdut.xprot.hr)
   let const.vbn[p] = v(xdut.vbn)
@@ -108,6 +116,6 @@ echo "fs_bottom_ua = $&fs_bottom"
 echo "shield_idb_ua = $&shield_top"
 echo "cascode_idb_ua = $&cascode_top"
 echo "cascode_vds_low_v = $&cascode_vds_low"
-wrdata compliance.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata compliance.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 .endc
 .end

@@ -27,6 +27,10 @@ let mid = vector(codes)
 let dmid = vector(codes)
 let vgh = vector(codes)
 let vsh = vector(codes)
+let vpm = vector(codes)
+let vpc = vector(codes)
+let pc = vector(codes)
+let ibm = vector(codes)
 let ibg = vector(codes)
 let hr = vector(codes)
 let vbn = vector(codes)
@@ -94,6 +98,10 @@ while c < codes
   let const.dmid[c] = v(xdut.xprot.dmid)
   let const.vgh[c] = v(xdut.xprot.vgh)
   let const.vsh[c] = v(xdut.xprot.vsh)
+  let const.vpm[c] = v(xdut.xprot.vpm)
+  let const.vpc[c] = v(xdut.xprot.vpc)
+  let const.pc[c] = v(xdut.xprot.pc)
+  let const.ibm[c] = v(xdut.xprot.ibm)
   let const.ibg[c] = v(xdut.ibg)
   let const.hr[c] = v(xdut.xprot.hr)
   let const.vbn[c] = v(xdut.vbn)
@@ -116,6 +124,6 @@ let vout_fs = core_out[255]
 echo "vcore_fs_v = $&vout_fs"
 let vgh_op = vgh[0]
 echo "vgh_v = $&vgh_op"
-wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 .endc
 .end

@@ -56,6 +56,10 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
@@ -70,7 +74,7 @@ let total_mw = supply_avg_w*1e3
 let fs_ua = sink_avg_a*1e6
 echo "total_mw = $&total_mw"
 echo "fs_ua = $&fs_ua"
-wrdata power.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata power.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 quit
 .endc
 .end

@@ -102,11 +102,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup0.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup0.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
@@ -135,11 +139,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup1.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup1.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
@@ -168,11 +176,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup2.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup2.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
@@ -201,11 +213,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup3.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup3.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
@@ -234,11 +250,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup4.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup4.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
@@ -267,11 +287,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata powerup5.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata powerup5.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 let run_iout = vecmax(abs(iout_ua))
 let run_ivdd = vecmax(ivdd_ua)
 let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))

@@ -58,11 +58,15 @@ let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.xprot.vgh)
 let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
 let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata ramp.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh ibg hr vbn vbc
+wrdata ramp.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 quit
 .endc
 .end

@@ -23,21 +23,32 @@ xbd CORE_DUMP VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ one unit, 4 uA
 xko CORE_OUT VDDF dpantenna w=2u l=2u
 xkd CORE_DUMP VDDF dpantenna w=2u l=2u
 
-* IBG CASCODE
+* IBG CASCODES
 * Gate on VDDF: holds the lv sink below 0.5 V and stops IBG whenever VDD is down. The filtered
 * supply keeps VDD ripple off the sink drain, whose gate overlap would carry it onto VBN.
-xib VSH VDDF IBG VSS sg13_hv_nmos w=10u l=1u ng=1
+* The shield above it on VSH takes the rest of VDDH when VDD is down and the mirror gate
+* rises to VDDH, so neither device sees more than about 2 V.
+xibs VPM VSH ibm VSS sg13_hv_nmos w=10u l=1u ng=1           $ IBG shield, like the output shield
+xib ibm VDDF IBG VSS sg13_hv_nmos w=10u l=1u ng=1
 
 * VGH REPLICA
 * The PMOS mirror is the only current definition. Both diodes below it take what arrives.
-xpd VSH VSH VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4            $ mirror diode, VSG 0.67 to 0.88 V
-xpm VGH VSH VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4           $ mirror output, 16 uA
+xpd VPM VPM VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4            $ mirror diode, VSG 0.67 to 0.88 V
+xpm pc VPM VDDH VDDH sg13_hv_pmos w=40u l=1u ng=4            $ mirror output, 16 uA
+xpc VGH VPC pc VDDH sg13_hv_pmos w=40u l=1u ng=4             $ mirror cascode: splits VDDH with the output when IBG stops
 xrep VGH VGH hr VSS sg13_hv_nmos w=10u l=1u ng=1            $ one cascode finger: the cascode's density at 256 uA
 xhd hr hr VSS VSS sg13_lv_nmos w=4u l=4u ng=1               $ headroom: 0.49 to 0.54 V, sets CORE_OUT at full scale
 xcgh VGH VSS cap_cmim w=36u l=36u                           $ about 2 pF
 xrgh VGH VSS VSS rhigh w=0.5u l=34u b=9                     $ about 1 MOhm, pulls VGH to 0 V when IBG stops
 
-* VSH
-* The shield gate is the mirror gate, one VSG below VDDH.
-xcsh VDDH VSH cap_cmim w=26u l=26u                          $ about 1 pF, holds VSH to VDDH
+* VSH AND VPC
+* Both gates come from one rhigh string on VDDH, so they hold their share of VDDH with no
+* current anywhere else and keep every hv gate within the kit's 3.0 V of its body when VDD
+* is down. VSH at 0.75 VDDH leaves the output shield under 2 V at full scale with IOUT at
+* 3.6 V. VPC at 0.5 VDDH leaves the mirror output 0.4 V at VDDH 3.0 V.
+xrs1 VDDH VSH VSS rhigh w=0.5u l=30u b=9                    $ four equal units of about 0.9 MOhm, 1 uA at 3.6 V
+xrs2 VSH VPC VSS rhigh w=0.5u l=30u b=9
+xrs3 VPC vs3 VSS rhigh w=0.5u l=30u b=9
+xrs4 vs3 VSS VSS rhigh w=0.5u l=30u b=9
+xcsh VDDH VSH cap_cmim w=26u l=26u                          $ about 1 pF, holds VSH against kicks from IOUT
 .ends protection

@@ -9,7 +9,8 @@ CASES = ROOT / "tests" / "cases"
 
 QUIET = {
     "iout": 2.0, "vddh": 3.3, "vdd": 1.2, "vddf": 1.2, "core_out": 0.5, "core_dump": 0.5,
-    "mid": 1.8, "dmid": 1.8, "vgh": 1.6, "vsh": 2.5, "ibg": 0.9, "hr": 0.5, "vbn": 0.6, "vbc": 0.9,
+    "mid": 1.8, "dmid": 1.8, "vgh": 1.6, "vsh": 2.5,
+    "vpm": 2.6, "vpc": 1.65, "pc": 2.5, "ibm": 1.4, "ibg": 0.9, "hr": 0.5, "vbn": 0.6, "vbc": 0.9,
 }
 
 
@@ -35,20 +36,32 @@ def test_known_answers_from_file():
 
 def test_quiet_operating_point_per_device():
     result = device_ratings(bench({}, {}))
-    assert result.hv_device_max_v == pytest.approx([2.5, 1.6, 2.5, 1.6, 1.6, 0.8, 1.7, 1.6])
+    assert result.hv_device_max_v == pytest.approx([2.5, 1.6, 2.5, 1.6, 2.5, 1.2, 0.7, 0.8, 1.65, 1.6])
     assert result.lv_max_v == pytest.approx(1.2)
 
 
 def test_negative_pmos_voltages_count_by_magnitude():
-    result = device_ratings(bench({}, {"vsh": 0.2}))
-    assert result.hv_device_max_v[5] == pytest.approx(3.1)
+    result = device_ratings(bench({}, {"vpm": 0.2}))
     assert result.hv_device_max_v[6] == pytest.approx(3.1)
+    assert result.hv_device_max_v[7] == pytest.approx(3.1)
     assert result.hv_max_v == pytest.approx(3.1)
 
-    result = device_ratings(bench({"vgh": 0.0}, {}))
+    # VDD down: VGH and the mirror cascode source at VSS
+    result = device_ratings(bench({"vgh": 0.0, "pc": 0.0}, {}))
     assert result.hv_max_v == pytest.approx(3.3)
-    assert result.hv_max_device == 6
+    assert result.hv_max_device == 7
+    assert HV_DEVICES[7].name == "VGH mirror output"
     assert result.hv_max_pair == "VDS"
+
+
+def test_ibg_cascode_gate_is_the_filtered_supply():
+    assert HV_DEVICES[5].name == "IBG cascode"
+
+    result = device_ratings(bench({"vdd": 0.0, "vddf": 2.9, "ibm": 0.5, "ibg": 0.5}))
+    assert result.hv_device_max_v[5] == pytest.approx(2.9)
+
+    result = device_ratings(bench({"vdd": 2.9, "vddf": 0.0, "ibm": 0.5, "ibg": 0.5}))
+    assert result.hv_device_max_v[5] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize(
@@ -71,7 +84,7 @@ def test_worst_row_in_either_order(rows, worst_row):
     "stress, worst_device",
     [
         ({"iout": 5.0, "vgh": 2.8, "hr": -0.1}, 0),
-        ({"iout": 4.7, "vgh": 3.0, "hr": -0.2}, 7),
+        ({"iout": 4.7, "vgh": 3.0, "hr": -0.2}, 9),
     ],
 )
 def test_worst_device_in_either_order(stress, worst_device):
@@ -79,7 +92,7 @@ def test_worst_device_in_either_order(stress, worst_device):
     assert result.hv_max_v == pytest.approx(3.2)
     assert result.hv_max_device == worst_device
     assert result.hv_device_max_v[0] == pytest.approx(3.2 if worst_device == 0 else 2.9)
-    assert result.hv_device_max_v[7] == pytest.approx(3.2 if worst_device == 7 else 2.9)
+    assert result.hv_device_max_v[9] == pytest.approx(3.2 if worst_device == 9 else 2.9)
 
 
 @pytest.mark.parametrize(
