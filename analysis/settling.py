@@ -64,6 +64,17 @@ def settling_time(time, current, edge, end, final_window, band, min_step):
     return Settling(time=float(crossing - edge), initial=initial, final=final)
 
 
+def tail_drift(time, current, end, later, final_window):
+    if not later > end:
+        raise SettlingError(f"tail point {later:g} s is not after the end {end:g} s")
+
+    # Both values are window averages of the same length, so a slow drift shows
+    # as their difference and a ripple of the window's length does not.
+    final = window_average(time, current, end - final_window, end)
+    settled = window_average(time, current, later - final_window, later)
+    return abs(settled - final)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m analysis.settling",
@@ -80,6 +91,9 @@ def main(argv=None):
     parser.add_argument("--band", type=finite_float, default=0.5, help="error band in LSB")
     parser.add_argument("--min-step", type=finite_float, default=100.0,
                         help="smallest honest step in uA")
+    parser.add_argument("--tail-at", type=finite_float,
+                        help="a later time whose value is compared with the final value, in s")
+    parser.add_argument("--prefix", help="name put in front of every figure")
     args = parser.parse_args(argv)
 
     def compute():
@@ -90,11 +104,19 @@ def main(argv=None):
             table["time"], table[args.column], args.edge, args.end,
             args.final_window, args.band * LSB_UA, args.min_step,
         )
-        return [
+        figures = [
             ("time_ns", result.time * 1e9),
             ("final_ua", result.final),
             ("initial_ua", result.initial),
         ]
+        if args.tail_at is not None:
+            drift = tail_drift(
+                table["time"], table[args.column], args.end, args.tail_at, args.final_window,
+            )
+            figures.append(("tail_lsb", drift / LSB_UA))
+        if args.prefix:
+            return [(f"{args.prefix}_{name}", value) for name, value in figures]
+        return figures
 
     return run(parser.prog, compute)
 

@@ -14,12 +14,17 @@ xbuf d a vdd 0 sg13g2_buf_2
 * DRIVER
 xdriver d swo swd vddf 0 switch_driver
 
-* SWITCH GATE LOADS
-vswitch_bias switch_bias 0 0.6
-xswitch_out switch_bias swo switch_bias 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xswitch_dump switch_bias swd switch_bias 0 sg13_lv_nmos w=1u l=0.13u ng=1
-cwire_out swo 0 5f
-cwire_dump swd 0 5f
+* SWITCH PAIR LOAD
+* The unary cell's switch pair as drawn in the array, steering 16 uA between core nodes held at
+* their full-scale level, with the gate wires that dac_core gives each line.
+vcore_out core_out 0 0.5
+vcore_dump core_dump 0 0.5
+xswitch_out core_out swo switch_node 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xswitch_dump core_dump swd switch_node 0 sg13_lv_nmos w=4u l=0.13u ng=1
+icell switch_node 0 16u
+cswitch_node switch_node 0 8f
+cwire_out swo 0 6f
+cwire_dump swd 0 6f
 
 * MEASUREMENTS
 .meas tran t_d_rise when v(d)='vdd/2' rise=1
@@ -32,6 +37,7 @@ cwire_dump swd 0 5f
 .meas tran delay_fall_ns param='(t_cross_fall-t_d_fall)*1e9'
 .meas tran gate_max_low min par('max(v(swo),v(swd))')
 .meas tran min_gate_max_v param='gate_max_low'
+.meas tran switch_node_min_v min v(switch_node) from=1n to=12n
 .meas tran vddf_charge integ i(vddf_source) from=1n to=12n
 .meas tran vddf_charge_pc param='-vddf_charge*1e12'
 

@@ -8,36 +8,40 @@ sustain-sink full-scale step into the electrode model
 .include include/dynamic_rig.spice
 .include include/save_nodes.spice
 
-* CODE STEP
-* Code 0 until the edge at 3.25 us loads 255.
-vcode7 code7_source 0 pwl(0 0 3u 0 3.001u {vdd})
+* CODE STEPS
+* Code 0 until the edge at 3.25 us loads 255, which holds until the edge at 6.75 us loads 0.
+* Each code then stays for 3 us, so a slow tail shows against the end of its 500 ns period.
+vcode7 code7_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode7 code7_source code7 1k
 ccode7 code7 0 5f
-vcode6 code6_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode6 code6_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode6 code6_source code6 1k
 ccode6 code6 0 5f
-vcode5 code5_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode5 code5_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode5 code5_source code5 1k
 ccode5 code5 0 5f
-vcode4 code4_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode4 code4_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode4 code4_source code4 1k
 ccode4 code4 0 5f
-vcode3 code3_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode3 code3_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode3 code3_source code3 1k
 ccode3 code3 0 5f
-vcode2 code2_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode2 code2_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode2 code2_source code2 1k
 ccode2 code2 0 5f
-vcode1 code1_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode1 code1_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode1 code1_source code1 1k
 ccode1 code1 0 5f
-vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd})
+vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 0.2n 3.8u
-.meas tran iout_min_v min v(iout) from=1.75u to=3.75u
+.tran 0.2n 10.3u
+.meas tran iout_min_v min v(iout) from=1.75u to=10.25u
 .meas tran core_peak_v max v(xdut.core_out) from=3.2u to=3.75u
+.meas tran dump_peak_v max v(xdut.core_dump) from=3.2u to=3.75u
+.meas tran fall_core_peak_v max v(xdut.core_out) from=6.7u to=7.25u
+.meas tran fall_dump_peak_v max v(xdut.core_dump) from=6.7u to=7.25u
 
 .control
 set wr_singlescale

@@ -7,7 +7,7 @@ Circuits
 --------
 
 Mirror diode left open
-   The first DC run of the whole core, made by hand, gave no output current and CORE_OUT at 0 V. An edit had left the gate of the VSH mirror diode on a net of its own, so the mirror, VGH and both cascodes were off. We tied the gate to VSH, and the core nodes came up at 0.50 V at full scale and 0.76 V at code 0.
+   A one-off DC operating point of the whole core outside the benches gave no output current and CORE_OUT at 0 V. An edit had left the gate of the VSH mirror diode on a net of its own, so the mirror, VGH and both cascodes were off. We tied the gate to VSH, and the core nodes came up at 0.50 V at full scale and 0.76 V at code 0.
 
 Ripple through VBC
    The ripple bench gave 0.22 LSB at code 255 against the 0.1 LSB limit. VBC came from a 4 uA PMOS mirror on VDD, whose current followed the ripple through the output conductance of its sink, so VBC moved by 3.5 mV peak to peak. The unit sources' gate-drain overlap carried that onto VBN (87 uV), and at a gm/ID of 10 that is 0.09 % of the output current. A 200 kOhm resistor in front of VBN did not help, because the coupling is inside the array, and it dropped the full-scale current by 1.3 uA through the gate leakage of the 69 unit gates. We removed the PMOS mirror and take VBC from IREF through a kit resistor, so VBC sits one IR drop above VBN. With 10 kOhm (0.16 V) the ripple fell to 0.09 LSB.
@@ -16,13 +16,13 @@ Ripple through the IBG leg
    With VBC clean, VBN still moved by 52 uV. The hv cascode in the IBG leg had its gate on VDD, so the drain of the lv IBG sink followed the ripple by 78 mV, and its overlap capacitance reached VBN. We moved that gate to VDDF, which still stops IBG when VDD is down. The ripple fell to 0.059 LSB at full scale and 0.040 LSB at mid-scale.
 
 Switch as a source follower at slow
-   At slow, 1.08 V and -20 C the ripple at full scale read 0.099 LSB, and the three-corner run had it at 0.106 LSB. A minimum switch (1 um by 0.13 um) dropped 0.18 V at 16 uA, close to its saturation voltage, so the cascode drain followed the switch gate, which is VDDF, by about 80 %. That ripple reached VBN through the cascodes and the unit gate-drain overlap. Widening the unary switches to 4 um (the binary ones at the same current density) cut the drop to 73 mV, but with its source at 0.45 V and a threshold of 0.54 V the switch still has less than 0.1 V of overdrive at 1.08 V, and the cascode drain still follows VDDF by 70 %. So we also raised the VDDF capacitor from 20 pF to 60 pF. A small-signal AC run of the whole core at code 255 and 1 MHz, made by hand outside the project's benches, showed the current ripple amplitude at slow falling from 0.13 uA to 0.036 uA, and the ripple bench in the three-corner run now reads 0.026 LSB at slow.
+   At slow, 1.08 V and -20 C the ripple at full scale read 0.099 LSB, and the three-corner run had it at 0.106 LSB. A minimum switch (1 um by 0.13 um) dropped 0.18 V at 16 uA, close to its saturation voltage, so the cascode drain followed the switch gate, which is VDDF, by about 80 %. That ripple reached VBN through the cascodes and the unit gate-drain overlap. Widening the unary switches to 4 um (the binary ones at the same current density) cut the drop to 73 mV, but with its source at 0.45 V and a threshold of 0.54 V the switch still has less than 0.1 V of overdrive at 1.08 V, and the cascode drain still follows VDDF by 70 %. So we also raised the VDDF capacitor from 20 pF to 60 pF. A one-off AC run of the whole core outside the benches, at code 255 and 1 MHz, showed the current ripple amplitude at slow falling from 0.13 uA to 0.036 uA, and the ripple bench in the three-corner run now reads 0.026 LSB at slow.
 
 Bow in the ramp
    With VBC 0.16 V above VBN the ramp INL rose from 0.06 to 0.12 LSB at typical, a smooth bow peaking near mid-scale. The unit sources then sat close to the knee of their output characteristic, so the code-dependent CORE_OUT (0.50 V at full scale, 0.76 V at code 0) reached their current through the cascode's finite gain. We raised the resistor to 12.5 kOhm (0.2 V), and the ramp INL at typical came back to 0.077 LSB.
 
 Full-scale gain at fast
-   At fast and 85 C the full-scale current read 257.2 uA, 0.2 uA over the 2 LSB band of the electrode sanity rows, while typical read 255.8 uA and slow 255.1 uA. The reference cascode replica has its drain at VBN (0.30 V at fast), so it ran in triode with 0.09 V across it, while each cell cascode had 0.24 V. In an operating point made by hand, the replica's units got 13 mV less drain voltage than the cell units (0.209 V against 0.222 V), and near the knee of the unit's output characteristic that is 0.7 % of current. Changing the bias resistor moves both drain voltages and does not help. We split the resistor and put the replica's gate 21 mV above VBC, which gives the replica's units a little more drain voltage at every corner. In the ramp bench the full-scale current is then 254.5 uA at typical, 253.9 uA at slow and 255.9 uA at fast. A level-shifted reference, whose cascode drain sits at the cells' switch node, would remove the spread rather than centre it.
+   At fast and 85 C the full-scale current read 257.2 uA, 0.2 uA over the 2 LSB band of the electrode sanity rows, while typical read 255.8 uA and slow 255.1 uA. The reference cascode replica has its drain at VBN (0.30 V at fast), so it ran in triode with 0.09 V across it, while each cell cascode had 0.24 V. In a one-off operating point of the whole core outside the benches, the replica's units got 13 mV less drain voltage than the cell units (0.209 V against 0.222 V), and near the knee of the unit's output characteristic that is 0.7 % of current. Changing the bias resistor moves both drain voltages and does not help. We split the resistor and put the replica's gate 21 mV above VBC, which gives the replica's units a little more drain voltage at every corner. In the ramp bench the full-scale current is then 254.5 uA at typical, 253.9 uA at slow and 255.9 uA at fast. A level-shifted reference, whose cascode drain sits at the cells' switch node, would remove the spread rather than centre it.
 
 Reference without VDD
    With the first bias, VBC came from a mirror on VDD, so while VDD was down and IREF was present the reference cascode was off and IREF pushed VBN to 1.64 V, above the 1.6 V lv limit. Since VBC comes from IREF itself, the reference conducts without VDD, and the power-up bench shows no lv terminal above the supply.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from analysis import AnalysisError
-from analysis.settling import SettlingError, settling_time
+from analysis.settling import SettlingError, settling_time, tail_drift
 from analysis.table import write_table
 from support import figures, run_module
 
@@ -77,3 +77,39 @@ def test_cli(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "minimum" in done.stderr
+
+
+@pytest.mark.parametrize("rate", [0.2e6, -0.2e6])
+def test_tail_of_a_linear_drift(rate):
+    time, current = first_order_step(stop=2.6e-6)
+    current = current + rate * np.clip(time - EDGE, 0.0, None)
+    drift = tail_drift(time, current, END, END + 2e-6, FINAL_WINDOW)
+    assert drift == pytest.approx(abs(rate) * 2e-6, rel=1e-6)
+
+
+def test_tail_needs_a_later_point_inside_the_table():
+    time, current = first_order_step()
+    with pytest.raises(SettlingError, match="not after the end"):
+        tail_drift(time, current, END, END - 10e-9, FINAL_WINDOW)
+    with pytest.raises(AnalysisError, match="not inside the table"):
+        tail_drift(time, current, END, END + 1e-6, FINAL_WINDOW)
+
+
+def test_cli_falling_step_with_tail_and_prefix(tmp_path):
+    time, current = first_order_step(stop=2.6e-6)
+    falling = 255.0 - current + 0.1e6 * np.clip(time - EDGE, 0.0, None)
+    write_table(tmp_path / "step.txt", {"time": time, "iout_ua": falling})
+    args = ["--table", "step.txt", "--edge", str(EDGE), "--end", str(END),
+            "--final-window", str(FINAL_WINDOW), "--tail-at", str(END + 2e-6), "--prefix", "fall"]
+
+    done = run_module("analysis.settling", args, tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["fall_time_ns", "fall_final_ua", "fall_initial_ua", "fall_tail_lsb"]
+    assert result["fall_initial_ua"] == pytest.approx(255.0)
+    assert result["fall_tail_lsb"] == pytest.approx(0.2, rel=1e-6)
+
+    done = run_module("analysis.settling", [*args[:-4], "--tail-at", "500e-9"], tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "not after the end" in done.stderr
