@@ -8,7 +8,6 @@ xs4 a VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1   $ unit, fourth quadrant
 xc b VBC a VSS sg13_lv_nmos w=16u l=1u ng=2      $ cascode: weak inversion, VGS about 0.26 V at 16 uA, L=1u for gain
 xo OUT SWO b VSS sg13_lv_nmos w=4u l=0.13u ng=1  $ switch: 16 mV drop at 16 uA at typical, 73 mV at slow and 1.08 V
 xd DUMP SWD b VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ switch to the dump path
-cb b VSS 8f                                      $ estimated wire load of the switch node
 .ends unary_cell
 
 * ARRAY
@@ -40,14 +39,12 @@ xb8s2 a8 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb8c b8 VBC a8 VSS sg13_lv_nmos w=8u l=1u ng=1             $ half the unary cascode, same density
 xb8o CORE_OUT SWO3 b8 VSS sg13_lv_nmos w=2u l=0.13u ng=1     $ switch at the unary current density
 xb8d CORE_DUMP SWD3 b8 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-cb8 b8 VSS 6f
 
 * binary 4 uA, one unit
 xb4s1 a4 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb4c b4 VBC a4 VSS sg13_lv_nmos w=4u l=1u ng=1             $ quarter cascode, same density
 xb4o CORE_OUT SWO2 b4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xb4d CORE_DUMP SWD2 b4 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-cb4 b4 VSS 6f
 
 * binary 2 uA, two units in series
 * A series pair acts as one unit of twice the length, so the unit W and L stay as drawn.
@@ -56,7 +53,6 @@ xb2s2 m2 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb2c b2 VBC a2 VSS sg13_lv_nmos w=2u l=1u ng=1             $ same density as the unary cascode
 xb2o CORE_OUT SWO1 b2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xb2d CORE_DUMP SWD1 b2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-cb2 b2 VSS 6f
 
 * binary 1 uA, four units in series
 xb1s1 a1 VBN m11 VSS sg13_lv_nmos w=8u l=10u ng=1
@@ -66,9 +62,8 @@ xb1s4 m13 VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xb1c b1 VBC a1 VSS sg13_lv_nmos w=1u l=1u ng=1             $ same density as the unary cascode
 xb1o CORE_OUT SWO0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xb1d CORE_DUMP SWD0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-cb1 b1 VSS 6f
 
-* dummies, ring around the array
+* dummies: the 40-unit ring around the array and the three spare slots of the 4 uA class
 xdm1 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm2 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm3 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
@@ -77,11 +72,40 @@ xdm5 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm6 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm7 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm8 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm9 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm10 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm11 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm12 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm13 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm14 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm15 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm16 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm17 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm18 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm19 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm20 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm21 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm22 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm23 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm24 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm25 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm26 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm27 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm28 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm29 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm30 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm31 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm32 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm33 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm34 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm35 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm36 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm37 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm38 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm39 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm40 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm41 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm42 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
+xdm43 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 
-* wire loads
-* VBN and VBC run over the whole array, about 1.5 mm each.
-cvbn VBN VSS 150f
-cvbc VBC VSS 150f
-ccore CORE_OUT VSS 120f
-cdump CORE_DUMP VSS 120f
 .ends unit_array
