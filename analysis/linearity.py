@@ -76,10 +76,11 @@ def static_figures(path, column, prefix, codes=None):
             )
 
     result = endpoint_linearity(currents)
+    lead = f"{prefix}_" if prefix else ""
     return [
-        (f"{prefix}_inl_max_lsb", result.inl_max),
-        (f"{prefix}_dnl_max_lsb", result.dnl_max),
-        (f"{prefix}_lsb_ua", result.lsb),
+        (f"{lead}inl_max_lsb", result.inl_max),
+        (f"{lead}dnl_max_lsb", result.dnl_max),
+        (f"{lead}lsb_ua", result.lsb),
     ]
 
 
@@ -90,7 +91,7 @@ def main(argv=None):
     )
     parser.add_argument("--table", required=True)
     parser.add_argument("--column", required=True, help="code current in uA")
-    parser.add_argument("--prefix", required=True)
+    parser.add_argument("--prefix", help="leading part of the figure names, none if left out")
     parser.add_argument("--codes", type=int, help="number of rows the sweep must hold")
     args = parser.parse_args(argv)
     return run(

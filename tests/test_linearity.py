@@ -106,3 +106,16 @@ def test_cli_refuses_bad_sweeps(tmp_path, case, extra):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "error" in done.stderr
+
+
+def test_cli_without_prefix(tmp_path):
+    (tmp_path / "sweep.txt").write_text((CASES / "static_sweep.txt").read_text())
+    done = run_module(
+        "analysis.linearity",
+        ["--table", "sweep.txt", "--column", "iout_ua", "--codes", "8"],
+        tmp_path,
+    )
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert list(result) == ["inl_max_lsb", "dnl_max_lsb", "lsb_ua"]
+    assert result["inl_max_lsb"] == pytest.approx(0.25)
