@@ -55,6 +55,8 @@ def pcell(device, **params):
     layout = kdb.Layout()
     layout.dbu = 0.001
     made = layout.create_cell(device, "SG13_dev", params)
+    if made is None:
+        raise RuntimeError(f"the kit library has no PCell {device}")
     name = "_".join([device] + [f"{k}{v}" for k, v in sorted(params.items())]).replace(".", "p")
     cell = gdstk.Cell(name)
 
@@ -172,15 +174,15 @@ def array_plan():
     cells = {}
     grid = {}
 
-    def cell(name, index, cascode_w, cascode_ng, switch_w):
-        cells[name] = dict(index=index, cascode=(cascode_w, cascode_ng), switch=switch_w, a=f"a_{name}")
+    def cell(name, index, cascode_finger, cascode_fingers, switch_width):
+        cells[name] = dict(index=index, cascode=(cascode_finger, cascode_fingers), switch=switch_width, a=f"a_{name}")
 
     def unit(position, source, drain, gate="VBN"):
         grid[position] = (source, drain, gate)
 
-    # Each unary cell owns one class of four slots, one per quadrant, placed point
-    # symmetric about the array centre, so its centroid is the centre and linear
-    # gradients of threshold and oxide cancel in every cell.
+    # Each unary cell owns one class of four slots, one per quadrant, mirrored about
+    # both centre lines, so its centroid is the array centre and linear gradients of
+    # threshold and oxide cancel in every cell.
     classes = [(r, c) for r in range(3) for c in range(1, 6)]
     pitch = (PITCH_Y, PITCH_X)
     classes.sort(key=lambda rc: ((rc[0] + 0.5) * pitch[0]) ** 2 + ((rc[1] + 0.5) * pitch[1]) ** 2)
@@ -294,8 +296,8 @@ def draw_array(top):
         ptap(top, RING, y + TAP_Y, array_right - RING, 0.78)
         box(top, METAL1, 0.3, y + TAP_Y + 0.09, RING + 0.5, y + TAP_Y + 0.69)
 
-        # One VSS return per row, 2 um of Metal2, carries the whole 255 uA with a wide
-        # margin (about 1 mA per um), so the unit sources of a row see no IR step.
+        # One VSS return per row, 2 um of Metal2. Even the whole 255 uA would be only
+        # 0.13 mA per um of width, so the bus is plenty and the sources see no IR step.
         box(top, METAL2, VSS_TRUNK_X - 1.0, y + VSS_Y - VSS_WIDTH / 2, array_right, y + VSS_Y + VSS_WIDTH / 2)
 
         active = [column for column in range(COLUMNS) if grid[(row, column)][2] == "VBN"]
@@ -370,8 +372,9 @@ def draw_block():
     cells, trunk_x, trunk_ys, array_top = draw_array(top)
 
     # SLICE COLUMN
-    # Cascodes and switch pairs sit in one column right of the trunks. VBC comes down
-    # the left of the column and the switch-gate lines leave on the right, so no
+    # Cascodes and switch pairs sit in one column right of the trunks, each switch pair
+    # side by side next to its cascode. VBC comes down the left of the column, VBN down
+    # the far left of the array, and the switch-gate lines leave on the right, so no
     # bias line runs beside a switch-gate line.
     vbc_x = max(trunk_x.values()) + 1.2
     slice_x = vbc_x + 2.4

@@ -63,7 +63,7 @@ xb1c b1 VBC a1 VSS sg13_lv_nmos w=1u l=1u ng=1             $ same density as the
 xb1o CORE_OUT SWO0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xb1d CORE_DUMP SWD0 b1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* dummies: the 40-unit ring around the array and the three spare slots of the 4 uA class
+* dummies, the ring of 40 around the array and the three spare slots beside the 4 uA unit
 xdm1 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm2 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xdm3 VSS VSS VSS VSS sg13_lv_nmos w=8u l=10u ng=1
