@@ -9,9 +9,8 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# We made doc/unit_array_layout.png with this script from the GDS that
-# `python3 layout/unit_array.py` wrote just before the `signoff run signoff/unit_array.toml`
-# whose figures the report of that commit quotes.
+# doc/unit_array_layout.png is this script's plot of the GDS that layout/unit_array.py
+# draws as of commit ddde380, the layout that passed `signoff run signoff/unit_array.toml`.
 
 # LAYERS, BOTTOM FIRST
 LAYERS = [
