@@ -3,7 +3,7 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 
-.PHONY: all setup typical corners layout model logic test pytest signoff tables clean
+.PHONY: all setup typical corners layout gds model logic test pytest signoff tables clean
 
 all: rtl
 
@@ -11,7 +11,7 @@ include rtl/cosim.mk
 
 # PYTHON PACKAGES
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 
 # TYPICAL CORNER
 # With CODE given, one operating point prints the core output node. Otherwise the
@@ -30,14 +30,24 @@ endif
 corners:
 	@echo "corners: the crossing runs and the fixed-seed mismatch runs are not built yet (signoff/pending)" >&2; exit 1
 
-layout:
-	@echo "layout: the gdstk unit array and protection layout is not built yet (signoff/pending)" >&2; exit 1
-
 model:
 	@echo "model: the Python mismatch and output-conductance model is not built yet (signoff/pending)" >&2; exit 1
 
 logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
+
+# DRAWN CORE
+# The GDS is built from the script on every run and never committed.
+DRAWN := unit_array
+GDS := $(DRAWN:%=build/layout/%.gds)
+
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.py
+	$(PYTHON) layout/$*.py
+
+layout: setup gds
+	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
 # TESTS
 test: setup pytest signoff
@@ -45,7 +55,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

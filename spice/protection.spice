@@ -23,6 +23,13 @@ xbd CORE_DUMP VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ one unit, 4 uA
 xko CORE_OUT VDDF dpantenna w=2u l=2u
 xkd CORE_DUMP VDDF dpantenna w=2u l=2u
 
+* CORE NODE CAPACITORS
+* At code 0 the output core node is held only by the 0.25 uA bleeder. The rising switch gates
+* couple about 0.23 V into it through their overlap before the switches conduct, which would
+* reach 1.0 V at fast. 0.4 pF cuts that kick to about 70 mV and slows the falling step by 7 ns.
+xcko CORE_OUT VSS cap_cmim w=16u l=16u                      $ about 0.4 pF
+xckd CORE_DUMP VSS cap_cmim w=16u l=16u                     $ twin on the dump side, which the falling step kicks
+
 * IBG CASCODES
 * Gate on VDDF: holds the lv sink below 0.5 V and stops IBG whenever VDD is down. The filtered
 * supply keeps VDD ripple off the sink drain, whose gate overlap would carry it onto VBN.
