@@ -5,13 +5,11 @@
 * impact ionisation stays below 0.01 uA.
 xsh IOUT VSH mid VSS sg13_hv_nmos w=160u l=1u ng=16         $ shield: 16 x 10 um fingers, like the cascode
 xcas mid VGH CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16    $ cascode: moderate inversion at 255 uA, L=1u against DIBL
-cmid mid VSS 40f                                            $ estimated wire load
 
 * DUMP STACK
 * At code 0 a lone dump cascode would carry 3.1 V, above the kit's 3.0 V drain-source limit.
 xdsh VDDH VSH dmid VSS sg13_hv_nmos w=160u l=1u ng=16       $ dump shield, twin of the output shield
 xdump dmid VGH CORE_DUMP VSS sg13_hv_nmos w=160u l=1u ng=16 $ twin of the output cascode
-cdmid dmid VSS 40f
 
 * BLEEDERS
 * Both cascodes always conduct, so neither core node climbs toward VGH at the ends of the code range.
