@@ -136,11 +136,10 @@ def boxes(cell, layer):
 
 
 def fingers(cell, device, x, y, up_to, down_to, strip=0.6, bar_left=0.0, bar_right=0.0):
-    """Place a MOS PCell with its activ corner at (x, y) and wire it.
+    """Place a MOS PCell with its activ corner at (x, y), odd strips to up_to, even ones to down_to.
 
-    Odd source/drain strips run up on Metal2 to up_to, even ones down to down_to. The gate
-    fingers are joined by a poly bar under the device, contacted to a Metal1 bar that
-    reaches bar_left and bar_right beyond the poly.
+    The gate fingers join on a poly bar under the device, whose Metal1 reaches bar_left and
+    bar_right beyond the poly.
     """
     place(cell, device, x, y)
     height = max(b[1][1] for b in boxes(device, "activ"))
@@ -191,44 +190,47 @@ def lv_nmos(w, l, ng):
 
 
 # PROTECTION
-def output_stack(library):
-    """Shield over cascode, drawn once and placed twice so the dump stack is its mirror image.
+AXIS = 25.38       # mirror line between the output and dump stacks
+SHIELD_Y = 13.75   # shield activ, whose source bus is the cascode's drain bus
+TOP_Y = 34.0       # activ of the mirror and the IBG pair, and 0.5 um above the rhigh heads
+CAP_Y = 72.0
 
-    Current flows down through both devices. The cascode's drains and the shield's sources
-    share the middle bus, and both gate bars reach out to the mirror axis at AXIS.
-    """
+
+def output_stack(library):
+    """Shield over cascode, with current flowing down through both. Both gate bars reach AXIS."""
     stack = library.new_cell("protection_stack")
     device = hv_nmos(160, 1, 16)
     cascode = fingers(stack, device, 0, 0, up_to=12.5, down_to=-4.25, bar_right=AXIS - 22.04)
     shield = fingers(stack, device, 0, SHIELD_Y, up_to=27.25, down_to=10.5, bar_right=AXIS - 22.04)
+
+    # WIDE BUSES
+    # 3 um of Metal2 along the whole stack for the core node and the electrode, which carry
+    # 255 uA and the edges coupled from the pad, and 2 um for the node between the devices.
     edges = cascode["up"] + cascode["down"]
-    bus(stack, "metal2", edges, -4.25, -1.25)     # core node
-    bus(stack, "metal2", edges, 10.5, 12.5)       # middle node
-    bus(stack, "metal2", edges, 24.25, 27.25)     # electrode or VDDH
+    bus(stack, "metal2", edges, -4.25, -1.25)
+    bus(stack, "metal2", edges, 10.5, 12.5)
+    bus(stack, "metal2", edges, 24.25, 27.25)
     return stack, cascode, shield
-
-
-AXIS = 25.38       # mirror line between the output and dump stacks
-SHIELD_Y = 13.75   # shield activ, its source bus meets the cascode's drain bus
-TOP_Y = 34.0       # activ of the mirror, IBG pair and (less 0.5) the rhigh string
-CAP_Y = 72.0
 
 
 def draw(library):
     top = library.new_cell("protection")
 
     # OUTPUT AND DUMP STACKS
-    # Both stacks are one cell placed twice, mirrored about AXIS, so the dump side sees the
-    # same wiring, bus lengths and well edges as the output side.
+    # Both stacks are one cell placed twice, mirrored about AXIS with current flowing the same
+    # way, so the dump side sees the same wiring, bus lengths and well edges as the output side.
     stack, cascode, shield = output_stack(library)
     place(top, stack, 0, 0)
     place(top, stack, 0, 0, mirror_about=AXIS)
     dump_x = 2 * AXIS
+
+    # One thick-oxide region covers both stacks, the replica and their gate bars, so no
+    # marker edge crosses a device. The lv devices stay more than 3 um outside it.
     rect(top, "thickgateox", -3.3, -1.2, dump_x + 0.4, SHIELD_Y + 10.45)
 
     # VGH REPLICA
-    # The replica finger sits one finger pitch beyond the cascode's edge, in the same
-    # orientation and on the same gate bar, so it shares the cascode's threshold and gradient.
+    # The replica finger sits 1 um from the cascode's first finger, in the same orientation
+    # and on the same gate bar, so it shares the cascode's threshold and gradient.
     rep = fingers(top, hv_nmos(10, 1, 1), -2.68, 0, up_to=11.3, down_to=-0.85, bar_left=0.6, bar_right=1.8)
     cuts(top, "via1", rep["down"][0] - 0.3, -0.85, rep["down"][0] + 0.3, -0.45, margin=0.05)
 
@@ -238,6 +240,8 @@ def draw(library):
     via_stack(top, vsh_x, shield["bar"][2], "metal1", "metal3")
 
     # SUBSTRATE RING AROUND THE HV STACKS
+    # Takes the stacks' substrate current straight to VSS and keeps every NMOS in the block
+    # within the kit's 20 um of a substrate tie (LU.b).
     ring(top, -5.1, -6.0, dump_x + 2.2, 29.0)
 
     # HEADROOM DEVICE
@@ -298,6 +302,7 @@ def draw(library):
     wire(top, "metal2", 0.6, [(40.0, 44.8), (40.0, TOP_Y - 0.65)])
     cuts(top, "via1", 39.7, TOP_Y - 0.85, 40.3, TOP_Y - 0.45, margin=0.05)
     rect(top, "thickgateox", 40.3, TOP_Y - 1.1, 62.2, TOP_Y + 10.7)
+    # One VDDH well for the three devices, closed by a well-tie ring
     rect(top, "nwell", 37.3, 30.7, 64.7, 47.5)
     ring(top, 37.8, 31.2, 64.2, 47.0, implant=None)
     via_stack(top, 62.4, TOP_Y - 0.65, "metal1", "metal3")
@@ -330,7 +335,7 @@ def draw(library):
         via_stack(top, x, pad_y, "metal1", "metal3")
 
     # BIAS CHANNEL
-    # One Metal4 track per gate net between the hv ring and the top row; Metal3 drops reach them.
+    # One Metal4 track per net between the hv ring and the top row, reached by Metal3 drops
     tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vpc": 31.6}
     for net, xs, drops in (
         ("vddh", (ends["vddh"], 45.0), [(ends["vddh"], pad_y)]),
@@ -349,7 +354,7 @@ def draw(library):
     via_stack(top, -4.6, 28.5, "metal1", "metal2")
 
     # CAPACITORS
-    # MIM top plates come first in the schematic: VGH on cap_vgh, VDDH on cap_vsh.
+    # The top plate (TopMetal1) is the first terminal: VGH on cap_vgh, VDDH on cap_vsh.
     cap_vgh = pcell("cmim", w="36u", l="36u")
     cap_vsh = pcell("cmim", w="26u", l="26u")
     place(top, cap_vgh, -19.0, CAP_Y)
@@ -389,9 +394,7 @@ def draw(library):
 def main():
     library = gdstk.Library("protection", unit=1e-6, precision=1e-9)
     top = draw(library)
-    for cell in top.dependencies(True):
-        if cell.name not in [c.name for c in library.cells]:
-            library.add(cell)
+    library.add(*[cell for cell in top.dependencies(True) if cell not in library.cells])
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUTPUT))
     (x0, y0), (x1, y1) = top.bounding_box()
