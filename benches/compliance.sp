@@ -63,8 +63,6 @@ let ibg = vector(points)
 let hr = vector(points)
 let vbn = vector(points)
 let vbc = vector(points)
-let shield_idb_ua = vector(points)
-let cascode_idb_ua = vector(points)
 
 let p = 0
 while p < points
@@ -94,8 +92,6 @@ while p < points
   let const.hr[p] = v(xdut.xprot.hr)
   let const.vbn[p] = v(xdut.vbn)
   let const.vbc[p] = v(xdut.vbc)
-  let const.shield_idb_ua[p] = @n.xdut.xprot.xsh.nsg13_hv_nmos[idb]*1e6
-  let const.cascode_idb_ua[p] = @n.xdut.xprot.xcas.nsg13_hv_nmos[idb]*1e6
   setplot const
   destroy all
   let p = p + 1
@@ -107,14 +103,10 @@ setscale point
 let spread = vecmax(iout_ua) - vecmin(iout_ua)
 let fs_top = iout_ua[points - 1]
 let fs_bottom = iout_ua[0]
-let shield_top = shield_idb_ua[points - 1]
-let cascode_top = cascode_idb_ua[points - 1]
 let cascode_vds_low = mid[0] - core_out[0]
 echo "delta_fs_lsb = $&spread"
 echo "fs_top_ua = $&fs_top"
 echo "fs_bottom_ua = $&fs_bottom"
-echo "shield_idb_ua = $&shield_top"
-echo "cascode_idb_ua = $&cascode_top"
 echo "cascode_vds_low_v = $&cascode_vds_low"
 wrdata compliance.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 .endc

@@ -52,6 +52,8 @@ let ibg = vector(steps)
 let hr = vector(steps)
 let vbn = vector(steps)
 let vbc = vector(steps)
+let iout_top = 0
+let iout_bottom = 0
 
 * LOAD SWEEP
 let n = 0
@@ -99,5 +101,22 @@ echo "vcore_out_fs_v = $&out_full"
 let vgh_bias = vgh[0]
 echo "vgh_v = $&vgh_bias"
 wrdata protection_core.dat iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+
+* STACK IONISATION
+* With the full-scale load fixed, any IOUT current that grows as IOUT rises from 1.2 V to VDDH
+* leaves through the substrate. The drawn devices carry no probe names, so the stack's
+* impact-ionisation current is read as that difference.
+alter iload dc = 255u
+alter idump dc = 0
+op
+let const.iout_top[0] = -i(vout)
+setplot const
+destroy all
+alter vout dc = 1.2
+op
+let const.iout_bottom[0] = -i(vout)
+setplot const
+let substrate_ua = (iout_top - iout_bottom)*1e6
+echo "ionisation_ua = $&substrate_ua"
 .endc
 .end
