@@ -194,6 +194,8 @@ AXIS = 25.38       # mirror line between the output and dump stacks
 SHIELD_Y = 13.75   # shield activ, whose source bus is the cascode's drain bus
 TOP_Y = 34.0       # activ of the mirror and the IBG pair, and 0.5 um above the rhigh heads
 CAP_Y = 72.0
+CORE_CAP_X = 11.19  # centre of the output stack's CORE_OUT bus
+CORE_CAP_Y = -4.25  # MIM top edge, level with the bottom of that bus
 
 
 def output_stack(library):
@@ -213,6 +215,24 @@ def output_stack(library):
     return stack, cascode, shield
 
 
+def core_cap(library):
+    """CORE_OUT capacitor under its bus: top plate up onto the bus, bottom plate out to the VSS rail."""
+    cell = library.new_cell("protection_core_cap")
+    x0, y0 = CORE_CAP_X - 8.0, CORE_CAP_Y - 16.0
+    place(cell, pcell("cmim", w="16u", l="16u"), x0, y0)
+
+    # TOP PLATE TO THE BUS
+    rect(cell, "topmetal1", CORE_CAP_X - 1.1, CORE_CAP_Y - 1.25, CORE_CAP_X + 1.1, CORE_CAP_Y + 2.35)
+    via_stack(cell, CORE_CAP_X, CORE_CAP_Y + 1.5, "metal2", "metal5", width=2.0, height=1.0)
+    cuts(cell, "topvia1", CORE_CAP_X - 1.0, CORE_CAP_Y + 1.0, CORE_CAP_X + 1.0, CORE_CAP_Y + 2.0, margin=0.29)
+
+    # BOTTOM PLATE TO VSS
+    # The via down to the rail sits on a Metal5 tab beside the MIM rather than under it.
+    rect(cell, "metal5", x0 - 2.4, -17.5, x0, -16.5)
+    via_stack(cell, x0 - 1.6, -17.0, "metal2", "metal5", width=1.6)
+    return cell
+
+
 def draw(library):
     top = library.new_cell("protection")
 
@@ -223,6 +243,13 @@ def draw(library):
     place(top, stack, 0, 0)
     place(top, stack, 0, 0, mirror_about=AXIS)
     dump_x = 2 * AXIS
+
+    # CORE NODE CAPACITORS
+    # Mirrored twins under the CORE_OUT and CORE_DUMP buses. Their MIM and plates lie above
+    # the bleeders and clamps, which are wired on Metal1 to Metal3 only.
+    cap = core_cap(library)
+    place(top, cap, 0, 0)
+    place(top, cap, 0, 0, mirror_about=AXIS)
 
     # One thick-oxide region covers both stacks, the replica and their gate bars, so no
     # marker edge crosses a device. The lv devices stay more than 3 um outside it.
