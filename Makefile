@@ -37,14 +37,14 @@ logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
 
 # DRAWN CORE
-# The GDS is built from the script on every run and never committed.
-DRAWN := unit_array
+# One run of layout/core.py writes the GDS of every drawn cell. The GDS is never committed.
+DRAWN := unit_array protection
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 gds: $(GDS)
 
-build/layout/%.gds: layout/%.py
-	$(PYTHON) layout/$*.py
+$(GDS) &: layout/core.py
+	$(PYTHON) layout/core.py
 
 layout: setup gds
 	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
