@@ -3,7 +3,7 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 
-.PHONY: all setup typical corners layout gds model logic test pytest signoff tables clean
+.PHONY: all setup typical corners layout gds plots model logic test pytest signoff tables clean
 
 all: rtl
 
@@ -48,6 +48,10 @@ $(GDS) &: layout/core.py
 
 layout: setup gds
 	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# The pictures in doc/ are committed. Nothing else calls this target, so run it after a layout change.
+plots: setup gds
+	$(PYTHON) layout/plot.py
 
 # TESTS
 test: setup pytest signoff
