@@ -27,14 +27,26 @@ typical: setup rtl
 endif
 
 # NOT BUILT YET
-corners:
-	@echo "corners: the crossing runs and the fixed-seed mismatch runs are not built yet (signoff/pending)" >&2; exit 1
-
 model:
 	@echo "model: the Python mismatch and output-conductance model is not built yet (signoff/pending)" >&2; exit 1
 
 logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
+
+# CROSSINGS
+# Each block's shortest benches at the crossings of the specification's ranges, once and
+# outside CI. Failures are recorded in corners/crossings.md too.
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,sf_hot,fs_hot,ff_passive_wcs,ss_passive_bcs
+CROSSING_BENCHES := core_node zero_code compliance settle powerup driver_crossing
+JOBS ?= 6
+
+corners: setup rtl gds
+	@status=0; \
+	signoff sim corners/sustain_sink.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners/sustain_sink || status=1; \
+	signoff sim corners/unit_array.toml array_static --corner $(CROSSINGS) -j $(JOBS) --out build/corners/unit_array || status=1; \
+	signoff sim corners/protection.toml protection_core --corner $(CROSSINGS) -j $(JOBS) --out build/corners/protection || status=1; \
+	$(PYTHON) corners/table.py build/corners/sustain_sink/spec build/corners/unit_array/spec build/corners/protection/spec > corners/crossings.md || status=1; \
+	exit $$status
 
 # DRAWN CORE
 # One run of layout/core.py writes the GDS of every drawn cell. The GDS is never committed.
