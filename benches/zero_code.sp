@@ -36,8 +36,6 @@ let ibg = vector(points)
 let hr = vector(points)
 let vbn = vector(points)
 let vbc = vector(points)
-let shield_idb_ua = vector(points)
-let cascode_idb_ua = vector(points)
 
 let p = 0
 while p < points
@@ -65,8 +63,6 @@ while p < points
   let const.hr[p] = v(xdut.xprot.hr)
   let const.vbn[p] = v(xdut.vbn)
   let const.vbc[p] = v(xdut.vbc)
-  let const.shield_idb_ua[p] = @n.xdut.xprot.xsh.nsg13_hv_nmos[idb]*1e6
-  let const.cascode_idb_ua[p] = @n.xdut.xprot.xcas.nsg13_hv_nmos[idb]*1e6
   setplot const
   destroy all
   let p = p + 1
@@ -78,11 +74,9 @@ setscale point
 let at_vddh = iout_ua[0]
 let at_low = iout_ua[1]
 let core_zero = core_out[0]
-let shield_avalanche = shield_idb_ua[0]
 echo "iout_ua = $&at_vddh"
 echo "iout_low_ua = $&at_low"
 echo "vcore_zero_v = $&core_zero"
-echo "shield_idb_ua = $&shield_avalanche"
 wrdata zero_code.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 .endc
 .end

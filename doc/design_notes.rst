@@ -48,8 +48,22 @@ Vectors in the constants plot
 Settling measured at the pin
    The first settling figure, 10 ns, was the current into the IOUT pin, which the 5 pF pad capacitance supplies at once. The sense source now sits in the electrode branch, so the figure is the current that reaches the tissue through the 1 kOhm, and it includes the pad's 5 ns time constant (33 ns).
 
-Open
-----
+Corners and the drawn core
+--------------------------
 
-VGH mirror output at power-up
-   With IBG off, the 1 MOhm resistor pulls VGH toward 0 V, so the output of the VGH mirror carries nearly all of VDDH, 3.60 V at fast with VDDH at 3.6 V, above the kit's 3.0 V limit. A series hv PMOS would split it, but its gate needs a level that holds while VDD is down, and VDDF is down then too. The row stays open for the corner work.
+The notes below come from the work on the corners, the mismatch rows and the drawn array and protection blocks. Each names its run. Figures marked extracted come from the Magic extraction of the drawn cells that ``signoff`` simulates, with the bias and the drivers still as schematics.
+
+hv devices with VDD down
+   The power-up bench read 3.60 V at fast against the kit's 3.0 V. With VDD down, IBG stops, the mirror diode lets VSH rise to about VDDH - 0.2 V, and the 1 MOhm pulls VGH to 0 V. Three devices were then over the limit in ``signoff sim signoff/sustain_sink.toml powerup --corner fast``: the VGH mirror output from drain to source (3.55 to 3.60 V), both shields from gate to body (3.34 to 3.40 V) and the IBG cascode from gate to drain (3.34 V). We now take the shield gate VSH and a new mirror cascode gate VPC from a string of four equal rhigh units on VDDH (1 uA at 3.6 V), at 0.75 VDDH and 0.5 VDDH. The string needs no current from anywhere else, so it holds while VDD is down. A PMOS cascode on VPC now splits VDDH with the mirror output, and an hv shield on VSH takes the rest of VDDH above the IBG cascode. In the same run the largest hv figure is 2.73 V, the shields' gate to body, and no other power-up row moved past its limit (IOUT current at most 1.5 uA, current into VDD at most 4 nA).
+
+Shield gate to body at full scale
+   The hv rows of the first cut read 2.92 to 2.93 V against 3.0 V at fast with VDDH at 3.6 V. The device was the output shield (and its dump twin), and the terminal pair was gate to body, because VSH sat one mirror VSG below VDDH while the body is VSS. With VSH at 0.75 VDDH that pair reads 2.70 V at every corner with VDDH at 3.6 V. The lower shield gate moves more of the electrode swing onto the shield. In a one-off operating point of the whole core outside the benches, at fast and full scale with IOUT at 3.6 V, the shield now carries 1.96 V and the cascode 1.17 V. The stack's ionisation current reads 0.016 uA at slow against 0.02 uA (``protection_core`` on the drawn block). Raising VSH would move voltage back onto the cascode but give up the gate-to-body margin, so we kept 0.75.
+
+Core-node kick at the full-scale step
+   ``settle_core_peak`` read 0.89 V at fast during the 0 to 255 step, 0.13 V above the code-0 level of CORE_OUT. A one-off transient of the whole core outside the benches, at fast with fast edges on the 19 controls, showed the path. CORE_OUT rose from 0.76 V to 0.99 V while the output switch gates rose from 0 V to 0.85 V, before the switches conducted, and fell once they did. The charge of the rising gates through the gate-to-drain overlap of the output switches lands on CORE_OUT while only the 0.25 uA bleeder holds it. The same run with 8 um switches gave 1.07 V. The extracted array puts 49 fF on CORE_OUT, less than the 120 fF we had estimated, so the kick would have grown on the layout. We added a 0.4 pF MIM capacitor on each core node in the protection block. In the same one-off run the peak fell to 0.83 V, and the 255 to 0 step took 7 ns longer.
+
+Device probes on the extracted netlist
+   The compliance and zero-code benches read the drain-to-body current of the output shield and cascode from the kit model's ``idb`` probe. The extracted netlist renumbers the devices and splits each stack into its fingers, so the probes failed once the protection block was drawn. We now measure the stack's ionisation on the drawn block alone. ``protection_core`` fixes the load at 255 uA and reads how much the IOUT current grows as IOUT rises from 1.2 V to VDDH. That is the sum of both devices, held to the 0.02 uA that each device had before.
+
+Net names before the layout matched
+   A first whole-DAC run with the drawn protection block lost every inner net name (``v(xdut.xprot.mid)`` and the rest were unknown). The schematic had just gained the two core-node capacitors that the layout did not yet have, so the match failed and the extracted nets kept Magic's names. Once the capacitors were drawn the names came back.
