@@ -19,7 +19,7 @@ Serious cases
      - Code 255 with IOUT at VDDH. A single hv cascode carrying about 3 V adds 0.4 to 0.9 % of the output current as impact-ionisation current from drain to substrate, which leaves IOUT without passing the array.
      - serious
      - Output path is a stack of a cascode on VGH and a shield on VSH, one VSG below VDDH. Each device carries 1.8 V or less.
-     - ``compliance`` row at every corner (VDDH 3.6 V), ``compliance_low_vddh`` at VDDH 3.0 V, ``shield_ionisation`` and ``cascode_ionisation`` rows on the drain-to-body current of each output device.
+     - ``compliance`` row at every corner (VDDH 3.6 V) and ``compliance_low_vddh`` at VDDH 3.0 V. Once the protection block was drawn, the device probes of the first cut no longer existed, so ``stack_ionisation`` in ``signoff/protection.toml`` holds the drain-to-body current of both output devices together to 0.02 uA on the drawn block.
    * - R2
      - The lv IBG sink would sit under the hv PMOS mirror at 2 to 2.9 V, above its rating.
      - serious
@@ -29,7 +29,7 @@ Serious cases
      - VGH set by two 16 uA sources in series. A 1 % difference moves VGH by about 0.2 V.
      - serious
      - The hv PMOS mirror is the only current definition. The replica is a diode-connected hv finger on a diode-connected lv headroom device, with nothing gated from VDD.
-     - ``core_node`` row at every corner. The mismatch rerun at slow and fast is not yet run (``core_node_mismatch`` pending).
+     - ``core_node`` row at every corner, and ``core_node_mismatch`` with two fixed-seed samples at slow and at fast.
    * - R4
      - With the 100 nF open at DC the operating point puts IOUT near 0 V, so dynamic benches pass on a starved DAC.
      - serious
@@ -39,7 +39,7 @@ Serious cases
      - VDDH up with VDD down and IREF present. The VGH mirror could turn the cascodes fully on and pull current from the electrode into the dead VDD rail.
      - serious
      - The IBG cascode is gated from VDDF, so IBG stops when VDD is down, and VGH has a 1 MOhm kit resistor to VSS.
-     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows. The hv rating row is missed at fast (3.60 V): with IBG off the VGH mirror output carries all of VDDH. It stands in ``signoff/pending``.
+     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows. The hv rating row, missed in the first cut, is met since case C1 below.
    * - R6
      - 50 mV at 1 MHz on VDD reaches IOUT through switch-gate charge, clamp capacitance and a VDD-gated replica. The plan's paths added to about 0.14 LSB against 0.1.
      - serious
@@ -54,7 +54,7 @@ Serious cases
      - Fast, 85 C: lv saturation voltage grows with temperature, so headroom is tightest hot.
      - serious
      - hv devices at L = 1 um, output bleeder of 0.25 uA, headroom device sized for 0.49 to 0.54 V at CORE_OUT at full scale.
-     - ``core_node`` and ``ramp_corners`` rows at every corner. The crossing runs are not yet run (``crossings`` pending).
+     - ``core_node`` and ``ramp_corners`` rows at every corner, and the crossing runs of ``make corners`` (``corners/crossings.md``).
 
 Minor cases
 -----------
@@ -113,3 +113,86 @@ Second reading
    * - S1
      - A systematic ratio error of the binary cells at one corner (for example 15.48 uA for the four binary cells at slow) gives 0.45 LSB of INL at code 15. The model would draw its random errors around ideal ratios and report a yield near 100 %, and the ramp INL is held only at typical.
      - The ``static_inl`` and ``static_dnl`` rows hold the mismatch-free DC sweep of all 256 codes at every corner, so the systematic error shows on the transistors. In that sweep the four binary cells sum to 14.97 LSB at slow (INL of -0.03 LSB at code 15), 14.99 LSB at typical and 15.00 LSB at fast. The model must draw its errors around each corner's mismatch-free cell currents from the array run (``model_cell_currents`` pending).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again in its netlists, benches and CI tables. Each case below failed or could hide a failure, and each now has a row or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - VDDH at 3.6 V with VDD down. IBG stops, VSH rises to about VDDH - 0.2 V and the 1 MOhm pulls VGH to 0 V. The VGH mirror output carried 3.60 V drain to source at fast, both shields 3.34 to 3.40 V gate to body and the IBG cascode 3.34 V gate to drain, against the kit's 3.0 V.
+     - serious
+     - VSH and a mirror cascode gate VPC come from a four-unit rhigh string on VDDH at 0.75 and 0.5 of VDDH, which needs no other current. A PMOS cascode on VPC splits VDDH with the mirror output, and an hv shield on VSH sits above the IBG cascode. Nothing in the change needs VDD, and VGH still falls to 0 V.
+     - ``powerup_hv_rating`` at every corner (2.73 V at fast on the schematic), with ``powerup_iout``, ``powerup_vdd_current`` and ``powerup_core``. A separate review of the changed block is recorded below.
+   * - C2
+     - The hv rows read 2.92 to 2.93 V against 3.0 V at fast, a 70 mV margin. The device was the output shield and its dump twin, gate to body.
+     - serious
+     - VSH at 0.75 VDDH puts that pair at 2.70 V with VDDH at 3.6 V. The electrode swing moves toward the shield, whose ionisation is held by ``stack_ionisation``.
+     - hv rating rows of every bench, the same rows under two or three fixed-seed mismatch samples at slow and fast (``core_node``, ``zero_code`` and ``settle``), and the crossing runs.
+   * - C3
+     - ``analysis/ratings.py`` listed the IBG cascode gate on VDD while the circuit has it on VDDF, and its comment said that the kit rates the hv drain junction for VDDH.
+     - minor
+     - The gate is VDDF. The comment now states the exclusion below with the kit's figures.
+     - ``test_ibg_cascode_gate_is_the_filtered_supply`` in ``tests/test_ratings.py``.
+   * - C4
+     - The settling bench measured only the 0 to 255 step and took its final value from the last 50 ns of the same 500 ns period, so a slow tail would be hidden. The falling step ends every first phase of a biphasic pulse.
+     - serious
+     - The bench holds 255 for 3.5 us, then steps to 0 and holds that for 3.5 us. It prints both settling times, the peak CORE_OUT and CORE_DUMP of both steps, and the change from the end of each 500 ns period to 3 us later.
+     - ``settling`` (locked, rising step), ``settle_fall``, ``settle_core_peak``, ``settle_dump_peak``, ``settle_fall_core_peak``, ``settle_fall_dump_peak``, ``settle_tail`` and ``settle_fall_tail``, and the peaks under fixed-seed mismatch at slow and fast.
+   * - C5
+     - ``settle_core_peak`` read 0.89 V at fast, 0.13 V above the code-0 DC level. The path is the output switches' gate-to-drain overlap, whose charge lands on CORE_OUT while only the bleeder holds it. The drawn array has less capacitance on CORE_OUT than the estimate, so the kick would grow on the layout.
+     - serious
+     - A 0.4 pF MIM capacitor on each core node in the protection block.
+     - ``settle_core_peak`` and ``settle_fall_dump_peak`` on the extracted array and protection at every corner, under mismatch and at the crossings.
+   * - C6
+     - ``benches/driver_crossing.sp`` loaded the driver with 1 um switches, while the array has 4 um unary switches.
+     - minor
+     - The bench now loads the driver with the unary switch pair, steering 16 uA between core nodes at 0.5 V, and the array's gate wires.
+     - ``driver_crossing`` bench, also in the crossing runs.
+   * - C7
+     - The design notes said that an AC run and an operating point were made by hand.
+     - minor
+     - They now say what was run, a one-off run of the whole core outside the benches.
+     - none needed
+
+Junction ratings that are not checked
+-------------------------------------
+
+The rating figures leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V. A bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, and the shields' sources sit near 2 V, so the output and dump stacks cannot meet those two figures. We state the exclusion here and in the README, and check VGS, VGD, VDS and VGB of every hv device.
+
+Review of the changed protection block
+--------------------------------------
+
+A reviewer who had only the specification and the changed block, with the failing case C1, tried to break it by simulation (headroom at slow and at the crossings, start-up with VDD late, the ratings with VDD down, VDDH steps and ripple, mismatch of the rhigh string, an IOUT step). The runs used the block on the project's bias block, with ideal sinks or the project's array at fixed codes, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason, and coverage
+   * - F1
+     - VDD at 0 V and VDDH switched from 0 to 3.6 V in 10 ns. The mirror cascode's source follows VDDH through the well junctions while VGH is held by its 2 pF, so the cascode carries 3.12 V drain to source for 5 ns at ss and -20 C. A 30 ns edge gives 3.00 V, a 100 ns edge 2.81 V.
+     - minor
+     - No change. We state a VDDH rise time of at least 100 ns from 0 V to 3.6 V as an operating condition. The ``powerup`` bench ramps VDDH in 1 us and 10 us.
+   * - F2
+     - ff, -20 C, VDD 1.08 V, VDDH 3.0 V, full scale. CORE_OUT sits at 0.443 to 0.448 V, just under the 0.45 V of the plan's operating-point table.
+     - observation
+     - Every unit and lv cascode stays saturated (0.11 V of margin), and full scale changes by 0.003 uA from IOUT 1.2 V to VDDH. The ``ff_cold_low`` crossing covers this corner.
+   * - F3
+     - The lv IBG sink at VDD 1.08 V. Its drain sits at 0.18 to 0.22 V, at the edge of saturation at ss and 85 C, so IBG moves from 15.7 uA to 16.5 uA across the VDD range. VGH moves by 15 mV and CORE_OUT by 11 mV.
+     - minor
+     - No change, because the shift is small against the core node's headroom. ``ibg_drain`` holds the drain below 0.5 V, and the core-node rows cover the shift.
+
+These cases held in the reviewer's runs: headroom over 120 points of process, temperature, VDD, VDDH, IOUT and code (CORE_OUT at code 0 at most 0.852 V, smallest saturation margin of the output cascode 0.23 V), start-up with VDD 5 us late in 40 transients (largest hv figure 2.81 V, IOUT at most 1.8 uA while VDD is down), the ratings with VDD down over IOUT from 0 to 3.6 V (largest hv figure 2.70 V), VDDH steps of 0.6 V in 10 ns and 0.3 V ripple at 1 MHz with VDD up (largest hv figure 2.74 V), 200 mismatch samples of the rhigh string (VSH sigma 3.6 mV), and the 0 to 255 step into the electrode (CORE_OUT at most 0.935 V at sf and 85 C). The reviewer did not run VDD-first sequencing, power-up at VDDH 3.0 V, a collapse of VDDH with the electrode charged, MOS mismatch in the mirror, replica or IBG sink, extracted parasitics, or a VDD brown-out.
