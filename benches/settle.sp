@@ -36,7 +36,7 @@ vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 0.2n 10.3u
+.tran 0.2n 10.3u 0 1n
 .meas tran iout_min_v min v(iout) from=1.75u to=10.25u
 .meas tran core_peak_v max v(xdut.core_out) from=3.2u to=3.75u
 .meas tran dump_peak_v max v(xdut.core_dump) from=3.2u to=3.75u
