@@ -60,7 +60,7 @@ Shield gate to body at full scale
    The hv rows of the first cut read 2.92 to 2.93 V against 3.0 V at fast with VDDH at 3.6 V. The device was the output shield (and its dump twin), and the terminal pair was gate to body, because VSH sat one mirror VSG below VDDH while the body is VSS. With VSH at 0.75 VDDH that pair reads 2.70 V at every corner with VDDH at 3.6 V. The lower shield gate moves more of the electrode swing onto the shield. In a one-off operating point of the whole core outside the benches, at fast and full scale with IOUT at 3.6 V, the shield now carries 1.96 V and the cascode 1.17 V. The stack's ionisation current reads 0.016 uA at slow against 0.02 uA (``protection_core`` on the drawn block). Raising VSH would move voltage back onto the cascode but give up the gate-to-body margin, so we kept 0.75.
 
 Core-node kick at the full-scale step
-   ``settle_core_peak`` read 0.89 V at fast during the 0 to 255 step, 0.13 V above the code-0 level of CORE_OUT. A one-off transient of the whole core outside the benches, at fast with fast edges on the 19 controls, showed the path. CORE_OUT rose from 0.76 V to 0.99 V while the output switch gates rose from 0 V to 0.85 V, before the switches conducted, and fell once they did. The charge of the rising gates through the gate-to-drain overlap of the output switches lands on CORE_OUT while only the 0.25 uA bleeder holds it. The same run with 8 um switches gave 1.07 V. The extracted array puts 49 fF on CORE_OUT, less than the 120 fF we had estimated, so the kick would have grown on the layout. We added a 0.4 pF MIM capacitor on each core node in the protection block. In the same one-off run the peak fell to 0.83 V, and the 255 to 0 step took 7 ns longer.
+   ``settle_core_peak`` read 0.89 V at fast during the 0 to 255 step, 0.13 V above the code-0 level of CORE_OUT. A one-off transient of the whole core outside the benches, at fast with fast edges on the 19 controls, showed the path. CORE_OUT rose from 0.76 V to 0.99 V while the output switch gates rose from 0 V to 0.85 V, before the switches conducted, and fell once they did. The charge of the rising gates through the gate-to-drain overlap of the output switches lands on CORE_OUT while only the 0.25 uA bleeder holds it. The same run with 8 um switches gave 1.07 V. The extracted array puts 49 fF on CORE_OUT, less than the 120 fF we had estimated, so the kick would have grown on the layout. We added a 0.4 pF MIM capacitor on each core node in the protection block. In the same one-off run the peak fell to 0.83 V, and the 255 to 0 step took 7 ns longer. On the extracted array and protection, the clean-clone CI run reads ``settle_core_peak`` at 0.80 to 0.81 V over the three corners.
 
 Device probes on the extracted netlist
    The compliance and zero-code benches read the drain-to-body current of the output shield and cascode from the kit model's ``idb`` probe. The extracted netlist renumbers the devices and splits each stack into its fingers, so the probes failed once the protection block was drawn. We now measure the stack's ionisation on the drawn block alone. ``protection_core`` fixes the load at 255 uA and reads how much the IOUT current grows as IOUT rises from 1.2 V to VDDH. That is the sum of both devices, held to the 0.02 uA that each device had before.

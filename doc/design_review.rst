@@ -157,7 +157,7 @@ The first cut was read again in its netlists, benches and CI tables. Each case b
      - ``benches/driver_crossing.sp`` loaded the driver with 1 um switches, while the array has 4 um unary switches.
      - minor
      - The bench now loads the driver with the unary switch pair, steering 16 uA between core nodes at 0.5 V, and the array's gate wires.
-     - ``driver_crossing`` bench, also in the crossing runs.
+     - ``driver_crossing`` bench (0.86 V crossing at typical). In the crossing runs of ``make corners`` the switch gates cross at 0.73 to 0.91 V.
    * - C7
      - The design notes said that an AC run and an operating point were made by hand.
      - minor
