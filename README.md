@@ -77,7 +77,7 @@ In the same clean-clone run, the two drawn cells pass their own configurations (
 
 Magic extracts 1843 fF of wiring capacitance in the array and 494 fF in the protection block. The planted layout fault in `tests/faults/` draws the top unit of the VSH string at half its length. The hv rating row of the protection block catches it (LVS also reports the length).
 
-We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`). Every row held there, and `corners/crossings.md` has the figures.
+We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
