@@ -10,7 +10,7 @@ sustain-sink full-scale step into the electrode model
 
 * CODE STEPS
 * Code 0 until the edge at 3.25 us loads 255, which holds until the edge at 6.75 us loads 0.
-* Each code then stays for 3 us, so a slow tail shows against the end of its 500 ns period.
+* Each code then stays for 3.5 us, so a slow tail shows 3 us after the end of its 500 ns period.
 vcode7 code7_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
 rcode7 code7_source code7 1k
 ccode7 code7 0 5f
