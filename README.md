@@ -83,7 +83,7 @@ The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's
 
 VDDH must take at least 100 ns to rise from 0 V to 3.6 V while VDD is down. A 10 ns edge puts 3.1 V across the mirror cascode for a few nanoseconds (see `doc/design_review.rst`, case F1).
 
-The model rows (INL and DNL yield, agreement), the logic bench and reset test and the OpenROAD flow are not built yet. They stand in `signoff/pending` with their reasons. A whole `make test` took 1869 s (31 minutes) on 8 cores in the last clean-clone run.
+The model rows (INL and DNL yield, agreement), the logic bench and reset test and the OpenROAD flow are not built yet. They stand in `signoff/pending` with their reasons. A whole `make test` took 1979 s (33 minutes) on 8 cores in the last clean-clone run.
 
 ## Layout
 
