@@ -2,6 +2,7 @@ CONFIG := signoff/sustain_sink.toml
 PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
+JOBS ?= 6
 
 .PHONY: all setup typical corners layout gds plots model logic test pytest signoff tables clean
 
@@ -26,10 +27,18 @@ typical: setup rtl
 	signoff sim $(CONFIG) code_point --corner tt --at code=$(CODE) --at vddh=$(VDDH)
 endif
 
-# NOT BUILT YET
-model:
-	@echo "model: the Python mismatch and output-conductance model is not built yet (signoff/pending)" >&2; exit 1
+# YIELD MODEL
+# Two samples at each corner, each drawing 1000 arrays, then the yield against unit sigma.
+# The table and the plot are committed.
+MODEL_RUN = signoff sim $(CONFIG) model --corner tt,slow,fast --samples 2 -j $(JOBS) --out build/model
 
+model: setup gds
+	rm -rf build/model
+	$(MODEL_RUN)
+	$(PYTHON) -m model.record build/model/spec/model --command "$(MODEL_RUN)" --plot doc/model_yield.png > build/model/results.md
+	mv build/model/results.md model/results.md
+
+# NOT BUILT YET
 logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
 
@@ -38,8 +47,6 @@ logic:
 # outside CI. Failures are recorded in corners/crossings.md too.
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,sf_hot,fs_hot,ff_passive_wcs,ss_passive_bcs
 CROSSING_BENCHES := core_node zero_code compliance settle powerup driver_crossing
-JOBS ?= 6
-
 corners: setup rtl gds
 	@status=0; \
 	signoff sim corners/sustain_sink.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners/sustain_sink || status=1; \

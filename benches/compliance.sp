@@ -3,6 +3,7 @@ sustain-sink full-scale current over the compliance range
 .param vddh=3.6
 .include ../spice/dac_core.spice
 .include include/static_rig.spice
+.include include/static_controls.spice
 
 * ELECTRODE SIDE
 vout out 0 {vddh}

@@ -3,6 +3,7 @@ sustain-sink core nodes over all 256 codes
 .param vddh=3.6
 .include ../spice/dac_core.spice
 .include include/static_rig.spice
+.include include/static_controls.spice
 
 * ELECTRODE SIDE
 * IOUT is held at VDDH, where the code-0 climb of CORE_OUT is largest.

@@ -9,44 +9,26 @@ iref quiet iref 16u
 rshunt quiet iref 100meg
 
 * DECODED CONTROLS
-* The sweep steps these with alter, at the logic's levels, each behind the output resistance of a buffer.
-vd18 dsrc18 0 0
+* Each control reaches the DUT behind the output resistance of a buffer. The sources that set
+* its level, at the logic's levels, are in the bench or in static_controls.spice.
 rd18 dsrc18 d18 1k
-vd17 dsrc17 0 0
 rd17 dsrc17 d17 1k
-vd16 dsrc16 0 0
 rd16 dsrc16 d16 1k
-vd15 dsrc15 0 0
 rd15 dsrc15 d15 1k
-vd14 dsrc14 0 0
 rd14 dsrc14 d14 1k
-vd13 dsrc13 0 0
 rd13 dsrc13 d13 1k
-vd12 dsrc12 0 0
 rd12 dsrc12 d12 1k
-vd11 dsrc11 0 0
 rd11 dsrc11 d11 1k
-vd10 dsrc10 0 0
 rd10 dsrc10 d10 1k
-vd9 dsrc9 0 0
 rd9 dsrc9 d9 1k
-vd8 dsrc8 0 0
 rd8 dsrc8 d8 1k
-vd7 dsrc7 0 0
 rd7 dsrc7 d7 1k
-vd6 dsrc6 0 0
 rd6 dsrc6 d6 1k
-vd5 dsrc5 0 0
 rd5 dsrc5 d5 1k
-vd4 dsrc4 0 0
 rd4 dsrc4 d4 1k
-vd3 dsrc3 0 0
 rd3 dsrc3 d3 1k
-vd2 dsrc2 0 0
 rd2 dsrc2 d2 1k
-vd1 dsrc1 0 0
 rd1 dsrc1 d1 1k
-vd0 dsrc0 0 0
 rd0 dsrc0 d0 1k
 
 * DEVICE UNDER TEST
