@@ -3,7 +3,7 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 
-.PHONY: all setup typical corners layout gds plots model logic test pytest signoff tables clean
+.PHONY: all setup typical corners layout gds plots model logic flow test pytest signoff tables clean
 
 all: rtl
 
@@ -32,6 +32,11 @@ model:
 
 logic:
 	@echo "logic: the self-checking bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending)" >&2; exit 1
+
+# LOGIC FLOW
+# The stock OpenROAD flow on sink_logic, timed at the slow and fast corners, through its bench.
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
 
 # CROSSINGS
 # Each block's shortest benches at the crossings of the specification's ranges, once and

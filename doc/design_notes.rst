@@ -67,3 +67,42 @@ Device probes on the extracted netlist
 
 Net names before the layout matched
    A first whole-DAC run with the drawn protection block lost every inner net name (``v(xdut.xprot.mid)`` and the rest were unknown). The schematic had just gained the two core-node capacitors that the layout did not yet have, so the match failed and the extracted nets kept Magic's names. Once the capacitors were drawn the names came back.
+
+Logic flow
+----------
+
+``sh flow/run.sh`` takes ``sink_logic`` through the kit's stock OpenROAD flow scripts on the sg13g2 standard cells, from the SystemVerilog through yosys's slang front end to a routed, filled layout. It then times the routed design at the slow and the fast corner, one corner per OpenROAD session, and prints the five flow figures. The ``flow`` bench of ``signoff/sustain_sink.toml`` runs the same script, and ``make flow`` runs that bench. The flow works in ``$SIGNOFF_DIR`` under signoff and in ``/tmp/sustain_sink_flow`` otherwise, so nothing lands in the repository or in the flow scripts' own tree.
+
+We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the decoder, the register and the port budgets of 2 ns on each side still leave 7 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
+
+The constraints in ``flow/sink_logic.sdc`` are these.
+
+==========================  ==========================================================
+item                        value
+==========================  ==========================================================
+clock                       ``clk``, 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
+on-chip variation           early 0.95 and late 1.05, on cell and net delays
+code and outputs            2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
+synchronised reset          recovery and removal from ``reset_sync[1]`` to the 19 clears
+``rst_n``                   false path
+==========================  ==========================================================
+
+``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 19 output registers, and OpenSTA times it with recovery and removal checks at both corners. The worst hold-side check of the design is one of them.
+
+The flow follows signoff's notes for this kit. It repairs both corners at once (``CORNERS = slow fast``, with a 0.1 ns hold and setup margin), builds the clock tree with clusters of at most 8 sinks, lays tracks at 0.48 um by 0.42 um, routes with a layer adjustment of 0.3 and fills with the filler cells alone. Timing repair after the tree runs from ``flow/post_cts.tcl``, which reads the SDC again with the clock propagated. The fillers go in before detailed routing, so that the router's last count covers them.
+
+``flow/timing.tcl`` reads the final database and the flow's extracted SPEF with one corner's Liberty and our SDC. It prints the worst slack of each kind of check, and then times the worst register-launched path again with the derates removed. The ratio of the two arrival times is the derate that ``derate_pct`` reports, so a derate that the timer did not apply cannot pass. ``flow/figures.py`` takes the worst slack over both corners, counting recovery with setup and removal with hold, and fails when a report, a corner, a recovery or removal check or a derate line is missing.
+
+The last run of the ``flow`` bench gave these figures.
+
+=====================  ==========  ==========  =========
+figure                 slow        fast        reported
+=====================  ==========  ==========  =========
+setup slack            7.010 ns    7.469 ns    7.010 ns
+hold slack             0.500 ns    0.172 ns    0.172 ns
+derate                 5.000 %     5.000 %     5.000 %
+DRC violations                                 0
+antenna violations                             0
+=====================  ==========  ==========  =========
+
+The worst setup slack is an output path at slow, and the worst hold slack is the removal check of the output register at fast. The routed block is 99.5 um square with 82 standard cells besides the fillers, and the bench took 2 minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
