@@ -3,7 +3,7 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 
-.PHONY: all setup typical corners layout gds plots model logic test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths layout gds plots model logic test pytest signoff tables clean
 
 all: rtl
 
@@ -46,6 +46,21 @@ corners: setup rtl gds
 	signoff sim corners/unit_array.toml array_static --corner $(CROSSINGS) -j $(JOBS) --out build/corners/unit_array || status=1; \
 	signoff sim corners/protection.toml protection_core --corner $(CROSSINGS) -j $(JOBS) --out build/corners/protection || status=1; \
 	$(PYTHON) corners/table.py build/corners/sustain_sink/spec build/corners/unit_array/spec build/corners/protection/spec > corners/crossings.md || status=1; \
+	exit $$status
+
+# NOISE AND RIPPLE PATHS
+# Both run outside CI at the three corners. The ripple bench runs beside the path bench, so
+# that doc/ripple_paths.md holds the transient figures of the same tree. The table is committed.
+SPEC_CORNERS := tt,slow,fast
+SPEC_JOBS ?= 2
+
+noise: setup gds
+	signoff sim $(CONFIG) noise --corner $(SPEC_CORNERS) -j $(SPEC_JOBS) --out build/noise
+
+ripple-paths: setup rtl gds
+	@status=0; \
+	signoff sim $(CONFIG) ripple_paths ripple --corner $(SPEC_CORNERS) -j $(SPEC_JOBS) --out build/ripple_paths || status=1; \
+	$(PYTHON) -m analysis.ripple_paths --runs build/ripple_paths/spec --corners $(SPEC_CORNERS) --out doc/ripple_paths.md || status=1; \
 	exit $$status
 
 # DRAWN CORE
