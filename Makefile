@@ -3,8 +3,9 @@ PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
 JOBS ?= 6
+SPEC_CORNERS := tt,slow,fast
 
-.PHONY: all setup typical corners layout gds plots model logic logic-bench flow test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths layout gds plots model logic logic-bench flow test pytest signoff tables clean
 
 all: rtl
 
@@ -30,7 +31,7 @@ endif
 # YIELD MODEL
 # Two samples at each corner, each drawing 1000 arrays, then the yield against unit sigma.
 # The table and the plot are committed.
-MODEL_RUN = signoff sim $(CONFIG) model --corner tt,slow,fast --samples 2 -j $(JOBS) --out build/model
+MODEL_RUN = signoff sim $(CONFIG) model --corner $(SPEC_CORNERS) --samples 2 -j $(JOBS) --out build/model
 
 model: setup gds
 	rm -rf build/model
@@ -61,6 +62,18 @@ corners: setup rtl gds
 	signoff sim corners/unit_array.toml array_static --corner $(CROSSINGS) -j $(JOBS) --out build/corners/unit_array || status=1; \
 	signoff sim corners/protection.toml protection_core --corner $(CROSSINGS) -j $(JOBS) --out build/corners/protection || status=1; \
 	$(PYTHON) corners/table.py build/corners/sustain_sink/spec build/corners/unit_array/spec build/corners/protection/spec > corners/crossings.md || status=1; \
+	exit $$status
+
+# NOISE AND RIPPLE PATHS
+# Both run outside CI at the three corners. The ripple bench runs beside the path bench, so
+# that doc/ripple_paths.md holds the transient figures of the same tree. The table is committed.
+noise: setup gds
+	signoff sim $(CONFIG) noise --corner $(SPEC_CORNERS) -j $(JOBS) --out build/noise
+
+ripple-paths: setup rtl gds
+	@status=0; \
+	signoff sim $(CONFIG) ripple_paths ripple --corner $(SPEC_CORNERS) -j $(JOBS) --out build/ripple_paths || status=1; \
+	$(PYTHON) -m analysis.ripple_paths --runs build/ripple_paths/spec --corners $(SPEC_CORNERS) --out doc/ripple_paths.md || status=1; \
 	exit $$status
 
 # DRAWN CORE
