@@ -106,3 +106,27 @@ antenna violations                             0
 =====================  ==========  ==========  =========
 
 The worst setup slack is an output path at slow, and the worst hold slack is the removal check of the output register at fast. The routed block is 99.5 um square with 82 standard cells besides the fillers, and the bench took 2 minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+
+Yield model and agreement run
+-----------------------------
+
+``model/dac.py`` holds the model's equations. The output current at each code is the sum of the selected cells' currents. Each cell gives its mismatch-free current at the reference core voltage times one plus its random error, scaled by its relative output slope times the distance of the core node from that reference. The core node and the IOUT current come from the protection block's curve at the array's total current, and two passes of that loop settle it. A cell's random error is the mean of its units' errors, whether the units sit in parallel (unary, 8 and 4 uA) or in series (2 and 1 uA).
+
+The ``model`` bench (``python3 -m model.bench``) makes three block runs at its corner before it draws anything.
+
+- ``benches/model/array_cells.sp`` turns each cell on alone in the extracted array, with the plain corner models, and reads its current with CORE_OUT at 0.5 V and 0.9 V. These are the mismatch-free cell currents and their slopes.
+- ``benches/model/protection_curve.sp`` sinks 0 to 262 uA from CORE_OUT of the extracted protection block with IOUT at VDDH, and reads the core voltage and the IOUT current.
+- A deck written from the extracted array copies each of the 69 VBN-gated unit devices, with its own extracted sizes, onto a common gate at the mismatch-free VBN and a drain at the bias replica's unit drain voltage. It runs with the row's mismatch models and seed. The spread of the 69 currents is the unit sigma of that sample.
+
+The model then draws 1000 arrays from ``SIGNOFF_SEED`` and prints the INL and DNL yields, the unit sigma, the 99th percentile and the worst of the samples' largest |INL| and |DNL|, and the mismatch-free INL. The unit sigma changes from one seed to the next (0.32 % to 0.56 % over the six samples of ``make model``), and so do the percentiles, so the two samples of each corner never print the same figures.
+
+Mismatch-free currents under a mismatch header
+   The mismatch rows give the bench a header that loads the kit's mismatch sections. The mismatch-free block runs therefore use a copy of that header in which each ``_mismatch`` section is replaced by the plain section of the same corner. A header without any mismatch section stops the bench, because it could not then measure a unit sigma.
+
+Unit deck that missed a slip
+   The first unit deck put each unit copy under a copy of the cascode of the 4 uA cell, which the script found as the one cascode over a single unit. The planted fault that moves the 8 uA cell's second unit onto the 4 uA cell's net leaves no such cascode, so the model stopped with an error instead of showing the fault. The units now take their drain voltage from the bias block's replica of a unary cell, which the array run reads, and the deck needs nothing from the array's wiring but the unit devices themselves.
+
+Operating points of the agreement sweep
+   The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC, with the switch drivers, once per sample: every cell off, each cell alone, and the 256 codes, all with ``alter`` and ``op`` in one ngspice run so that one mismatch draw holds throughout. Every operating point needs gmin stepping. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because the cross-coupled driver latches flip at nearly every step and Newton does not converge from the old state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. With ``.option noopiter`` the plain Newton attempt is skipped, which cuts the run by about a sixth. The run then takes about 2.7 s per operating point on one core, and one sample 13 minutes.
+
+The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL.

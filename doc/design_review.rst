@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who saw only the requirements and the plan, and a second reading of the plan added the cases at the end. Each case below held for the plan. The table keeps the failing case, how serious it is, the fix, and the test or run that covers it. Where the run does not exist yet, it says so and the case stands in ``signoff/pending``.
+The plan was reviewed before circuit work by reviewers who saw only the requirements and the plan, and a second reading of the plan added the cases at the end. Each case below held for the plan. The table keeps the failing case, how serious it is, the fix, and the test or run that covers it. Each names the row or run that covers it.
 
 Serious cases
 -------------
@@ -44,12 +44,12 @@ Serious cases
      - 50 mV at 1 MHz on VDD reaches IOUT through switch-gate charge, clamp capacitance and a VDD-gated replica. The plan's paths added to about 0.14 LSB against 0.1.
      - serious
      - Drivers and clamp cathodes on VDDF, filtered by 40 kOhm and 60 pF. VBC is taken from IREF through a kit resistor, so no VDD-fed current reaches either bias line. The IBG cascode gate is on VDDF.
-     - ``ripple_mid`` and ``ripple_full`` rows at every corner. The per-path breakdown run is not yet run (``ripple_breakdown`` pending).
+     - ``ripple_mid`` and ``ripple_full`` rows at every corner. ``make ripple-paths`` runs each path alone at 1 MHz outside CI and writes ``doc/ripple_paths.md``. The bias block's VDD, through VDDF, carries all of the ripple to within 3 %.
    * - R7
      - The model's samples could all print the same figures, which sign-off stops.
      - serious
      - The model bench also prints the measured unit sigma and the 99th-percentile and worst INL.
-     - Not built yet (``model`` pending).
+     - ``inl_yield`` and ``dnl_yield`` rows, two samples at each corner. The unit sigma and both percentiles differ between the samples of every corner in ``model/results.md``.
    * - R8
      - Fast, 85 C: lv saturation voltage grows with temperature, so headroom is tightest hot.
      - serious
@@ -77,13 +77,13 @@ Minor cases
      - The locked row runs at 3.6 V and ``compliance_low_vddh`` adds 3.0 V.
    * - M4
      - A reset released near a clock edge loads part of the 19 bits.
-     - Release through a two-stage synchroniser in ``sink_logic``. The Icarus reset test with offset releases and the constrained recovery and removal come with the logic flow (pending).
+     - Release through a two-stage synchroniser in ``sink_logic``. The Icarus reset test (``logic_reset``) releases reset at ten offsets from 3 ns before to 3 ns after a clock edge and twice exactly on it, from power-up each time. The flow's SDC constrains recovery and removal from the synchroniser to the 19 output clears, and ``flow_setup`` and ``flow_hold`` include them at both corners.
    * - M5
      - At the 0 to 255 step the switch gates couple into CORE_OUT at its code-0 impedance.
      - ``settle_core_peak`` row at 1.0 V.
    * - M6
      - A transient agreement bench would break the CI time aim.
-     - The agreement bench will run 256 DC points (pending with the model).
+     - The ``agreement`` bench runs the 19 cells alone and the 256 codes as DC operating points in one ngspice run per sample. The planted faults aim at the model row and at the zero-code row, not at transient benches.
    * - M7
      - The power line left out the IBG branch.
      - The power bench measures both supplies and counts IREF at VDD.
@@ -92,7 +92,7 @@ Minor cases
      - VBN carries a 2.4 pF kit capacitor and the array's gates. Covered by the ramp DNL and settling rows.
    * - M9
      - A sigma taken from the 19 cells of one sample spreads by about 19 %.
-     - The model will use every unit device (pending).
+     - The model bench copies all 69 unit devices of the extracted array into one mismatch run, with the kit's dW and dL terms, and takes the sigma of their 69 currents.
    * - M10
      - Keeping the cascode saturated through an edge needs a very high crossing.
      - The cross-coupled driver crosses at 0.83 to 0.91 V over the corners (``driver_crossing`` bench).
@@ -112,7 +112,7 @@ Second reading
      - fix and coverage
    * - S1
      - A systematic ratio error of the binary cells at one corner (for example 15.48 uA for the four binary cells at slow) gives 0.45 LSB of INL at code 15. The model would draw its random errors around ideal ratios and report a yield near 100 %, and the ramp INL is held only at typical.
-     - The ``static_inl`` and ``static_dnl`` rows hold the mismatch-free DC sweep of all 256 codes at every corner, so the systematic error shows on the transistors. In that sweep the four binary cells sum to 14.97 LSB at slow (INL of -0.03 LSB at code 15), 14.99 LSB at typical and 15.00 LSB at fast. The model must draw its errors around each corner's mismatch-free cell currents from the array run (``model_cell_currents`` pending).
+     - The ``static_inl`` and ``static_dnl`` rows hold the mismatch-free DC sweep of all 256 codes at every corner, so the systematic error shows on the transistors. In that sweep the four binary cells sum to 14.97 LSB at slow (INL of -0.03 LSB at code 15), 14.99 LSB at typical and 15.00 LSB at fast. The model draws its errors around each corner's mismatch-free cell currents, which its bench measures one cell at a time in the extracted array at the same corner, so the same systematic error enters its yield.
 
 Review of the first cut
 -----------------------

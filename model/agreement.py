@@ -10,7 +10,11 @@ from model.bench import electrode_voltage
 from model.dac import CELL_COUNT, CODES, ModelError, endpoint_linearity, output_current
 
 DECK = blocks.ROOT / "benches" / "agreement.sp"
-INCLUDES = [blocks.ROOT / "spice" / "dac_core.spice", blocks.ROOT / "benches" / "include" / "static_rig.spice"]
+INCLUDES = [
+    blocks.ROOT / "spice" / "dac_core.spice",
+    blocks.ROOT / "benches" / "include" / "static_rig.spice",
+    blocks.ROOT / "benches" / "include" / "static_controls.spice",
+]
 
 
 # CELLS FROM THE WHOLE DAC

@@ -258,3 +258,14 @@ def test_seed_must_be_given(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     with pytest.raises(blocks.SimulationError):
         blocks.seed_from_environment()
+
+
+def test_a_failing_simulation_stops_the_model(tmp_path):
+    deck = "broken deck\nv1 a 0 1\nr1 a 0 nomodel_resistor\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(blocks.SimulationError):
+        blocks.run_ngspice(tmp_path, "broken", deck)
+
+
+def test_a_missing_table_stops_the_model(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_protection(tmp_path)

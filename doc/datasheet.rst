@@ -1,0 +1,239 @@
+sustain-sink datasheet
+======================
+
+sustain-sink is an 8-bit current-steering sink DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode anywhere between 1.2 V and VDDH (3.0 to 3.6 V). The converter core is built from sg13_lv devices on the 1.2 V core supply. Two sg13_hv stacks, one on the output and one on the dump path, stand between that core and the electrode. Their bleeders and a replica gate bias keep both core nodes below 1.0 V at every code, so the IP needs no high-voltage driving amplifier.
+
+The array has fifteen unary 16 uA cells and binary 8, 4, 2 and 1 uA cells, all made from one 4 uA unit device. Every cell always conducts and is steered either to CORE_OUT or to CORE_DUMP. A 4-to-15 thermometer decoder and a 19-bit register in SystemVerilog drive the switch pairs through low-crossing drivers. No trim is applied, so every figure here is untrimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 36 36
+
+   * - pin
+     - kind
+     - level
+     - timing
+   * - IOUT
+     - analog sink
+     - 0 to 255 uA, 1 uA a step, compliance 1.2 V to VDDH
+     - settles to 0.5 LSB within 250 ns of the CLK edge into 1 kOhm, 100 nF and 5 pF
+   * - VDDH
+     - supply
+     - 3.0 to 3.6 V, the electrode's return
+     - rises in 100 ns or more from 0 V while VDD is down
+   * - VDD, VSS
+     - core supply, ground
+     - 1.08 to 1.32 V
+     - either supply may come up first
+   * - IREF
+     - analog input
+     - 16 uA sunk into the IP from the reference generator
+     - static
+   * - CLK
+     - digital input
+     - VDD levels
+     - code clock, 2 MHz for 2 MS/s, closed at 10 ns (100 MHz) in the flow
+   * - RST_N
+     - digital input
+     - VDD levels, active low
+     - asserted asynchronously, released through a two-stage synchroniser, clears the register to code 0
+   * - CODE[7:0]
+     - digital input
+     - VDD levels
+     - sampled at the rising CLK edge, IOUT follows from that edge
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - least
+     - typical
+     - greatest
+   * - core supply VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - electrode supply VDDH
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - IOUT voltage
+     - 1.2 V
+     -
+     - VDDH
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - reference current IREF
+     -
+     - 16 uA
+     -
+   * - VDD ripple at 1 MHz
+     -
+     -
+     - 50 mV
+   * - VDDH rise time from 0 V with VDD down
+     - 100 ns
+     -
+     -
+
+The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI, and every row held there (``corners/crossings.md``).
+
+Normal operation
+----------------
+
+The register takes CODE at each rising CLK edge. The decoder turns on unary cell k when CODE[7:4] is greater than k, and the four binary cells follow CODE[3:0]. The drivers then steer each cell's current from CORE_DUMP to CORE_OUT or back, with a crossing high enough that one switch of each pair conducts throughout the edge. The electrode current reaches 0.5 LSB of its final value about 35 ns after the edge at full scale. At code 0 the output bleeder keeps about 0.25 uA flowing through the output stack, so the output cascode never leaves conduction and CORE_OUT stays near 0.76 V with the electrode at 3.6 V.
+
+While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
+
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply comes up. Neither supply order pushes more than 1 uA into VDD.
+
+Results
+-------
+
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner. Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+
+- **extracted core**: the whole DAC in ngspice, with the unit array and the protection block from their Magic extraction (capacitance only), and the bias block, the switch drivers and the logic as schematic and RTL.
+- **extracted**: the drawn block alone, from its extraction.
+- **model**: the Python yield model in ``model/``, fed by block runs of the extracted array and protection block at the same corner.
+- **RTL** and **routed logic**: the Icarus benches and the OpenROAD flow of ``sink_logic``.
+
+.. include:: results.rst
+
+Yield model
+-----------
+
+``make model`` runs the ``model`` bench with two samples at each corner, each drawing 1000 arrays, and then scales each corner's measured unit sigma to find the margin. ``model/results.md`` holds its table. INL yield stays at 99 % or more up to about 1.75 times the measured unit sigma at slow, 2 times at typical and 2.25 times at fast.
+
+.. image:: model_yield.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise``. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - 128 at 1 kHz
+     - 128 at 100 kHz
+     - 128, 10 Hz to 1 MHz
+     - 255 at 1 kHz
+     - 255 at 100 kHz
+     - 255, 10 Hz to 1 MHz
+   * - typical
+     - 42.8 pA/rtHz
+     - 12.6 pA/rtHz
+     - 10.6 nA rms
+     - 82.8 pA/rtHz
+     - 24.4 pA/rtHz
+     - 20.1 nA rms
+   * - slow
+     - 45.7 pA/rtHz
+     - 12.5 pA/rtHz
+     - 10.8 nA rms
+     - 88.5 pA/rtHz
+     - 24.2 pA/rtHz
+     - 20.6 nA rms
+   * - fast
+     - 39.1 pA/rtHz
+     - 12.6 pA/rtHz
+     - 10.1 nA rms
+     - 75.5 pA/rtHz
+     - 24.3 pA/rtHz
+     - 19.2 nA rms
+
+Supply ripple by path
+---------------------
+
+``make ripple-paths`` puts the 50 mV, 1 MHz ripple on one path of VDD at a time. The bias block's VDD, which feeds the VDDF filter, carries all of it to within 3 %, and the protection block's VDD and the logic levels add nothing that shows at 0.001 LSB. ``doc/ripple_paths.md`` has the table at each corner.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - check
+     - result
+   * - decoder and register bench, every code in order and in two fixed-seed random orders, random resets
+     - no failure in 29678 bit checks
+   * - reset test, release at twelve offsets around the clock edge, each from power-up
+     - no unknown bit in 745332 sampled bits
+   * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
+     - 7.0 ns worst setup slack (slow), 0.17 ns worst hold slack (fast, removal of the output clears), no DRC or antenna violation, 82 cells
+
+Curves
+------
+
+.. image:: linearity.png
+
+.. image:: settling.png
+
+.. image:: compliance.png
+
+.. image:: core_node.png
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - cell
+     - size
+     - picture
+   * - unit_array
+     - 208.5 um by 147.2 um
+     - ``unit_array_layout.png``
+   * - protection
+     - 84.9 um by 129.5 um
+     - ``protection_layout.png``
+
+.. image:: unit_array_layout.png
+
+.. image:: protection_layout.png
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project, and each must fail its row there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - patch
+     - slip
+     - caught by
+   * - ``swap_binary_unit.patch``
+     - the 8 uA cell's second unit on the 4 uA cell's net, in the schematic and the layout
+     - ``inl_yield``
+   * - ``short_output_bleeder.patch``
+     - the output bleeder 1.6 um long in place of 16 um, in the schematic and the layout
+     - ``zero_code_current``
+   * - ``short_vsh_unit.patch``
+     - the top VSH resistor drawn at half its length
+     - ``protection_hv_rating``
+   * - ``decoder_early_unary.patch``
+     - unary cell k on from code 16k in place of 16(k+1)
+     - ``logic_bench``
+
+What was not run
+----------------
+
+- The bias block, the switch drivers and the logic are schematics and RTL in every whole-DAC bench. Only the unit array and the protection block are drawn.
+- LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
+- The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
