@@ -5,7 +5,7 @@ VDDH ?= 3.6
 JOBS ?= 6
 SPEC_CORNERS := tt,slow,fast
 
-.PHONY: all setup typical corners noise ripple-paths layout gds plots model logic logic-bench flow test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
 
 all: rtl
 
@@ -63,6 +63,20 @@ corners: setup rtl gds
 	signoff sim corners/protection.toml protection_core --corner $(CROSSINGS) -j $(JOBS) --out build/corners/protection || status=1; \
 	$(PYTHON) corners/table.py build/corners/sustain_sink/spec build/corners/unit_array/spec build/corners/protection/spec > corners/crossings.md || status=1; \
 	exit $$status
+
+# DATASHEET
+# The results table and the curves of doc/datasheet.rst come from the build folder of one whole
+# run, a clean clone's after .ci/run for the committed ones. RUN names that run in the table.
+RUN ?= build
+RUN_NAME ?= the signoff run in $(RUN)
+
+datasheet: setup
+	$(PYTHON) doc/results.py --run "$(RUN_NAME)" \
+	  signoff/sustain_sink.toml=$(RUN)/signoff/sustain_sink/spec/values.csv \
+	  signoff/unit_array.toml=$(RUN)/signoff/unit_array/spec/values.csv \
+	  signoff/protection.toml=$(RUN)/signoff/protection/spec/values.csv > build/results.rst
+	mv build/results.rst doc/results.rst
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)/signoff/sustain_sink/spec --run "$(RUN_NAME)" --out doc
 
 # NOISE AND RIPPLE PATHS
 # Both run outside CI at the three corners. The ripple bench runs beside the path bench, so

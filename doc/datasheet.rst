@@ -99,7 +99,7 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner. Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit acfb481 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the unit array and the protection block from their Magic extraction (capacitance only), and the bias block, the switch drivers and the logic as schematic and RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -111,14 +111,14 @@ The table holds every row of the specification and every row that the project ad
 Yield model
 -----------
 
-``make model`` runs the ``model`` bench with two samples at each corner, each drawing 1000 arrays, and then scales each corner's measured unit sigma to find the margin. ``model/results.md`` holds its table. INL yield stays at 99 % or more up to about 1.75 times the measured unit sigma at slow, 2 times at typical and 2.25 times at fast.
+``make model`` runs the ``model`` bench with two samples at each corner, each drawing 1000 arrays, and then scales each corner's measured unit sigma to find the margin. ``model/results.md`` holds its table, and the picture below comes from the same run. INL yield stays at 99 % or more up to 1.5 times the measured unit sigma at slow, 1.75 times at typical and 2 times at fast, and falls below it at the next step of the sweep.
 
 .. image:: model_yield.png
 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise``. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
+ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit acfb481. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +161,8 @@ Supply ripple by path
 Logic
 -----
 
+The figures below come from the ``logic`` and ``flow`` benches in the same whole run as the results table.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 50
@@ -172,10 +174,12 @@ Logic
    * - reset test, release at twelve offsets around the clock edge, each from power-up
      - no unknown bit in 745332 sampled bits
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 7.0 ns worst setup slack (slow), 0.17 ns worst hold slack (fast, removal of the output clears), no DRC or antenna violation, 82 cells
+     - 7.0 ns worst setup slack (slow), 0.17 ns worst hold slack (fast, removal of the output clears), no DRC or antenna violation, 82 cells besides the fillers
 
 Curves
 ------
+
+Each picture comes from the run folders of the whole run of commit acfb481 (``make datasheet``), with the unit array and the protection block extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 

@@ -127,6 +127,6 @@ Unit deck that missed a slip
    The first unit deck put each unit copy under a copy of the cascode of the 4 uA cell, which the script found as the one cascode over a single unit. The planted fault that moves the 8 uA cell's second unit onto the 4 uA cell's net leaves no such cascode, so the model stopped with an error instead of showing the fault. The units now take their drain voltage from the bias block's replica of a unary cell, which the array run reads, and the deck needs nothing from the array's wiring but the unit devices themselves.
 
 Operating points of the agreement sweep
-   The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC, with the switch drivers, once per sample: every cell off, each cell alone, and the 256 codes, all with ``alter`` and ``op`` in one ngspice run so that one mismatch draw holds throughout. Every operating point needs gmin stepping. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because the cross-coupled driver latches flip at nearly every step and Newton does not converge from the old state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. With ``.option noopiter`` the plain Newton attempt is skipped, which cuts the run by about a sixth. The run then takes about 2.7 s per operating point on one core, and one sample 13 minutes.
+   The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC, with the switch drivers, once per sample: every cell off, each cell alone, and the 256 codes, all with ``alter`` and ``op`` in one ngspice run so that one mismatch draw holds throughout. Every operating point needs gmin stepping. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because the cross-coupled driver latches flip at nearly every step and Newton does not converge from the old state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. With ``.option noopiter`` the plain Newton attempt is skipped, which cut a short test sweep by about a sixth. One sample then takes 9 minutes at fast and 14 to 15 minutes at slow on one core, in a whole run with seven other simulations beside it.
 
-The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL.
+The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL. In the last whole run the difference was 0.006 to 0.007 LSB at slow, 0.032 to 0.033 LSB at fast and 0.037 to 0.038 LSB at typical. At typical and fast it is a smooth bow, largest near code 128, where the transistors' INL sits above the model's, and the model's full-scale current, built from the lone cells, is 0.15 uA above the transistors' in the first typical sample. The model holds each cell's dump-side switch at the 0.5 V of the array run, while CORE_DUMP in the whole DAC rises from about 0.49 V at code 0 to 0.68 V at full scale. We have not checked whether that accounts for the bow.

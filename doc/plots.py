@@ -73,7 +73,7 @@ def linearity(spec, run_name, path):
     model_inl, model_dnl, sigma = percentile_sample(spec, "tt")
 
     fig, (left, right) = figure(7.0, 3.2, 2)
-    left.plot(ramp_inl[0], label="ramp, transistors", color="#1e88e5", linewidth=0.9)
+    left.plot(ramp_inl[0], label="ramp, extracted core", color="#1e88e5", linewidth=0.9)
     left.plot(model_inl, label=f"model, 99th percentile (sigma {100 * sigma:.2f} %)", color="#e53935", linewidth=0.9)
     left.set_ylabel("INL (LSB)")
     right.plot(np.arange(1, 256), ramp_dnl[0], color="#1e88e5", linewidth=0.9)
@@ -83,7 +83,7 @@ def linearity(spec, run_name, path):
         axes.set_xlabel("code")
         axes.grid(alpha=0.3)
     left.legend(fontsize=7)
-    finish(fig, f"Endpoint INL and DNL at typical, {run_name}", path)
+    finish(fig, f"Endpoint INL and DNL at typical, ramp on the extracted core and the model\n{run_name}", path)
 
 
 def settling(spec, run_name, path):
@@ -98,7 +98,7 @@ def settling(spec, run_name, path):
         axes.set_title(f"code {name}", fontsize=8)
         axes.grid(alpha=0.3)
     panels[0].legend(fontsize=7)
-    finish(fig, f"Full-scale steps into 1 kOhm, 100 nF and 5 pF, {run_name}", path)
+    finish(fig, f"Full-scale steps into 1 kOhm, 100 nF and 5 pF, extracted core\n{run_name}", path)
 
 
 def compliance(spec, run_name, path):
@@ -107,10 +107,10 @@ def compliance(spec, run_name, path):
         data = read_table(str(folder(spec, "compliance", f"{corner}_vddh_3.6") / "compliance.dat"), ["iout", "iout_ua"])
         axes.plot(data["iout"], data["iout_ua"] - data["iout_ua"][-1], marker="o", markersize=2.5, color=COLOURS[corner], label=corner)
     axes.set_xlabel("IOUT (V)")
-    axes.set_ylabel("full-scale current less its value at 3.6 V (uA)")
+    axes.set_ylabel("full scale less its value at 3.6 V (uA)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    finish(fig, f"Full-scale current against the electrode voltage, VDDH 3.6 V, {run_name}", path)
+    finish(fig, f"Full-scale current against the electrode voltage, VDDH 3.6 V, extracted core\n{run_name}", path)
 
 
 def core_node(spec, run_name, path):
@@ -126,7 +126,7 @@ def core_node(spec, run_name, path):
     axes.set_ylim(0.3, 1.05)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=3)
-    finish(fig, f"Core nodes with IOUT and VDDH at 3.6 V, {run_name}", path)
+    finish(fig, f"Core nodes with IOUT and VDDH at 3.6 V, extracted core\n{run_name}", path)
 
 
 PLOTS = {

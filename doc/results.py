@@ -96,10 +96,8 @@ def read_values(path):
 def number(value):
     if value == 0:
         return "0"
-    if abs(value) >= 100:
-        return f"{value:.1f}"
     if abs(value) >= 1:
-        return f"{value:.3g}"
+        return f"{value:.4g}"
     return f"{value:.2g}"
 
 
@@ -141,7 +139,7 @@ def table(configs):
             about = row.about[0].upper() + row.about[1:]
             limit = row.limit + (", stretch" if row.stretch else "")
             lines += [f"   * - {about} (``{row.config}:{row.name}``)", f"     - {limit}", f"     - {row.unit}"]
-            lines += [f"     - {text}" for text in cells]
+            lines += [f"     - {text}".rstrip() for text in cells]
             lines.append(f"     - {source(row)}")
     return lines
 

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -48,7 +49,17 @@ def kit_library():
     if kdb.Library.library_by_name("SG13_dev") is None:
         base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
         sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit writes its preprocessed PCell modules under fixed names in the temporary
+        # folder and deletes them after import, so two builds at once remove each other's
+        # files. The import gets a folder of its own.
+        shared = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = shared
     return kdb.Library.library_by_name("SG13_dev")
 
 

@@ -92,7 +92,7 @@ def plot(curves, path):
     axes.axhline(99, color="black", linewidth=0.8)
     axes.set_xlabel("unit current sigma (%)")
     axes.set_ylabel("yield of 1000 samples (%)")
-    axes.set_title("Model yield against unit sigma, measured sigma dotted", fontsize=9)
+    axes.set_title("Model yield against unit sigma, measured sigma dotted, from make model", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()

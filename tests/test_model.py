@@ -269,3 +269,21 @@ def test_a_failing_simulation_stops_the_model(tmp_path):
 def test_a_missing_table_stops_the_model(tmp_path):
     with pytest.raises(blocks.SimulationError):
         blocks.read_protection(tmp_path)
+
+
+def test_record_finds_each_corner_and_sorts_its_samples(tmp_path):
+    from model.record import sample_folders
+
+    for name in ["tt_sample_2", "tt_sample_1", "slow_sample_1", "fast_sample_1", "notes"]:
+        (tmp_path / name).mkdir()
+    found = sample_folders(tmp_path)
+    assert [seed for seed, _ in found["tt"]] == [1, 2]
+    assert found["fast"][0][1].name == "fast_sample_1"
+
+
+def test_record_refuses_a_missing_corner(tmp_path):
+    from model.record import sample_folders
+
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(ModelError):
+        sample_folders(tmp_path)
