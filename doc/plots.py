@@ -13,7 +13,7 @@ from analysis.ramp import sample_codes  # noqa: E402
 from analysis.table import read_table  # noqa: E402
 from model import blocks  # noqa: E402
 from model.bench import SAMPLES  # noqa: E402
-from model.dac import ModelError, draw_cells, endpoint_linearity, output_current  # noqa: E402
+from model.dac import draw_cells, endpoint_linearity, output_current  # noqa: E402
 
 # The datasheet's curves, drawn from the run folders of one signoff run. Each picture names
 # that run in its title line, given by --run.
@@ -146,7 +146,7 @@ def main(argv=None):
     try:
         for name, draw in PLOTS.items():
             draw(arguments.spec, arguments.run, Path(arguments.out) / f"{name}.png")
-    except (PlotError, AnalysisError, ModelError, OSError) as error:
+    except (PlotError, AnalysisError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
     return 0

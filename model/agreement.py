@@ -3,8 +3,7 @@ import sys
 
 import numpy as np
 
-from analysis import AnalysisError
-from analysis.cli import format_figures
+from analysis.cli import run
 from model import blocks
 from model.bench import electrode_voltage
 from model.dac import CELL_COUNT, CODES, ModelError, endpoint_linearity, output_current
@@ -70,15 +69,9 @@ def measure(folder, vout):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m model.agreement").parse_args(argv)
-    try:
-        folder = blocks.RunFolder.from_environment()
-        lines = format_figures(measure(folder, electrode_voltage()))
-    except (ModelError, AnalysisError, OSError) as error:
-        print(f"agreement: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    parser = argparse.ArgumentParser(prog="python3 -m model.agreement")
+    parser.parse_args(argv)
+    return run(parser.prog, lambda: measure(blocks.RunFolder.from_environment(), electrode_voltage()))
 
 
 if __name__ == "__main__":

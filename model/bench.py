@@ -4,10 +4,9 @@ import sys
 
 import numpy as np
 
-from analysis import AnalysisError
-from analysis.cli import format_figures
+from analysis.cli import run
 from model import blocks
-from model.dac import ModelError, endpoint_linearity, linearity_yield, output_current
+from model.dac import endpoint_linearity, linearity_yield, output_current
 
 SAMPLES = 1000
 
@@ -53,17 +52,16 @@ def figures(array, protection, sigma, seed, samples=SAMPLES):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m model.bench").parse_args(argv)
-    try:
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.parse_args(argv)
+
+    def compute():
         folder = blocks.RunFolder.from_environment()
         seed = blocks.seed_from_environment()
         array, protection, sigma = measure_blocks(folder, electrode_voltage())
-        lines = format_figures(figures(array, protection, sigma, seed))
-    except (ModelError, AnalysisError, OSError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return figures(array, protection, sigma, seed)
+
+    return run(parser.prog, compute)
 
 
 if __name__ == "__main__":

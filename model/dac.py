@@ -2,8 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from analysis import AnalysisError
 
-class ModelError(Exception):
+
+class ModelError(AnalysisError):
     pass
 
 

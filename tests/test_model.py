@@ -287,3 +287,13 @@ def test_record_refuses_a_missing_corner(tmp_path):
     (tmp_path / "tt_sample_1").mkdir()
     with pytest.raises(ModelError):
         sample_folders(tmp_path)
+
+
+def test_both_benches_fail_outside_signoff(monkeypatch, capsys):
+    from model import agreement, bench
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_VDDH"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert agreement.main([]) == 1
+    assert capsys.readouterr().out == ""
