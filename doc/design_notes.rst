@@ -118,7 +118,7 @@ The ``model`` bench (``python3 -m model.bench``) makes three block runs at its c
 - ``benches/model/protection_curve.sp`` sinks 0 to 262 uA from CORE_OUT of the extracted protection block with IOUT at VDDH, and reads the core voltage and the IOUT current.
 - A deck written from the extracted array copies each of the 69 VBN-gated unit devices, with its own extracted sizes, onto a common gate at the mismatch-free VBN and a drain at the bias replica's unit drain voltage. It runs with the row's mismatch models and seed. The spread of the 69 currents is the unit sigma of that sample.
 
-The model then draws 1000 arrays from ``SIGNOFF_SEED`` and prints the INL and DNL yields, the unit sigma, the 99th percentile and the worst of the samples' largest |INL| and |DNL|, and the mismatch-free INL. The unit sigma changes from one seed to the next (0.32 % to 0.56 % over the six samples of ``make model``), and so do the percentiles, so the two samples of each corner never print the same figures.
+The model then draws 1000 arrays from ``SIGNOFF_SEED`` and prints the INL and DNL yields, the unit sigma, the 99th percentile and the worst of the samples' largest \|INL\| and \|DNL\|, and the mismatch-free INL. The unit sigma changes from one seed to the next (0.32 % to 0.56 % over the six samples of ``make model``), and so do the percentiles, so the two samples of each corner never print the same figures.
 
 Mismatch-free currents under a mismatch header
    The mismatch rows give the bench a header that loads the kit's mismatch sections. The mismatch-free block runs therefore use a copy of that header in which each ``_mismatch`` section is replaced by the plain section of the same corner. A header without any mismatch section stops the bench, because it could not then measure a unit sigma.

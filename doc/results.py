@@ -136,7 +136,7 @@ def table(configs):
             cells = [cell(values, row, corner) for corner in CORNERS]
             if not any(cells):
                 raise ResultsError(f"{values_path}: no figure for row {row.name}")
-            about = row.about[0].upper() + row.about[1:]
+            about = (row.about[0].upper() + row.about[1:]).replace("|", "\\|")
             limit = row.limit + (", stretch" if row.stretch else "")
             lines += [f"   * - {about} (``{row.config}:{row.name}``)", f"     - {limit}", f"     - {row.unit}"]
             lines += [f"     - {text}".rstrip() for text in cells]

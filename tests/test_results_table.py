@@ -52,3 +52,7 @@ def test_a_row_without_figures_fails(tmp_path):
     values.write_text("row,where,value,unit,netlist\ncore_node,tt,0.7,V,schematic\n")
     with pytest.raises(results.ResultsError):
         results.table([(CASES / "limits.toml", values)])
+
+
+def test_bars_in_the_row_text_are_escaped():
+    assert "Share of model samples with \\|INL\\| at most 0.5 LSB" in table_text()

@@ -12,5 +12,5 @@ name = "inl_yield"
 figure = "model.inl_yield_pct"
 min = 99
 unit = "%"
-about = "share of model samples"
+about = "share of model samples with |INL| at most 0.5 LSB"
 stretch = true
