@@ -99,7 +99,7 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit acfb481 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 0d1ca7a in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the unit array and the protection block from their Magic extraction (capacitance only), and the bias block, the switch drivers and the logic as schematic and RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -118,7 +118,7 @@ Yield model
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit acfb481. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
+ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit 0d1ca7a. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
 Curves
 ------
 
-Each picture comes from the run folders of the whole run of commit acfb481 (``make datasheet``), with the unit array and the protection block extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
+Each picture comes from the run folders of the whole run of commit 0d1ca7a (``make datasheet``), with the unit array and the protection block extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 
