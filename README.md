@@ -30,22 +30,22 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 0d1ca7a in a clean clone:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 0d1ca7a in a clean clone, where the extracted core is the whole DAC with the unit array and the protection block extracted and the bias block and the drivers as schematics:
 
-| row | limit | worst over the corners |
-|---|---|---|
-| core node, all codes, VDDH and IOUT 3.6 V | at most 1.0 V | 0.76 V |
-| zero-code current at 85 C | at most 0.5 uA | 0.30 uA |
-| full-scale change, IOUT 1.2 V to 3.6 V | at most 0.25 LSB | 0.019 LSB |
-| ripple at codes 128 and 255 | at most 0.1 LSB | 0.027 LSB |
-| settling, code 0 to 255 | at most 250 ns | 34 ns |
-| power at code 255, typical | at most 2.0 mW | 0.98 mW |
-| INL yield of 1000 model samples | at least 99 % | 100 % in all six samples |
-| model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB |
+| row | limit | worst over the corners | from |
+|---|---|---|---|
+| core node, all codes, VDDH and IOUT 3.6 V | at most 1.0 V | 0.76 V | extracted core |
+| zero-code current at 85 C | at most 0.5 uA | 0.30 uA | extracted core |
+| full-scale change, IOUT 1.2 V to 3.6 V | at most 0.25 LSB | 0.019 LSB | extracted core |
+| ripple at codes 128 and 255 | at most 0.1 LSB | 0.027 LSB | extracted core |
+| settling, code 0 to 255 | at most 250 ns | 34 ns | extracted core |
+| power at code 255, typical | at most 2.0 mW | 0.98 mW | extracted core |
+| INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
+| model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
 
 Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the last clean-clone run, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it.
 
-We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
+We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
