@@ -118,7 +118,7 @@ Yield model
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit 0d1ca7a. They leave out the noise that the clocked switching folds down. Almost all of it comes from the four unit replicas of the bias block, which set VBN for every cell.
+ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC on the extracted core, with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit 0d1ca7a. They leave out the noise that the clocked switching folds down. A one-off run with the noise of each device, at typical and code 255, put 19.2 nA of the 20.1 nA in the bias block, mostly in its four unit replicas, which set VBN for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ Layout
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project, and each must fail its row there.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 0d1ca7a each failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -224,16 +224,16 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project, and
      - caught by
    * - ``swap_binary_unit.patch``
      - the 8 uA cell's second unit on the 4 uA cell's net, in the schematic and the layout
-     - ``inl_yield``
+     - ``inl_yield``, 0 % in every sample
    * - ``short_output_bleeder.patch``
      - the output bleeder 1.6 um long in place of 16 um, in the schematic and the layout
-     - ``zero_code_current``
+     - ``zero_code_current``, 1.6 to 2.2 uA
    * - ``short_vsh_unit.patch``
      - the top VSH resistor drawn at half its length
      - ``protection_hv_rating``
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
-     - ``logic_bench``
+     - ``logic_bench``, 1285 failures
 
 What was not run
 ----------------
@@ -241,3 +241,5 @@ What was not run
 - The bias block, the switch drivers and the logic are schematics and RTL in every whole-DAC bench. Only the unit array and the protection block are drawn.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
+- The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.
+- The whole CI run takes about 48 minutes on 8 cores, over the specification's aim of 30 minutes.
