@@ -242,4 +242,4 @@ What was not run
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.
-- The whole CI run takes about 48 minutes on 8 cores, over the specification's aim of 30 minutes.
+- The whole CI run took 48 and 50 minutes on 8 cores in the last two clean-clone runs, over the specification's aim of 30 minutes.

@@ -43,7 +43,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
 
-Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the last clean-clone run, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it.
+Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the clean-clone run of commit 0d1ca7a and 3024 s (50 minutes) in that of commit 9218a12, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it.
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
