@@ -11,9 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from analysis import AnalysisError  # noqa: E402
 from analysis.ramp import sample_codes  # noqa: E402
 from analysis.table import read_table  # noqa: E402
-from model import blocks  # noqa: E402
 from model.bench import SAMPLES  # noqa: E402
 from model.dac import draw_cells, endpoint_linearity, output_current  # noqa: E402
+from model.record import load  # noqa: E402
 
 # The datasheet's curves, drawn from the run folders of one signoff run. Each picture names
 # that run in its title line, given by --run.
@@ -55,10 +55,7 @@ def finish(fig, title, path):
 # MODEL PERCENTILE SAMPLE
 def percentile_sample(spec, corner, percentile=99):
     """INL and DNL of the model draw whose worst |INL| sits at the given percentile."""
-    run = folder(spec, "model", f"{corner}_sample_1")
-    array, _ = blocks.read_array(run)
-    protection = blocks.read_protection(run)
-    sigma = blocks.read_unit_sigma(run)
+    array, protection, sigma = load(folder(spec, "model", f"{corner}_sample_1"))
     cells = draw_cells(array, sigma, SAMPLES, seed=1)
     inl, dnl = endpoint_linearity(output_current(array, protection, cells))
     worst = np.max(np.abs(inl), axis=1)

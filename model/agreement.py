@@ -54,10 +54,7 @@ def compare(array, protection, alone_ua, code_ua):
 
 # RUNS
 def measure(folder, vout):
-    nominal = folder.path / "header_nominal.spice"
-    nominal.write_text(blocks.nominal_header(folder.header.read_text()))
-    array, _ = blocks.array_block(folder.path, nominal, folder.netlist)
-    protection = blocks.protection_block(folder.path, nominal, folder.netlist, vout)
+    array, _, protection = blocks.mismatch_free_blocks(folder, vout)
 
     deck = blocks.compose_deck(DECK, [folder.header, folder.netlist, *INCLUDES], {})
     blocks.run_ngspice(folder.path, "agreement", deck)

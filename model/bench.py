@@ -25,10 +25,7 @@ def electrode_voltage():
 # BLOCK RUNS
 def measure_blocks(folder, vout):
     """Array and protection without mismatch, and the unit sigma of this run's mismatch sample."""
-    nominal = folder.path / "header_nominal.spice"
-    nominal.write_text(blocks.nominal_header(folder.header.read_text()))
-    array, bias = blocks.array_block(folder.path, nominal, folder.netlist)
-    protection = blocks.protection_block(folder.path, nominal, folder.netlist, vout)
+    array, bias, protection = blocks.mismatch_free_blocks(folder, vout)
     sigma = blocks.unit_sigma(folder.path, folder.header, folder.netlist.read_text(), bias)
     return array, protection, sigma
 

@@ -210,6 +210,14 @@ def read_protection(folder):
     return Protection(array_ua=data["array_ua"], core_v=data["core_v"], iout_ua=data["iout_ua"])
 
 
+def mismatch_free_blocks(folder, vout):
+    """Array and protection block runs of a mismatch run folder, with the plain corner models."""
+    nominal = folder.path / "header_nominal.spice"
+    nominal.write_text(nominal_header(folder.header.read_text()))
+    array, bias = array_block(folder.path, nominal, folder.netlist)
+    return array, bias, protection_block(folder.path, nominal, folder.netlist, vout)
+
+
 def unit_sigma(folder, header, netlist_text, bias):
     """Relative sigma of the unit current over every unit source of the array."""
     units = unit_devices(netlist_text)
