@@ -11,33 +11,42 @@ sustain-sink full-scale step into the electrode model
 * CODE STEPS
 * Code 0 until the edge at 3.25 us loads 255, which holds until the edge at 6.75 us loads 0.
 * Each code then stays for 3.5 us, so a slow tail shows 3 us after the end of its 500 ns period.
-vcode7 code7_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+* The mid-scale carry follows: 127 at 10.75 us, 128 at 11.25 us and 127 again at 11.75 us.
+vcode7 code7_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 11u 0 11.001u {vdd}
++ 11.5u {vdd} 11.501u 0)
 rcode7 code7_source code7 1k
 ccode7 code7 0 5f
-vcode6 code6_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode6 code6_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode6 code6_source code6 1k
 ccode6 code6 0 5f
-vcode5 code5_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode5 code5_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode5 code5_source code5 1k
 ccode5 code5 0 5f
-vcode4 code4_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode4 code4_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode4 code4_source code4 1k
 ccode4 code4 0 5f
-vcode3 code3_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode3 code3_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode3 code3_source code3 1k
 ccode3 code3 0 5f
-vcode2 code2_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode2 code2_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode2 code2_source code2 1k
 ccode2 code2 0 5f
-vcode1 code1_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode1 code1_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode1 code1_source code1 1k
 ccode1 code1 0 5f
-vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0)
+vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.501u {vdd}
++ 11u {vdd} 11.001u 0 11.5u 0 11.501u {vdd})
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 0.2n 10.3u 0 1n
-.meas tran iout_min_v min v(iout) from=1.75u to=10.25u
+.tran 0.2n 12.3u 0 1n
+.meas tran iout_min_v min v(iout) from=1.75u to=12.25u
 .meas tran core_peak_v max v(xdut.core_out) from=3.2u to=3.75u
 .meas tran dump_peak_v max v(xdut.core_dump) from=3.2u to=3.75u
 .meas tran fall_core_peak_v max v(xdut.core_out) from=6.7u to=7.25u
