@@ -5,7 +5,7 @@ VDDH ?= 3.6
 JOBS ?= 6
 SPEC_CORNERS := tt,slow,fast
 
-.PHONY: all setup typical corners noise ripple-paths datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths vss-return ci-time datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
 
 all: rtl
 
@@ -102,6 +102,25 @@ $(GDS) &: layout/core.py
 
 layout: setup gds
 	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# VSS RETURN OF THE ARRAY
+# The drawn array extracted with wire resistance at full scale, outside CI. The table is committed.
+VSS_RUN = signoff sim layout/vss_return.toml array_vss --corner $(SPEC_CORNERS) -j 3 --out build/vss_return
+
+vss-return: setup gds
+	@status=0; $(VSS_RUN) || status=1; \
+	{ printf '# VSS return of the drawn array\n\nWritten by `make vss-return` from `%s`, on the extracted array with wire resistance.\n\n' "$(VSS_RUN)"; \
+	  cat build/vss_return/spec/table.md; } > build/vss_return.md || status=1; \
+	mv build/vss_return.md doc/vss_return.md; exit $$status
+
+# CI RUN TIMES
+# The per-run table of doc/ci_time.md comes from the build folder of one whole run and the
+# output of its .ci/run, a clean clone's for the committed one.
+CI_LOG ?= $(RUN)/ci.log
+
+ci-time:
+	$(PYTHON) doc/ci_time.py $(RUN)/signoff --ci-log $(CI_LOG) --run "$(RUN_NAME)" > build/ci_time.md
+	mv build/ci_time.md doc/ci_time.md
 
 # The pictures in doc/ are committed. Nothing else calls this target, so run it after a layout change.
 plots: setup gds

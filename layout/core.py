@@ -205,12 +205,15 @@ TAP_Y = 0.0
 GATE_Y = 1.33
 ACTIV_Y = 2.0
 VSS_Y = 4.0
-VSS_WIDTH = 2.0
+VSS_BOTTOM = 1.85
+VSS_TOP = 10.35
 TRACK_Y = 10.9
 
 # columns of the block
 RING = 0.78
 VSS_TRUNK_X = 1.1
+VSS_STACK_INSET = 1.2
+VSS_RING_WIDTH = 4.6
 VBN_TRUNK_X = 3.5
 ARRAY_X = 5.5
 ARRAY_Y = 1.5
@@ -365,9 +368,14 @@ def draw_array(top):
         tap(top, RING, y + TAP_Y, array_right, y + TAP_Y + 0.78)
         box(top, "metal1", 0.3, y + TAP_Y + 0.09, RING + 0.5, y + TAP_Y + 0.69)
 
-        # One VSS return per row, 2 um of Metal2. Even the whole 255 uA would be only
-        # 0.13 mA per um of width, so the bus is plenty and the sources see no IR step.
-        box(top, "metal2", VSS_TRUNK_X - 1.0, y + VSS_Y - VSS_WIDTH / 2, array_right, y + VSS_Y + VSS_WIDTH / 2)
+        # VSS return of the row
+        # The Metal2 bus fills the row between the VBN line and the first channel track, and
+        # stacks at both ends take it up to the TopMetal1 ring, so no unit source sits more than
+        # half a row of 8.5 um Metal2 away from the ring. A source rise of 1 mV is 1 % of the
+        # unit current at gm/ID 10, and the first drawn bus of 2 um fed from one end gave 0.44 mV.
+        box(top, "metal2", VSS_TRUNK_X - 1.0, y + VSS_BOTTOM, array_right, y + VSS_TOP)
+        for stack_x in (VSS_TRUNK_X, array_right - VSS_STACK_INSET):
+            via(top, stack_x, y + (VSS_BOTTOM + VSS_TOP) / 2, 2, 6, width=1.8, height=VSS_TOP - VSS_BOTTOM - 0.5)
 
         active = [column for column in range(COLUMNS) if grid[(row, column)][2] == "VBN"]
         if active:
@@ -449,8 +457,9 @@ def draw_unit_array():
     slice_x = vbc_x + 2.4
     switch_x = slice_x + 11.0
     dump_x = switch_x + 4.0
-    out_x = switch_x + 5.5
-    right = switch_x + 7.0
+    shield_x = switch_x + 5.25
+    out_x = switch_x + 6.5
+    right = switch_x + 8.0
     edge = right + RING + 0.6
 
     slices = sorted(cells.items(), key=lambda item: item[1]["index"])
@@ -481,8 +490,28 @@ def draw_unit_array():
     first = ARRAY_Y + CORE_OUT_Y
     wire(top, "metal3", 1.0, [(out_x, first), (out_x, height - 1.0)])
     wire(top, "metal3", 1.0, [(dump_x, first + 0.8), (dump_x, height - 1.0)])
+
+    # A VSS line between the core trunks takes the coupling that ran straight from one core
+    # node to the other, 18 fF over the trunks' length at 0.5 um spacing.
+    wire(top, "metal3", 0.5, [(shield_x, RING / 2), (shield_x, height + RING / 2)])
+    for end_y in (RING / 2, height + RING / 2):
+        box(top, "metal1", shield_x - 0.25, end_y - 0.25, shield_x + 0.25, end_y + 0.25)
+        via(top, shield_x, end_y, 1, 3)
     wire(top, "metal3", 1.0, [(VBN_TRUNK_X, ARRAY_Y + GATE_Y), (VBN_TRUNK_X, height - 1.0)])
     box(top, "metal2", VSS_TRUNK_X - 1.0, 0.2, VSS_TRUNK_X + 1.0, height + RING - 0.2)
+
+    # VSS RING
+    # TopMetal1 down both ends of the rows and across the bottom and top rows joins every
+    # row bus at both ends, and carries the array current to the port with a few tens of uV.
+    # The port is on the ring, since a port on the Metal2 trunk put every source 0.1 mV up.
+    array_right = ARRAY_X + PITCH_X * (COLUMNS - 1) + UNIT_WIDTH
+    first_row, last_row = ARRAY_Y, ARRAY_Y + PITCH_Y * (ROWS - 1)
+    ring_left = VSS_TRUNK_X - 0.9
+    ring_right = array_right - VSS_STACK_INSET + 0.9
+    for rail_y in (first_row, last_row):
+        box(top, "topmetal1", ring_left, rail_y + VSS_BOTTOM, ring_right, rail_y + VSS_TOP)
+    box(top, "topmetal1", ring_left, first_row + VSS_BOTTOM, ring_left + VSS_RING_WIDTH, height - 1.5)
+    box(top, "topmetal1", ring_right - VSS_RING_WIDTH, first_row + VSS_BOTTOM, ring_right, last_row + VSS_TOP)
 
     # SUBSTRATE RING
     # ptap ring around the block and a tap column between cascodes and switches,
@@ -496,7 +525,7 @@ def draw_unit_array():
         via(top, 0.39, 2.0 + 2.0 * k, 1, 2)
 
     # PORTS
-    label(top, "metal2", "VSS", VSS_TRUNK_X, height - 2.0)
+    label(top, "topmetal1", "VSS", ring_left + VSS_RING_WIDTH / 2, height - 2.5, size=1.6)
     label(top, "metal3", "VBN", VBN_TRUNK_X, height - 1.5)
     label(top, "metal3", "VBC", vbc_x, height - 1.5)
     label(top, "metal3", "CORE_OUT", out_x, height - 1.5)
