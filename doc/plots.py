@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from analysis import AnalysisError  # noqa: E402
 from analysis.ramp import sample_codes  # noqa: E402
 from analysis.table import read_table  # noqa: E402
+from analysis.waveform import window_average  # noqa: E402
 from model.bench import SAMPLES  # noqa: E402
 from model.dac import draw_cells, endpoint_linearity, output_current  # noqa: E402
 from model.record import load  # noqa: E402
@@ -84,17 +85,26 @@ def linearity(spec, run_name, path):
 
 
 def settling(spec, run_name, path):
-    fig, panels = figure(7.0, 3.2, 2)
-    for (name, edge), axes in zip(STEPS, panels):
+    fig, panels = plt.subplots(2, 2, figsize=(7.0, 5.4), dpi=110, sharex=True)
+    for column, (name, edge) in enumerate(STEPS):
+        current, error = panels[0][column], panels[1][column]
         for corner in CORNERS:
             data = read_table(str(folder(spec, "settle", corner) / "settle.dat"), ["time", "iout_ua"])
             keep = (data["time"] >= edge - 20e-9) & (data["time"] <= edge + 300e-9)
-            axes.plot(1e9 * (data["time"][keep] - edge), data["iout_ua"][keep], color=COLOURS[corner], label=corner, linewidth=0.9)
-        axes.set_xlabel("time from the clock edge (ns)")
-        axes.set_ylabel("IOUT (uA)")
-        axes.set_title(f"code {name}", fontsize=8)
-        axes.grid(alpha=0.3)
-    panels[0].legend(fontsize=7)
+            final = window_average(data["time"], data["iout_ua"], edge + RAMP_PERIOD - RAMP_WINDOW, edge + RAMP_PERIOD)
+            after = keep & (data["time"] > edge)
+            time_ns = 1e9 * (data["time"] - edge)
+            current.plot(time_ns[keep], data["iout_ua"][keep], color=COLOURS[corner], label=corner, linewidth=0.9)
+            error.semilogy(time_ns[after], np.abs(data["iout_ua"][after] - final), color=COLOURS[corner], linewidth=0.9)
+        error.axhline(0.5, color="black", linewidth=0.8, linestyle="--")
+        error.set_ylim(1e-3, 500)
+        current.set_ylabel("IOUT (uA)")
+        current.set_title(f"code {name}", fontsize=8)
+        error.set_xlabel("time from the clock edge (ns)")
+        error.set_ylabel("|error| (LSB), band 0.5 LSB")
+        for axes in (current, error):
+            axes.grid(alpha=0.3, which="both")
+    panels[0][0].legend(fontsize=7)
     finish(fig, f"Full-scale steps into 1 kOhm, 100 nF and 5 pF, extracted core\n{run_name}", path)
 
 
