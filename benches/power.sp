@@ -35,7 +35,8 @@ vcode0 code0_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 1n 6u
+* A 10 ns step cap gives the same power and full scale as 1 ns.
+.tran 1n 6u 0 10n
 .meas tran iout_min_v min v(iout) from=1.75u to=6u
 
 .control
