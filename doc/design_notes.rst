@@ -68,6 +68,15 @@ Device probes on the extracted netlist
 Net names before the layout matched
    A first whole-DAC run with the drawn protection block lost every inner net name (``v(xdut.xprot.mid)`` and the rest were unknown). The schematic had just gained the two core-node capacitors that the layout did not yet have, so the match failed and the extracted nets kept Magic's names. Once the capacitors were drawn the names came back.
 
+VSS return of the array
+   The drawn array returned VSS through one 2 um Metal2 bus per row, fed from its left end by a 2 um Metal2 trunk with the port at its top. The capacitance-only extraction that every bench simulates cannot see that drop. We extracted the array with wire resistance (``make vss-return``, ``layout/vss_return.toml``, code 255 with both core nodes at 0.5 V) and read the highest piece of the VSS net. The first layout gave 0.44 mV at all three corners, 0.28 mV on average, which is about 0.4 % of the unit current at a gm/ID of 10. Each row bus now fills the row between the VBN line and the first channel track (8.5 um), and via stacks at both of its ends take it up to a TopMetal1 ring down both sides of the array and across its bottom and top rows. A first try kept the port label on the Metal2 trunk, and every piece of the net still sat 0.1 mV up, because the whole current then crossed the trunk and a single TopVia1 to reach the port. With the port on the ring the highest piece reads 0.086 mV and the average 0.054 mV at every corner, and the array's full-scale current with wire resistance rises from 252.4 to 253.3 uA at slow and from 253.2 to 254.0 uA at typical. ``doc/vss_return.md`` holds the figures of the new layout.
+
+Coupling between the core trunks
+   The CORE_OUT and CORE_DUMP trunks of the array ran side by side in Metal3, 0.5 um apart over the array's height, with 18 fF between the two core nodes. A VSS line in Metal3 now runs between them, tied to the substrate ring at both ends, and the extracted array (``signoff run signoff/unit_array.toml --only drc,lvs,pex``) has 6.8 fF left between the core nodes, from the crossings of the CORE_OUT stubs under the dump trunk.
+
+Time steps of the ripple and power benches
+   Both decks ran with ngspice's default cap on the time step, which is the print step of 1 ns. At typical with ``signoff sim`` (``--samples 0``) a 10 ns cap gave the ripple figures within 3e-5 LSB of the 1 ns run (0.00433 against 0.00435 LSB at code 128, 0.00663 against 0.00665 LSB at code 255) and the same power (0.98392 mW) and full scale (254.51 uA), and the ripple run fell from 6 minutes to under 2. The settle bench keeps its 1 ns cap, because its settling times moved by 0.8 ns at 2 ns and by 7 ns at 5 ns.
+
 Logic flow
 ----------
 
