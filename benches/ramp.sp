@@ -4,6 +4,7 @@ sustain-sink code ramp at 2 MS/s with the logic in the loop
 .param ripple=0
 .param tclk=500n
 .param t0=2.25u
+.param fine_steps=0
 .include ../spice/dac_core.spice
 .include $ROOT/benches/include/logic_io.spice
 .include include/dynamic_rig.spice
@@ -37,12 +38,28 @@ vcode0 code0_source 0 pulse(0 {vdd} {t0-tclk/2+1*tclk} 1n 1n {1*tclk-1n} {2*tclk
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
-.tran 10n 130.3u
+* STEP CONTROL
+* CI runs a 100 ns maximum step with the truncation tolerance set below. fine_steps=1
+* brings back the first cut's 10 ns and trtol of 1 for make ramp-reference. KLU gives the
+* same iterations and currents as the default solver here, with a sixth of its factor time.
+.param max_step={fine_steps ? 10n : 100n}
+.csparam fine_steps={fine_steps}
+.option klu
+.tran {max_step} 130.3u
 .meas tran iout_min_v min v(iout) from=2.25u to=130.25u
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* XSPICE devices make ngspice drop trtol to 1 unless xtrtol is set, and the switch edges then
+* take most of the run. 70 times the configuration's reltol of 1e-4 gives the truncation
+* tolerance of ngspice's defaults (7 times 1e-3), while Newton keeps its tighter reltol.
+if fine_steps > 0
+  set xtrtol=1
+else
+  set xtrtol=70
+end
 
 * The tran card runs once here. Quit ends the batch run before ngspice would start it again,
 * which a co-simulation cannot survive.
