@@ -5,7 +5,7 @@ VDDH ?= 3.6
 JOBS ?= 6
 SPEC_CORNERS := tt,slow,fast
 
-.PHONY: all setup typical corners noise ripple-paths datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths ramp-reference datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
 
 all: rtl
 
@@ -89,6 +89,20 @@ ripple-paths: setup rtl gds
 	signoff sim $(CONFIG) ripple_paths ripple --corner $(SPEC_CORNERS) -j $(JOBS) --out build/ripple_paths || status=1; \
 	$(PYTHON) -m analysis.ripple_paths --runs build/ripple_paths/spec --corners $(SPEC_CORNERS) --out doc/ripple_paths.md || status=1; \
 	exit $$status
+
+# RAMP REFERENCE
+# The ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, outside
+# CI. The table is committed, and the target fails when a code current of the CI deck moves
+# by more than 0.002 LSB from the reference.
+RAMP_REFERENCE_RUN = signoff sim $(CONFIG) ramp --corner tt --samples 0 --at fine_steps=0,1 -j 2 --out build/ramp_reference
+RAMP_REFERENCE_DIR = build/ramp_reference/spec/ramp
+
+ramp-reference: setup rtl gds
+	rm -rf build/ramp_reference
+	$(RAMP_REFERENCE_RUN)
+	$(PYTHON) -m analysis.ramp_reference --short $(RAMP_REFERENCE_DIR)/tt_fine_steps_0.0/ramp.dat \
+	  --reference $(RAMP_REFERENCE_DIR)/tt_fine_steps_1.0/ramp.dat --command "$(RAMP_REFERENCE_RUN)" \
+	  --out doc/ramp_reference.md
 
 # DRAWN CORE
 # One run of layout/core.py writes the GDS of every drawn cell. The GDS is never committed.
