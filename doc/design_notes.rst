@@ -48,6 +48,9 @@ Vectors in the constants plot
 Settling measured at the pin
    The first settling figure, 10 ns, was the current into the IOUT pin, which the 5 pF pad capacitance supplies at once. The sense source now sits in the electrode branch, so the figure is the current that reaches the tissue through the 1 kOhm, and it includes the pad's 5 ns time constant (33 ns).
 
+Ramp held at trtol 1
+   The ramp bench took over 20 minutes per corner in CI, 18 minutes at typical on its own. ngspice sets trtol to 1 in any deck with XSPICE devices unless ``xtrtol`` is set, so with the configuration's reltol of 1e-4 its truncation tolerance was 70 times tighter than ngspice's defaults, and it stepped through the switch edges after each clock in 3 to 10 ps. The deck now sets ``xtrtol`` to 70, a 100 ns maximum step and KLU, and takes under 4 minutes per corner with the same code currents. The section on the ramp's run time below has the trials.
+
 Corners and the drawn core
 --------------------------
 
@@ -130,3 +133,88 @@ Operating points of the agreement sweep
    The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC, with the switch drivers, once per sample: every cell off, each cell alone, and the 256 codes, all with ``alter`` and ``op`` in one ngspice run so that one mismatch draw holds throughout. Every operating point needs gmin stepping. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because the cross-coupled driver latches flip at nearly every step and Newton does not converge from the old state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. With ``.option noopiter`` the plain Newton attempt is skipped, which cut a short test sweep by about a sixth. One sample then takes 9 minutes at fast and 14 to 15 minutes at slow on one core, in a whole run with seven other simulations beside it.
 
 The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL. In the last whole run the difference was 0.006 to 0.007 LSB at slow, 0.032 to 0.033 LSB at fast and 0.037 to 0.038 LSB at typical. At typical and fast it is a smooth bow, largest near code 128, where the transistors' INL sits above the model's, and the model's full-scale current, built from the lone cells, is 0.15 uA above the transistors' in the first typical sample. The model holds each cell's dump-side switch at the 0.5 V of the array run, while CORE_DUMP in the whole DAC rises from about 0.49 V at code 0 to 0.68 V at full scale. We have not checked whether that accounts for the bow.
+
+Ramp run time
+-------------
+
+The ramp bench runs the 256 codes at 2 MS/s through the logic in d_cosim, the switch drivers and the whole DAC into the electrode model, with the unit array and the protection block extracted and the bias block, the drivers and the logic-output buffers as schematics. A CI run has 25 minutes on 8 cores and 160 minutes of summed run time, and the three ramp runs alone took over 20 minutes each. We looked for where the time went on a short copy of the deck and then changed only the step control. Every code still passes through the logic and keeps its full 500 ns period, with the same stimuli, electrode, saved nodes and rows.
+
+Short deck
+   We took the deck that ``signoff sim signoff/sustain_sink.toml ramp --corner tt --samples 0 -j 1 --out build/ramp_tt_before`` wrote for the first cut, stopped its ``.tran`` at 18.3 us after the first 32 codes, and added ``rusage all`` before ``quit``. Each trial changed one thing and ran with ``ngspice -b`` in one to two minutes. We compare the trials by their Newton iterations, because the machine was shared with other runs (load average 7 to 12 on 8 cores). Device evaluation takes 72 % of the run, so the time follows the iterations. KLU changed no count, and the trials from xtrtol 14 on ran with it.
+
+============================================  ==========  ========  ========
+short deck, first 32 codes at tt              iterations  accepted  rejected
+============================================  ==========  ========  ========
+first cut, 10 ns maximum step, trtol 1        20776       6114      1306
+100 ns maximum step                           17867       4555      1301
+xtrtol 7                                      13693       4171      632
+100 ns and xtrtol 7                           10858       2769      608
+100 ns and xtrtol 14                          9661        2418      479
+100 ns and xtrtol 30                          7622        2077      255
+100 ns and xtrtol 70, the CI deck             6702        1843      158
+============================================  ==========  ========  ========
+
+In the first cut each 500 ns clock period held 98 accepted steps in the 5 ns after the rising clock edge, where the register loads and the 19 switch lines move, 25 in the 11 ns around the falling edge, where the codes change, 52 in the rest of the period and 36 rejected steps. In the CI deck these are 28, 12, 11 and 4. On the short deck every trial of the table gave the same code currents as the first cut within 0.00005 LSB, and the same ratings within 0.02 mV.
+
+The other candidates each went on top of the 100 ns step and xtrtol 7.
+
+============================================  ==========  ========  ========
+change on top of 100 ns and xtrtol 7          iterations  accepted  rejected
+============================================  ==========  ========  ========
+none                                          10858       2769      608
+clock and code edges 100 ps instead of 1 ns   12204       3214      800
+clock and code edges 10 ns                    11085       2715      722
+clock fall and code edges 100 ns              10296       2536      615
+no 1 kOhm and 5 fF on clock, reset and codes  10421       2544      594
+no logic-output buffers                       9987        2586      542
+PWL sources in place of bridges and d_cosim   10117       2872      538
+electrode shorted to VDDH                     10858       2769      608
+only IOUT and its current saved               10858       2769      608
+KLU in place of Sparse 1.3                    10858       2769      608
+============================================  ==========  ========  ========
+
+- The code edges start with the clock's falling edge and share its breakpoints. Faster or slower bench edges moved the iterations by 12 % up to 5 % down, so we kept them as they were.
+- The bridges and d_cosim cost 7 % of the iterations and the 19 buffers 8 %, with 76 of the deck's MOS devices. Both are the logic path that the ramp has to run, so they stay.
+- The electrode changes no count, since its 100 nF moves slowly (IOUT falls from 3.3 V to 2.88 V over the run at typical). Saving two vectors instead of 22 changes no count either, and its time stayed within the machine's spread, so we kept every node that the ratings script reads and every accepted point.
+- KLU took 59.9 s of transient time against 83.7 s for Sparse 1.3 when both ran side by side, with the factor time down from 16.3 s to 2.6 s.
+
+Whole runs
+   We ran the whole bench at each corner with ``signoff sim signoff/sustain_sink.toml ramp --corner CORNER --samples 0 -j 1 --out build/ramp_CORNER``, with ``build/ramp_tt_before`` for the first cut and one folder per trial deck. The times are the wall times of the whole command under ``/usr/bin/time``, with other runs on the machine.
+
+========================================  ========  ========  ========
+deck                                      tt        slow      fast
+========================================  ========  ========  ========
+first cut                                 1085 s    not run   not run
+100 ns, xtrtol 7, KLU                     471 s     502 s     not run
+100 ns, xtrtol 70, KLU, the CI deck       236 s     222 s     155 s
+========================================  ========  ========  ========
+
+The first cut wrote 45450 rows (16.4 MB) into ``ramp.dat`` at typical and the CI deck 13488 rows (4.9 MB). These are the figures that the bench printed.
+
+================  ===========  =========  =========  =========
+figure            tt, first    tt, CI     slow, CI   fast, CI
+================  ===========  =========  =========  =========
+iout_min_v        2.8824       2.8824     2.5837     3.1802
+inl_max_lsb       0.078        0.077937   0.03259    0.11119
+dnl_max_lsb       0.036492     0.036338   0.0337     0.058074
+inl_worst_code    136          136        7          136
+dnl_worst_code    248          248        16         248
+fs_ua             254.5        254.5      253.9      255.85
+zero_ua           0.27167      0.27167    0.24815    0.295
+lsb_ua            0.99698      0.99698    0.99473    1.0022
+lv_max_v          1.2          1.2        1.08       1.32
+hv_max_v          2.4854       2.4859     2.2602     2.7116
+hv_max_device     0            0          0          0
+lv_core_max_v     0.75557      0.75556    0.754      0.76448
+ibg_max_v         0.32588      0.32588    0.17612    0.48316
+op_fallbacks      0            0          0          0
+================  ===========  =========  =========  =========
+
+Every row of the ramp is met at each corner. To compare the code currents we sampled both ``ramp.dat`` files at typical with ``sample_codes`` of ``analysis/ramp.py``, over the same 50 ns windows as the rows, and divided the differences by the first cut's endpoint LSB. The largest difference is 0.00010 LSB, at code 255.
+
+The linearity figures moved with the code currents, ``dnl_max_lsb`` the most by 0.00015 LSB. The voltages moved by 0.012 mV or less, apart from ``hv_max_v``, which rose by 0.4 mV. That figure is the gate-to-body voltage of the output shield, reached in the last 50 ns of the run, after the final edge wraps the code from 255 to 0 and while VSH is still recovering from that step at the end of the run.
+
+``minutes`` of the ramp bench went from 40 to 10.
+
+Fine-step reference
+   The 10 ns step and trtol of 1 are out of CI, but a designer may want them back after a change to the circuit. ``make ramp-reference`` runs the deck at typical with ``fine_steps`` at 0 and 1, where 1 brings back the first cut's step control, and writes ``doc/ramp_reference.md``. It fails when a code current of the CI deck is more than 0.002 LSB away from the reference.

@@ -43,7 +43,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
 
-Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the clean-clone run of commit 0d1ca7a and 3024 s (50 minutes) in that of commit 9218a12, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it.
+Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the clean-clone run of commit 0d1ca7a and 3024 s (50 minutes) in that of commit 9218a12, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it. Since then the ramp runs with a 100 ns maximum step and a looser truncation tolerance, and took 155 to 236 s per corner in single `signoff sim` runs (`doc/design_notes.rst`, Ramp run time).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
@@ -69,7 +69,7 @@ bash .ci/run                 # installs the Python packages, builds the RTL mode
 make typical                 # ramp, settle and ripple benches at typical with the logic in the loop
 ```
 
-`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run.
+`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run.
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. The other tools come with the machine image (ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout with its Python module, OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`), and `.ci/run` installs numpy, scipy, matplotlib, pytest and gdstk with pip.
 
