@@ -15,7 +15,7 @@ HEADING = "Written by `make ramp-reference` (analysis/ramp_reference.py) from on
 NOTE = """\
 # Ramp against its fine-step reference
 
-CI runs the ramp bench with a 100 ns maximum step and `xtrtol` at 70. The reference is the same deck with `fine_steps=1`, which brings back the first cut's 10 ns maximum step and the trtol of 1 that ngspice forces on a deck with XSPICE devices. Both run the whole DAC with the unit array and the protection block extracted, the bias block and the switch drivers as schematics, and the logic in the loop through d_cosim.
+CI runs the ramp bench with a 100 ns maximum step and `xtrtol` at 70. The reference is the same deck with `fine_steps=1`, which brings back the first cut's 10 ns maximum step and the trtol of 1 that ngspice forces on a deck with XSPICE devices. Both run the whole DAC with the unit array and the protection block extracted, the bias block, the switch drivers and the logic-output buffers as schematics, and the logic in the loop through d_cosim.
 
 Each code current is the mean over the last 50 ns of its 500 ns period, as in the `ramp_typical` and `ramp_corners` rows. We take the difference of each code's current from the reference's and divide it by the reference's endpoint LSB.
 """

@@ -217,4 +217,4 @@ The linearity figures moved with the code currents, ``dnl_max_lsb`` the most by 
 ``minutes`` of the ramp bench went from 40 to 10.
 
 Fine-step reference
-   The 10 ns step and trtol of 1 are out of CI, but a designer may want them back after a change to the circuit. ``make ramp-reference`` runs the deck at typical with ``fine_steps`` at 0 and 1, where 1 brings back the first cut's step control, and writes ``doc/ramp_reference.md``. It fails when a code current of the CI deck is more than 0.002 LSB away from the reference.
+   The 10 ns step and trtol of 1 are out of CI, but a designer may want them back after a change to the circuit. ``make ramp-reference`` runs the deck at typical with ``fine_steps`` at 0 and 1, where 1 brings back the first cut's step control, and writes ``doc/ramp_reference.md``. It fails when a code current of the CI deck is more than 0.002 LSB away from the reference. The whole target took 461 s on two cores, with the machine less loaded than in the runs above, and gave a largest difference of +0.00010 LSB at code 255. The reference printed the same figures as the first cut, with INL and DNL within 0.000002 LSB.
