@@ -35,6 +35,7 @@ vcode0 code0_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
+.option klu
 * A 10 ns step cap gives the same power and full scale as 1 ns.
 .tran 1n 6u 0 10n
 .meas tran iout_min_v min v(iout) from=1.75u to=6u
@@ -42,6 +43,10 @@ ccode0 code0 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* XSPICE devices make ngspice drop trtol to 1 unless xtrtol is set. 70 times the reltol of 1e-4
+* restores ngspice's default truncation tolerance, as in the ramp bench.
+set xtrtol=70
 
 * The tran card runs once here. Quit ends the batch run before ngspice would start it again,
 * which a co-simulation cannot survive.

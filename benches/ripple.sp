@@ -36,6 +36,7 @@ vcode0 code0_source 0 pwl(0 0 11.5u 0 11.501u {vdd})
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
+.option klu
 * A 10 ns step cap gives the same ripple figures as 1 ns, within 3e-5 LSB, in a quarter of the time.
 .tran 1n 21.1u 0 10n
 .meas tran iout_min_v min v(iout) from=1.75u to=21u
@@ -43,6 +44,10 @@ ccode0 code0 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* XSPICE devices make ngspice drop trtol to 1 unless xtrtol is set. 70 times the reltol of 1e-4
+* restores ngspice's default truncation tolerance, as in the ramp bench.
+set xtrtol=70
 
 * The tran card runs once here. Quit ends the batch run before ngspice would start it again,
 * which a co-simulation cannot survive.

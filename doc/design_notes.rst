@@ -78,7 +78,7 @@ Coupling between the core trunks
    The CORE_OUT and CORE_DUMP trunks of the array ran side by side in Metal3, 0.5 um apart over the array's height, with 18 fF between the two core nodes. A VSS line in Metal3 now runs between them, tied to the substrate ring at both ends, and the extracted array (``signoff run signoff/unit_array.toml --only drc,lvs,pex``) has 6.8 fF left between the core nodes, from the crossings of the CORE_OUT stubs under the dump trunk.
 
 Time steps of the ripple and power benches
-   Both decks ran with ngspice's default cap on the time step, which is the print step of 1 ns. At typical with ``signoff sim`` (``--samples 0``) a 10 ns cap gave the ripple figures within 3e-5 LSB of the 1 ns run (0.00433 against 0.00435 LSB at code 128, 0.00663 against 0.00665 LSB at code 255) and the same power (0.98392 mW) and full scale (254.51 uA), and the ripple run fell from 6 minutes to under 2. The settle bench keeps its 1 ns cap, because its settling times moved by 0.8 ns at 2 ns and by 7 ns at 5 ns.
+   Both decks ran with ngspice's default cap on the time step, which is the print step of 1 ns. At typical with ``signoff sim`` (``--samples 0``) a 10 ns cap gave the ripple figures within 3e-5 LSB of the 1 ns run (0.00433 against 0.00435 LSB at code 128, 0.00663 against 0.00665 LSB at code 255) and the same power (0.98392 mW) and full scale (254.51 uA), and the ripple run fell from 6 minutes to under 2. With the truncation tolerance of the ramp bench (``xtrtol`` of 70) and KLU on top, the ripple run took 25 s and the power run 9 s on a lightly loaded machine, with the same figures to 1e-5 LSB. The settle bench keeps its 1 ns cap and the forced trtol of 1, because its settling times moved by 0.8 ns at a 2 ns cap and by 7 ns at 5 ns, and ``xtrtol`` of 70 with KLU lowered the CORE_OUT peak of the full-scale step by 4 mV for a gain of a quarter of its run time.
 
 Logic flow
 ----------
