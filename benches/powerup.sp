@@ -306,6 +306,88 @@ let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_cor
 setplot const
 destroy all
 
+* FAST VDDH EDGE
+* VDDH steps to its full value in 10 ns while VDD is down, so the VSH and VPC divider has to
+* follow through its capacitors alone. The ratings script reads these two tables once more
+* under the edge prefix. During the edge the electrode charges the IOUT pin's junctions, some
+* 50 uA for 10 ns, so the IOUT figure takes the current from 100 ns after the edge, when the
+* 5 ns pad time constant has long passed. The case line prints both.
+alterparam vdd_on = 0
+alterparam iref_on = 1
+alterparam tramp = 10n
+alterparam tvddh = 1u
+reset
+tran 0.5n 4u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup6.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+let edge_iout = vecmax(abs(iout_ua))
+let run_iout = vecmax(abs(iout_ua)*(time ge 1.11e-6))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 6: order 0 iref 1 ramp 10n: iout $&edge_iout uA in the edge and $&run_iout uA from 100 ns after it, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
+alterparam vdd_on = 0
+alterparam iref_on = 0
+alterparam tramp = 10n
+alterparam tvddh = 1u
+reset
+tran 0.5n 4u
+let iout_ua = i(vsense)*1e6
+let ivdd_ua = i(vvdd)*1e6
+let iout = v(iout)
+let vddh = v(vddh)
+let vdd = v(vdd)
+let vddf = v(xdut.vddf)
+let core_out = v(xdut.core_out)
+let core_dump = v(xdut.core_dump)
+let mid = v(xdut.xprot.mid)
+let dmid = v(xdut.xprot.dmid)
+let vgh = v(xdut.xprot.vgh)
+let vsh = v(xdut.xprot.vsh)
+let vpm = v(xdut.xprot.vpm)
+let vpc = v(xdut.xprot.vpc)
+let pc = v(xdut.xprot.pc)
+let ibm = v(xdut.xprot.ibm)
+let ibg = v(xdut.ibg)
+let hr = v(xdut.xprot.hr)
+let vbn = v(xdut.vbn)
+let vbc = v(xdut.vbc)
+wrdata powerup7.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+let edge_iout = vecmax(abs(iout_ua))
+let run_iout = vecmax(abs(iout_ua)*(time ge 1.11e-6))
+let run_ivdd = vecmax(ivdd_ua)
+let run_core = vecmax(core_out)*(vecmax(core_out) ge vecmax(core_dump)) + vecmax(core_dump)*(vecmax(core_dump) gt vecmax(core_out))
+echo "case 7: order 0 iref 0 ramp 10n: iout $&edge_iout uA in the edge and $&run_iout uA from 100 ns after it, into VDD $&run_ivdd uA, core $&run_core V"
+let const.iout_peak[0] = const.iout_peak*(const.iout_peak ge run_iout) + run_iout*(run_iout gt const.iout_peak)
+let const.ivdd_peak[0] = const.ivdd_peak*(const.ivdd_peak ge run_ivdd) + run_ivdd*(run_ivdd gt const.ivdd_peak)
+let const.core_peak[0] = const.core_peak*(const.core_peak ge run_core) + run_core*(run_core gt const.core_peak)
+setplot const
+destroy all
+
 * FIGURES
 echo "iout_max_ua = $&iout_peak"
 echo "ivdd_max_ua = $&ivdd_peak"
