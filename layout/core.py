@@ -513,6 +513,14 @@ CORE_CAP_X = 11.19  # centre of the output stack's CORE_OUT bus
 CORE_CAP_Y = -4.25  # MIM top edge, level with the bottom of that bus
 VIA_PAD = 0.8       # via pads on the stacks and bias lines, two by two cuts
 
+# DIVIDER CAPACITORS
+# Width and length of the MIM across each unit of the rhigh string, as in spice/protection.spice.
+# xcs1 sits where the old VSH capacitor was, and the other three stand in one column beside it.
+DIVIDER_CAPS = {"xcs1": (32.0, 46.975), "xcs2": (28.0, 24.145), "xcs3": (28.0, 24.525), "xcs4": (28.0, 23.7)}
+DIVIDER_X = 67.0
+DIVIDER_Y = 25.6
+DIVIDER_GAP = 5.0   # between MIMs of the column, room for the via stack that joins them
+
 
 def fingers(cell, device, x, y, up_to, down_to, strip=0.6, bar_left=0.0, bar_right=0.0):
     """Place a MOS PCell with its activ corner at (x, y), odd strips to up_to, even ones to down_to.
@@ -601,6 +609,26 @@ def core_cap():
     box(cell, "metal5", x0 - 2.4, -17.5, x0, -16.5)
     via(cell, x0 - 1.6, -17.0, 2, 5, 1.6, VIA_PAD)
     return cell
+
+
+def top_via(cell, x, y, lower=5):
+    """TopVia1 on a 1 um Metal5 pad, under a TopMetal1 pad, with the stack down to metal index lower."""
+    via(cell, x, y, lower, 5, 1.0)
+    cuts(cell, "topvia1", x - 0.5, y - 0.5, x + 0.5, y + 0.5, margin=0.29)
+    box(cell, "topmetal1", x - 0.85, y - 0.85, x + 0.85, y + 0.85)
+
+
+def divider_column():
+    """Corners of the column MIMs from the bottom, and the heights of the stacks in its two gaps."""
+    corners, y = {}, DIVIDER_Y
+    for name in ("xcs4", "xcs3", "xcs2"):
+        corners[name] = (DIVIDER_X, y)
+        y += DIVIDER_CAPS[name][1] + DIVIDER_GAP
+    gaps = {
+        "vs3": corners["xcs3"][1] - DIVIDER_GAP / 2,
+        "vpc": corners["xcs2"][1] - DIVIDER_GAP / 2,
+    }
+    return corners, gaps
 
 
 def draw_protection():
@@ -730,20 +758,24 @@ def draw_protection():
     for left, right in zip(pads[1::2], pads[2::2]):
         box(top, "metal1", left - 0.23, pad_y - 0.15, right + 0.23, pad_y + 0.15)
     ends = {
-        "vgh": pads[0], "vss": (pads[1] + pads[2]) / 2, "vpc": (pads[5] + pads[6]) / 2,
-        "vsh": (pads[7] + pads[8]) / 2, "vddh": pads[9],
+        "vgh": pads[0], "vss": (pads[1] + pads[2]) / 2, "vs3": (pads[3] + pads[4]) / 2,
+        "vpc": (pads[5] + pads[6]) / 2, "vsh": (pads[7] + pads[8]) / 2, "vddh": pads[9],
     }
     for x in ends.values():
         via(top, x, pad_y, 1, 3, VIA_PAD)
 
     # BIAS CHANNEL
-    # One Metal4 track per net between the hv ring and the top row, reached by Metal3 drops
-    tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vpc": 31.6}
+    # One Metal4 track per net between the hv ring and the top row, reached by Metal3 drops.
+    # VPC and vs3 run on to the two stacks of the capacitor column, up its left and right sides.
+    column, gaps = divider_column()
+    vpc_x, vs3_x = DIVIDER_X - 1.1, DIVIDER_X + DIVIDER_CAPS["xcs4"][0] + 1.2
+    tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vpc": 31.6, "vs3": 32.6}
     for net, xs, drops in (
         ("vddh", (ends["vddh"], 45.0), [(ends["vddh"], pad_y)]),
         ("vgh", (ends["vgh"], 58.6), [(ends["vgh"], pad_y), (58.6, 32.4), (vgh_x, cascode["bar"][2])]),
         ("vsh", (ends["vsh"], 36.3), [(ends["vsh"], pad_y), (36.3, TOP_Y - 0.65), (vsh_x, shield["bar"][2])]),
-        ("vpc", (ends["vpc"], 62.4), [(ends["vpc"], pad_y), (62.4, TOP_Y - 0.65)]),
+        ("vpc", (ends["vpc"], vpc_x), [(ends["vpc"], pad_y), (62.4, TOP_Y - 0.65), (vpc_x, gaps["vpc"])]),
+        ("vs3", (ends["vs3"], vs3_x), [(ends["vs3"], pad_y), (vs3_x, gaps["vs3"])]),
     ):
         y = tracks[net]
         wire(top, "metal4", 0.6, [(xs[0], y), (xs[1], y)])
@@ -756,11 +788,14 @@ def draw_protection():
     via(top, -4.6, 28.5, 1, 2, VIA_PAD)
 
     # CAPACITORS
-    # The top plate (TopMetal1) is the first terminal: VGH on cap_vgh, VDDH on cap_vsh.
+    # The top plate (TopMetal1) is the first terminal: VGH on cap_vgh, and on each divider
+    # capacitor the upper node of its rhigh unit.
     cap_vgh = pcell("cmim", w="36u", l="36u")
-    cap_vsh = pcell("cmim", w="26u", l="26u")
     place(top, cap_vgh, -19.0, CAP_Y)
-    place(top, cap_vsh, 30.0, 50.0)
+    corners = dict(column, xcs1=(30.0, 50.0))
+    for name, (x, y) in corners.items():
+        w, l = DIVIDER_CAPS[name]
+        place(top, pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x, y)
 
     box(top, "metal5", ends["vss"] - 0.6, CAP_Y - 2.4, ends["vss"] + 0.6, CAP_Y - 0.5)
     via(top, ends["vss"], CAP_Y - 1.8, 3, 5, VIA_PAD)
@@ -771,15 +806,43 @@ def draw_protection():
     via(top, vgh_x, CAP_Y + 17.0, 3, 5, 1.0)
     cuts(top, "topvia1", vgh_x - 0.5, CAP_Y + 16.5, vgh_x + 0.5, CAP_Y + 17.5, margin=0.29)
 
+    # VDDH AND VSH ON XCS1
     wire(top, "metal3", 0.8, [(vsh_x, tracks["vsh"]), (vsh_x, 51.75)])
     box(top, "metal5", 25.9, 51.0, 29.5, 52.5)
     via(top, vsh_x, 51.75, 3, 5, VIA_PAD)
 
-    box(top, "topmetal1", 55.0, 60.0, 64.9, 62.0)
-    via(top, 63.7, 61.0, 3, 5, 1.0)
-    cuts(top, "topvia1", 63.2, 60.5, 64.2, 61.5, margin=0.29)
+    box(top, "topmetal1", 55.0, 60.0, 64.55, 62.0)
+    top_via(top, 63.7, 61.0, lower=3)
     wire(top, "metal3", 0.8, [(63.7, 61.0), (63.7, 46.5)])
     via(top, 63.7, 46.5, 1, 3, VIA_PAD)
+
+    # COLUMN LINKS
+    # Each link joins the upper MIM's bottom plate (a Metal5 tab) to the lower MIM's top plate
+    # (a TopMetal1 strap) through one TopVia1, outside both MIMs. The strap overlaps the top
+    # plate by 3 um each way, since a corner overlap leaves a neck under the 1.64 um TM1 width.
+    x0, x1 = DIVIDER_X, DIVIDER_X + DIVIDER_CAPS["xcs4"][0]
+    vsh_y = 90.0
+    box(top, "metal5", 62.0, vsh_y - 0.5, 65.15, vsh_y + 0.5)
+    top_via(top, 64.65, vsh_y)
+    box(top, "topmetal1", 63.8, vsh_y - 0.85, x0 + 1.0, vsh_y + 0.85)
+
+    y = gaps["vpc"]
+    top_via(top, vpc_x, y, lower=3)
+    box(top, "metal5", vpc_x - 0.5, y - 0.5, x0 + 0.5, column["xcs2"][1] - 0.1)
+    box(top, "topmetal1", vpc_x - 0.85, y - DIVIDER_GAP / 2 - 3.0, x0 + 3.0, y + 0.85)
+
+    y = gaps["vs3"]
+    top_via(top, vs3_x, y, lower=3)
+    box(top, "metal5", x1 - 0.5, y - 0.5, vs3_x + 0.5, column["xcs3"][1] - 0.1)
+    box(top, "topmetal1", x1 - 3.0, y - DIVIDER_GAP / 2 - 3.0, vs3_x + 0.85, y + 0.85)
+
+    # VSS TO XCS4
+    # From the bottom plate of the lowest MIM to the right side of the hv ring
+    vss_y = DIVIDER_Y - 2.0
+    box(top, "metal5", vpc_x - 0.4, vss_y - 0.4, x0 + 0.5, DIVIDER_Y - 0.1)
+    via(top, vpc_x, vss_y, 3, 5, VIA_PAD)
+    wire(top, "metal3", 0.8, [(vpc_x, vss_y), (dump_x + 1.7, vss_y)])
+    via(top, dump_x + 1.7, vss_y, 1, 3, VIA_PAD)
 
     # PORTS
     label(top, "metal2", "IOUT", 11.2, 25.75)
