@@ -309,8 +309,8 @@ destroy all
 * FAST VDDH EDGE
 * VDDH steps to its full value in 10 ns while VDD is down, so the VSH and VPC divider has to
 * follow through its capacitors alone. The ratings script reads these two tables once more
-* under the edge prefix. During the edge the electrode charges the IOUT pin's junctions, some
-* 50 uA for 10 ns, so the IOUT figure takes the current from 100 ns after the edge, when the
+* under the edge prefix. During the edge the electrode charges the IOUT pin's junctions, up to
+* 51 uA for 10 ns, so the IOUT figure takes the current from 100 ns after the edge, when the
 * 5 ns pad time constant has long passed. The case line prints both.
 alterparam vdd_on = 0
 alterparam iref_on = 1

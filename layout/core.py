@@ -515,7 +515,7 @@ VIA_PAD = 0.8       # via pads on the stacks and bias lines, two by two cuts
 
 # DIVIDER CAPACITORS
 # Width and length of the MIM across each unit of the rhigh string, as in spice/protection.spice.
-# xcs1 sits where the old VSH capacitor was, and the other three stand in one column beside it.
+# xcs1 sits above the IBG pair and the mirror, and the other three stand in one column at the right edge.
 DIVIDER_CAPS = {"xcs1": (32.0, 46.975), "xcs2": (28.0, 24.145), "xcs3": (28.0, 24.525), "xcs4": (28.0, 23.7)}
 DIVIDER_X = 67.0
 DIVIDER_Y = 25.6
@@ -837,7 +837,6 @@ def draw_protection():
     box(top, "topmetal1", x1 - 3.0, y - DIVIDER_GAP / 2 - 3.0, vs3_x + 0.85, y + 0.85)
 
     # VSS TO XCS4
-    # From the bottom plate of the lowest MIM to the right side of the hv ring
     vss_y = DIVIDER_Y - 2.0
     box(top, "metal5", vpc_x - 0.4, vss_y - 0.4, x0 + 0.5, DIVIDER_Y - 0.1)
     via(top, vpc_x, vss_y, 3, 5, VIA_PAD)

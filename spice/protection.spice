@@ -61,8 +61,8 @@ xrs4 vs3 VSS VSS rhigh w=0.5u l=30u b=9
 * 10 ns VDDH edge with VDD down. Each MIM is the one below it plus four times the charge that
 * its lower node's loads draw per volt of the edge, measured on the extracted block with the
 * taps held at their shares of VDDH. The top plate is the upper node.
-xcs1 VDDH VSH cap_cmim w=32u l=46.975u                      $ xcs2 plus 1.24 pF: the three shield gates to body, rhigh ends and wiring
-xcs2 VSH VPC cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF: the xpc gate pulls VPC toward VDDH a little harder than VSS holds it
-xcs3 VPC vs3 cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF: rhigh ends and wiring on vs3
+xcs1 VDDH VSH cap_cmim w=32u l=46.975u                      $ xcs2 plus 1.24 pF for the three shield gates, rhigh ends and wiring on VSH
+xcs2 VSH VPC cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF, since the xpc gate pulls VPC toward VDDH harder than its other loads hold it
+xcs3 VPC vs3 cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF for the rhigh ends and wiring on vs3
 xcs4 vs3 VSS cap_cmim w=28u l=23.7u                         $ 1.0 pF, the base of the string
 .ends protection
