@@ -23,7 +23,7 @@ Pins
    * - VDDH
      - supply
      - 3.0 to 3.6 V, the electrode's return
-     - rises in 100 ns or more from 0 V while VDD is down
+     - may come up before VDD, simulated with edges from 0 V of 10 ns to 10 us
    * - VDD, VSS
      - core supply, ground
      - 1.08 to 1.32 V
@@ -80,10 +80,6 @@ Operating conditions
      -
      -
      - 50 mV
-   * - VDDH rise time from 0 V with VDD down
-     - 100 ns
-     -
-     -
 
 The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI, and every row held there (``corners/crossings.md``).
 
@@ -94,7 +90,7 @@ The register takes CODE at each rising CLK edge. The decoder turns on unary cell
 
 While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
 
-With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply comes up. Neither supply order pushes more than 1 uA into VDD.
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply comes up. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps up in 10 ns with VDD down, and every hv device stays within the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns, and 100 ns later IOUT carries less than 0.1 uA.
 
 Results
 -------
@@ -203,7 +199,7 @@ Layout
      - 208.5 um by 147.2 um
      - ``unit_array_layout.png``
    * - protection
-     - 84.9 um by 129.5 um
+     - 117.1 um by 129.5 um
      - ``protection_layout.png``
 
 .. image:: unit_array_layout.png
@@ -241,5 +237,7 @@ What was not run
 - The bias block, the switch drivers and the logic are schematics and RTL in every whole-DAC bench. Only the unit array and the protection block are drawn.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
+- The results table, the curves and the planted faults come from the whole run of commit 0d1ca7a, before the divider capacitors went into the protection block, so ``powerup_edge_hv_rating`` is not in the table yet. After the change we ran ``powerup`` at every corner and ``core_node``, ``zero_code`` and ``compliance`` at fast on the extracted block, and ``signoff run`` on the protection block's own configuration. ``doc/design_notes.rst`` has those figures.
+- VDDH edges faster than 10 ns were not simulated.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.
 - The whole CI run took 48 and 50 minutes on 8 cores in the last two clean-clone runs, over the specification's aim of 30 minutes.

@@ -56,6 +56,60 @@ The notes below come from the work on the corners, the mismatch rows and the dra
 hv devices with VDD down
    The power-up bench read 3.60 V at fast against the kit's 3.0 V. With VDD down, IBG stops, the mirror diode lets VSH rise to about VDDH - 0.2 V, and the 1 MOhm pulls VGH to 0 V. Three devices were then over the limit in ``signoff sim signoff/sustain_sink.toml powerup --corner fast``: the VGH mirror output from drain to source (3.55 to 3.60 V), both shields from gate to body (3.34 to 3.40 V) and the IBG cascode from gate to drain (3.34 V). We now take the shield gate VSH and a new mirror cascode gate VPC from a string of four equal rhigh units on VDDH (1 uA at 3.6 V), at 0.75 VDDH and 0.5 VDDH. The string needs no current from anywhere else, so it holds while VDD is down. A PMOS cascode on VPC now splits VDDH with the mirror output, and an hv shield on VSH takes the rest of VDDH above the IBG cascode. In the same run the largest hv figure is 2.73 V, the shields' gate to body, and no other power-up row moved past its limit (IOUT current at most 1.5 uA, current into VDD at most 4 nA).
 
+Divider for a fast VDDH edge
+   The review of the changed block (case F1) stepped VDDH from 0 V to 3.6 V in 10 ns with VDD down and found 3.12 V across the mirror cascode ``xpc``. Only the top unit of the rhigh string had a capacitor, so nothing held VPC but its loads. The gate of ``xpc`` couples VPC toward VDDH, VPC runs ahead of its share, ``xpc`` stays off, and its source follows VDDH through the well junction while the 2 pF holds VGH near 0 V. We added the edge to the ``powerup`` bench as cases 6 and 7 (IREF present and absent) and gave it the row ``powerup_edge_hv_rating`` at VDDH 3.6 V. Before the change the edge read as follows.
+
+   ===========================  =========  ======================  =================  ==========  ==========
+   run                          corner     block                   largest hv figure  VSH share   VPC share
+   ===========================  =========  ======================  =================  ==========  ==========
+   one-off, case 6              slow       schematic               3.10 V, ``xpc``    0.767       0.619
+   ``powerup --at vddh=3.6``    slow       extracted               2.86 V, ``xpc``    0.737       0.599
+   ``powerup --at vddh=3.6``    typical    extracted               2.83 V, ``xpc``    0.717       0.594
+   ===========================  =========  ======================  =================  ==========  ==========
+
+   The shares are VSH and VPC over VDDH at the end of the edge. The one-off run is case 6 of the deck that ``signoff sim`` wrote for the slow corner at VDDH 3.6 V, with the schematic protection block of commit 8c53642 in place of the extracted one. The other two are ``signoff sim signoff/sustain_sink.toml powerup --corner CORNER --samples 0 -j 1 --at vddh=3.6`` on the block as it was, 626 s at slow and 599 s at typical. The drawn block met 3.0 V only through its wiring capacitance.
+
+   We now put a MIM across each unit. To size them we took the four string MIMs out of the extracted block, held VSH, VPC and the lowest tap vs3 at 0.75, 0.5 and 0.25 of VDDH with ideal sources, ran case 6 once at each corner, and integrated the charge that each source gave its node. At the end of the edge the charges were these.
+
+   ======  =======  =======  =======  ===================================================================
+   node    typical  slow     fast     split at typical
+   ======  =======  =======  =======  ===================================================================
+   VSH     1119 fC  1111 fC  1129 fC  shield gates 838 fC, wiring and MIM bottom plates 202 fC, rhigh 79 fC
+   VPC     -14 fC   -13 fC   -15 fC   ``xpc`` gate -89 fC, wiring and bottom plate 23 fC, rhigh 52 fC
+   vs3     31 fC    31 fC    31 fC    rhigh 26 fC, wiring and bottom plate 5 fC
+   ======  =======  =======  =======  ===================================================================
+
+   The wiring part comes from the extracted coupling capacitors and the node voltages of the same run, and the rhigh part from a one-off run of one rhigh unit, which holds 29 fF to its body. The shield gates of ``xsh``, ``xdsh`` and ``xibs`` act as about 310 fF to VSS over their 330 um2. That is a fifth of their oxide capacitance at the kit's 7.4 nm, since their channels are off and the gates see the body through its depletion layer. The ``xpc`` gate acts as 49 fF to VDDH. Each MIM of a compensated string must equal the one below it plus four times its lower node's charge per volt of the edge. With ``xcs4`` at 1.00 pF that gives 1.03 pF for ``xcs3``, 1.02 pF for ``xcs2`` and 2.26 pF for ``xcs1``, as drawn.
+
+   Four equal MIMs of 1.02 pF, which leave the loads out, hold VSH at 0.594 and VPC at 0.402 of VDDH at the end of the edge at slow, in a one-off run of case 6 on the extracted block with the four MIM sizes set to 26 um by 26 um. With the loads counted the shares are 0.750 and 0.500 at typical, 0.760 and 0.506 at slow and 0.738 and 0.493 at fast, where the MIMs are 10 % above or below typical and the loads are not. The lagging taps of the equal string read only 2.58 V, the shields' gate to body, so that string would also have met the row. We kept the compensated one because it puts the taps where the DC design has them at any edge rate, whatever the corner does to the loads.
+
+   With the capacitors, ``signoff sim signoff/sustain_sink.toml powerup --corner CORNER --samples 0 -j 1 --out build/pu_CORNER`` on the extracted block gives these figures for the edge at VDDH 3.6 V, IREF present or absent alike.
+
+   =========  ====================  ==================  ==================  ==========  ================
+   corner     largest hv figure     ``xpc`` largest     VSH largest error   VPC error   bench run time
+   =========  ====================  ==================  ==================  ==========  ================
+   typical    2.73 V, ``xsh`` VGB   2.67 V              -32 mV              19 mV       1179 s
+   slow       2.76 V, ``xsh`` VGB   2.76 V              64 mV               39 mV       1193 s
+   fast       2.70 V, ``xsh`` VGB   2.55 V              -58 mV              -33 mV      705 s
+   =========  ====================  ==================  ==================  ==========  ================
+
+   The run times cover both VDDH settings of the bench at typical and slow and one at fast, where the corner's VDDH is already 3.6 V. The other power-up rows stay met over the three corners, with IOUT current at most 2.66 uA, current into VDD at most 0.010 uA, the core node at most 0.84 V, the highest lv terminal at 1.32 V and ``powerup_hv_rating`` at most 2.71 V. The block grew from 84.9 um to 117.1 um wide.
+
+   The three static benches that read the protection block did not move. We ran each at fast with ``signoff sim signoff/sustain_sink.toml BENCH --corner fast --samples 0 -j 1``, and once more with a copy of the configuration that points at the schematics and layout of commit 8c53642.
+
+   ==============  ==================================================  ===============================  ===============================  ==========
+   bench           figure                                              before                           after                            run time
+   ==============  ==================================================  ===============================  ===============================  ==========
+   ``core_node``   highest core node, ``static_dnl``, hv figure        0.76415 V, 0.034421 LSB, 2.70 V  0.76415 V, 0.034422 LSB, 2.70 V   237 s
+   ``zero_code``   IOUT at code 0 and 85 C                             0.29502 uA                       0.29502 uA                       7 s
+   ``compliance``  full-scale change at VDDH 3.6 V and 3.0 V           0.018832, 0.0049597 LSB          0.018832, 0.0049584 LSB          46 s
+   ==============  ==================================================  ===============================  ===============================  ==========
+
+   Every other figure that these benches print reads the same to the digits that ``signoff sim`` shows. The run times are those of the runs after the change.
+
+IOUT current during the fast edge
+   The first run of the 10 ns edge read 48.6 uA at typical and 50.3 uA at slow for ``powerup_iout`` against 5 uA. The current flows only while the electrode charges the IOUT pin's junctions, about 0.14 pF going by 50 uA for 10 ns over 3.6 V, and the same pin reads close to 0.4 uA in the 1 us ramps. It is no conduction path, so the edge cases give that row the IOUT current from 100 ns after the edge, 0.013 to 0.030 uA over the corners. Each case line prints the current during the edge beside it, 41 to 51 uA.
+
 Shield gate to body at full scale
    The hv rows of the first cut read 2.92 to 2.93 V against 3.0 V at fast with VDDH at 3.6 V. The device was the output shield (and its dump twin), and the terminal pair was gate to body, because VSH sat one mirror VSG below VDDH while the body is VSS. With VSH at 0.75 VDDH that pair reads 2.70 V at every corner with VDDH at 3.6 V. The lower shield gate moves more of the electrode swing onto the shield. In a one-off operating point of the whole core outside the benches, at fast and full scale with IOUT at 3.6 V, the shield now carries 1.96 V and the cascode 1.17 V. The stack's ionisation current reads 0.016 uA at slow against 0.02 uA (``protection_core`` on the drawn block). Raising VSH would move voltage back onto the cascode but give up the gate-to-body margin, so we kept 0.75.
 
@@ -67,6 +121,9 @@ Device probes on the extracted netlist
 
 Net names before the layout matched
    A first whole-DAC run with the drawn protection block lost every inner net name (``v(xdut.xprot.mid)`` and the rest were unknown). The schematic had just gained the two core-node capacitors that the layout did not yet have, so the match failed and the extracted nets kept Magic's names. Once the capacitors were drawn the names came back.
+
+TopMetal1 neck at the divider links
+   The first drawing of the divider column failed DRC in ``signoff run -j 2 signoff/protection.toml`` with four TM1.a and one TM1.b errors. Each link strap met its MIM's TopMetal1 only at a corner, 0.86 um by 0.49 um, and KLayout measured the neck across that corner at 0.99 um against 1.64 um. The kit's cmim PCell also insets its TopMetal1 by 0.1 to 0.4 um depending on the size, so one strap came 1.50 um from the next MIM's top plate. The straps now overlap the top plate by 3 um each way and the column gap is 5 um, and the block passes.
 
 Logic flow
 ----------

@@ -39,7 +39,7 @@ Serious cases
      - VDDH up with VDD down and IREF present. The VGH mirror could turn the cascodes fully on and pull current from the electrode into the dead VDD rail.
      - serious
      - The IBG cascode is gated from VDDF, so IBG stops when VDD is down, and VGH has a 1 MOhm kit resistor to VSS.
-     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows. The hv rating row, missed in the first cut, is met since case C1 below.
+     - ``powerup`` bench, both supply orders, IREF on and off, 1 us and 10 us ramps, and a 10 ns VDDH edge with VDD down. Rows ``powerup_iout``, ``powerup_vdd_current``, ``powerup_core`` and the power-up rating rows. The hv rating row, missed in the first cut, is met since case C1 below, and ``powerup_edge_hv_rating`` holds the edge since case F1.
    * - R6
      - 50 mV at 1 MHz on VDD reaches IOUT through switch-gate charge, clamp capacitance and a VDD-gated replica. The plan's paths added to about 0.14 LSB against 0.1.
      - serious
@@ -185,7 +185,7 @@ A reviewer who had only the specification and the changed block, with the failin
    * - F1
      - VDD at 0 V and VDDH switched from 0 to 3.6 V in 10 ns. The mirror cascode's source follows VDDH through the well junctions while VGH is held by its 2 pF, so the cascode carries 3.12 V drain to source for 5 ns at ss and -20 C. A 30 ns edge gives 3.00 V, a 100 ns edge 2.81 V.
      - minor
-     - No change. We state a VDDH rise time of at least 100 ns from 0 V to 3.6 V as an operating condition. The ``powerup`` bench ramps VDDH in 1 us and 10 us.
+     - A MIM across each unit of the rhigh string, sized for the charge that the shield gates, the ``xpc`` gate, the wiring and the rhigh bodies draw from the taps, makes the string a compensated divider, and the rise-time condition is gone. ``powerup`` now steps VDDH to 3.6 V in 10 ns with VDD down, IREF present and absent, and ``powerup_edge_hv_rating`` holds the largest hv figure of that edge to 3.0 V at VDDH 3.6 V at every corner. On the extracted block it reads 2.73 V at typical, 2.76 V at slow and 2.70 V at fast, against 2.83 V and 2.86 V at typical and slow before the change. ``doc/design_notes.rst`` has the runs.
    * - F2
      - ff, -20 C, VDD 1.08 V, VDDH 3.0 V, full scale. CORE_OUT sits at 0.443 to 0.448 V, just under the 0.45 V of the plan's operating-point table.
      - observation

@@ -24,7 +24,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | unit_array | spice/unit_array.spice | 15 unary 16 uA cells of four 4 uA units each, binary 8, 4, 2 and 1 uA cells from the same unit, lv cascodes, switch pairs, a ring of dummies (drawn) |
 | cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF |
 | switch_driver | spice/switch_driver.spice | cross-coupled NAND driver with a high crossing, one per cell |
-| protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH that sets VSH and the mirror cascode gate (drawn) |
+| protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH with a MIM across each unit that sets VSH and the mirror cascode gate (drawn) |
 | dac_core | spice/dac_core.spice | wiring only |
 | sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser |
 
@@ -49,16 +49,16 @@ We also ran each block's shortest benches once at the crossings of the specifica
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
-VDDH must take at least 100 ns to rise from 0 V to 3.6 V while VDD is down. A 10 ns edge puts 3.1 V across the mirror cascode for a few nanoseconds (see `doc/design_review.rst`, case F1).
+VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge with VDD down (`doc/design_review.rst`, case F1). The `powerup` bench steps VDDH to 3.6 V in 10 ns with VDD down, and the row `powerup_edge_hv_rating` holds the largest hv figure of that edge to 3.0 V. The capacitors and that row came after the clean-clone run of commit 0d1ca7a, and `doc/design_notes.rst` gives their figures and the runs behind them. Edges faster than 10 ns were not simulated.
 
 ## Layout
 
-One gdstk script, `layout/core.py`, draws both cells from the kit's PCells and writes their GDS to `build/layout/`. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The pictures come from `make plots`.
+One gdstk script, `layout/core.py`, draws both cells from the kit's PCells and writes their GDS to `build/layout/`. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The pictures come from `make plots`.
 
 | cell | size | picture |
 |---|---|---|
 | unit_array | 208.5 um by 147.2 um | `doc/unit_array_layout.png` |
-| protection | 84.9 um by 129.5 um | `doc/protection_layout.png` |
+| protection | 117.1 um by 129.5 um | `doc/protection_layout.png` |
 
 ## Using it
 
