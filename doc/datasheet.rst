@@ -90,7 +90,7 @@ The register takes CODE at each rising CLK edge. The decoder turns on unary cell
 
 While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
 
-With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply comes up. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps up in 10 ns with VDD down, and every hv device stays within the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns, and 100 ns later IOUT carries less than 0.1 uA.
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps up in 10 ns with VDD down, and every hv device stays within the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns, and 100 ns later IOUT carries less than 0.1 uA.
 
 Results
 -------
