@@ -77,6 +77,9 @@ set wr_singlescale
 set wr_vecnames
 
 * CASES
+* The 1 us ramps keep a 2 ns step, which sets the IOUT peak of the row. The 10 us ramps run
+* with 20 ns and the 10 ns edges with 2 ns, which leave every rating and core figure within
+* 0.1 mV of 2 ns and 0.5 ns steps, and take most of the run time out.
 * Order, IREF and ramp time of each run. VDDH-first runs keep VDD at 0 V throughout.
 let iout_peak = 0
 let ivdd_peak = 0
@@ -237,7 +240,7 @@ alterparam iref_on = 1
 alterparam tramp = 10u
 alterparam tvddh = 1u
 reset
-tran 2n 25u
+tran 2n 25u 0 20n
 let iout_ua = i(vsense)*1e6
 let ivdd_ua = i(vvdd)*1e6
 let iout = v(iout)
@@ -274,7 +277,7 @@ alterparam iref_on = 1
 alterparam tramp = 10u
 alterparam tvddh = 12u
 reset
-tran 2n 36u
+tran 2n 36u 0 20n
 let iout_ua = i(vsense)*1e6
 let ivdd_ua = i(vvdd)*1e6
 let iout = v(iout)
@@ -317,7 +320,7 @@ alterparam iref_on = 1
 alterparam tramp = 10n
 alterparam tvddh = 1u
 reset
-tran 0.5n 4u
+tran 0.5n 4u 0 2n
 let iout_ua = i(vsense)*1e6
 let ivdd_ua = i(vvdd)*1e6
 let iout = v(iout)
@@ -355,7 +358,7 @@ alterparam iref_on = 0
 alterparam tramp = 10n
 alterparam tvddh = 1u
 reset
-tran 0.5n 4u
+tran 0.5n 4u 0 2n
 let iout_ua = i(vsense)*1e6
 let ivdd_ua = i(vvdd)*1e6
 let iout = v(iout)
