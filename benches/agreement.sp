@@ -1,82 +1,69 @@
-sustain-sink agreement run, each cell alone and all 256 codes in one mismatch sample
+sustain-sink agreement staircase, every cell off, each cell alone and all 256 codes in one transient of one mismatch sample
 * ELECTRODE SIDE
 * IOUT is held at VDDH, as in the model's protection run.
 vout out 0 {vddh}
 vsense out iout 0
 
-.save i(vsense) v(vdd) v(xdut.core_out)
+* STAIRCASE
+* The control sources come from model/staircase.py. Step k starts at k hold, and each
+* control that changes there takes one edge through the rig's 1 kOhm.
+.param steps=276
+.csparam steps={steps}
 
-* Every operating point of the whole DAC needs gmin stepping, so the plain Newton attempt
-* that ngspice makes first is skipped. It never converged here and cost a sixth of the run.
+* Each step is sampled at its last time point. VDDF recovers from the drivers' switching charge
+* through 40 kOhm and 60 pF, about 3 us at slow, and IOUT follows it. In one-off runs of this
+* deck at slow with 20 us holds, the current 10 us into a step was within 0.11 nA of its value
+* at 20 us. With 3 us holds at tt, the end point sat closer to the op loop than any window
+* average over the end of the step.
+.param hold=10u
+.csparam hold={hold}
+
+* With 1 ns edges the step had grown to 0.2 ns when a code turned four binary cells off and
+* a unary cell on, and the next step failed. The retries never converged again (ngdebug showed
+* NaN node voltages), and the run stopped with "Timestep too small" at the dump clamp diode.
+* A 0.2 ns edge starts each step at 20 ps, and no run with it has stopped.
+.param edge=0.2n
+
+.save i(vsense) v(xdut.core_out)
+
+* The operating point at the start needs gmin stepping, so the plain Newton attempt is skipped.
 .option noopiter
+
+* Only the settled end of each step is used, so the truncation error may be loose. In one-off
+* runs with 3 us holds, trtol=100 cut the accepted time points from 53 to 31 per step against
+* the default of 7 and moved no sample by more than 5 pA. Steps of up to 2 us then cross the
+* settled part of each hold in three or four points.
+.option trtol=100
+.tran {hold} {steps*hold} 0 2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* STORAGE
-* One run holds the mismatch draw. Row 0 of the cell table has every cell off, row j + 1
-* has cell j alone.
-let cells = 19
-let codes = 256
-let row = vector(cells + 1)
-let alone_ua = vector(cells + 1)
-let alone_core_v = vector(cells + 1)
-let code = vector(codes)
-let iout_ua = vector(codes)
-let core_v = vector(codes)
+run
 
-* LOGIC LEVEL
-let vlogic = 0
-op
-let const.vlogic[0] = v(vdd)
-setplot const
-destroy all
+* END OF THE RUN
+* ngspice exits 0 after "Timestep too small" with a transient cut short, so the log
+* carries the planned stop and the last time point for the script to compare.
+let stop_s = steps*hold
+let end_s = time[length(time) - 1]
+echo "staircase_stop_s = $&stop_s"
+echo "staircase_end_s = $&end_s"
 
-* CELLS ALONE
-let r = 0
-while r le cells
-  let j = 0
-  while j < cells
-    set js = "$&j"
-    let lv = vlogic*(j eq (r - 1))
-    alter vd$js dc = $&lv
-    let j = j + 1
-  end
-  op
-  let const.row[r] = r
-  let const.alone_ua[r] = i(vsense)*1e6
-  let const.alone_core_v[r] = v(xdut.core_out)
-  setplot const
-  destroy all
-  let r = r + 1
-end
+* SAMPLES
+* Every step ends on a breakpoint, a multiple of the tran step, so linearize puts a point on
+* each end that is the solver's own. A meas would round the current to seven digits. Only
+* steps that end inside the run are sampled, so a short run gives a short table.
+let complete = floor(end_s/hold*(1 + 1e-9))
+let rows = complete*(complete lt steps) + steps*(complete ge steps)
+set rows = "$&rows"
+linearize i(vsense) v(xdut.core_out)
+let step = vector($rows)
+let sample_s = time[1,$rows]
+let iout_ua = i(vsense)[1,$rows]*1e6
+let core_v = v(xdut.core_out)[1,$rows]
 
-* CODE SWEEP
-* Binary cell j follows bit j of the code, and unary cell j = 4 + k is on above code 16 k + 15.
-let c = 0
-while c < codes
-  let j = 0
-  while j < cells
-    set js = "$&j"
-    let on = (j lt 4)*(floor(c/(2^j)) - 2*floor(c/(2^(j+1)))) + (j ge 4)*(floor(c/16) gt (j-4))
-    let lv = vlogic*on
-    alter vd$js dc = $&lv
-    let j = j + 1
-  end
-  op
-  let const.code[c] = c
-  let const.iout_ua[c] = i(vsense)*1e6
-  let const.core_v[c] = v(xdut.core_out)
-  setplot const
-  destroy all
-  let c = c + 1
-end
-
-setplot const
-setscale row
-wrdata agreement_cells.dat alone_ua alone_core_v
-setscale code
-wrdata agreement_codes.dat iout_ua core_v
+setscale step
+wrdata agreement_steps.dat sample_s iout_ua core_v
 .endc
 .end

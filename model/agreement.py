@@ -4,16 +4,9 @@ import sys
 import numpy as np
 
 from analysis.cli import run
-from model import blocks
+from model import blocks, staircase
 from model.bench import electrode_voltage
 from model.dac import CELL_COUNT, CODES, ModelError, endpoint_linearity, output_current
-
-DECK = blocks.ROOT / "benches" / "agreement.sp"
-INCLUDES = [
-    blocks.ROOT / "spice" / "dac_core.spice",
-    blocks.ROOT / "benches" / "include" / "static_rig.spice",
-    blocks.ROOT / "benches" / "include" / "static_controls.spice",
-]
 
 
 # CELLS FROM THE WHOLE DAC
@@ -55,14 +48,8 @@ def compare(array, protection, alone_ua, code_ua):
 # RUNS
 def measure(folder, vout):
     array, _, protection = blocks.mismatch_free_blocks(folder, vout)
-
-    deck = blocks.compose_deck(DECK, [folder.header, folder.netlist, *INCLUDES], {})
-    blocks.run_ngspice(folder.path, "agreement", deck)
-    alone = blocks.table(folder.path, "agreement_cells.dat", ["row", "alone_ua"])
-    codes = blocks.table(folder.path, "agreement_codes.dat", ["code", "iout_ua"])
-    if np.any(alone["row"] != np.arange(CELL_COUNT + 1)) or np.any(codes["code"] != np.arange(CODES)):
-        raise ModelError("the agreement tables are not in row and code order")
-    return compare(array, protection, alone["alone_ua"], codes["iout_ua"])
+    alone, codes = staircase.simulate(folder.path, [folder.header, folder.netlist])
+    return compare(array, protection, alone, codes)
 
 
 def main(argv=None):

@@ -1,0 +1,92 @@
+import numpy as np
+
+from model import blocks
+from model.dac import CELL_COUNT, CODES, ModelError, selection
+
+DECK = blocks.ROOT / "benches" / "agreement.sp"
+RIG = [blocks.ROOT / "spice" / "dac_core.spice", blocks.ROOT / "benches" / "include" / "static_rig.spice"]
+CONTROLS = "agreement_controls.spice"
+TABLE = "agreement_steps.dat"
+
+# STEPS
+# Step 0 has every cell off, step j + 1 has cell j alone and step 20 + c holds code c.
+ALONE_STEPS = CELL_COUNT + 1
+STEPS = ALONE_STEPS + CODES
+POINTS_PER_LINE = 8
+
+
+def step_switches():
+    alone = np.vstack([np.zeros(CELL_COUNT), np.eye(CELL_COUNT)])
+    return np.vstack([alone, selection()])
+
+
+# CONTROL SOURCES
+def _level(on):
+    return "{vdd}" if on else "0"
+
+
+def control_sources():
+    """One PWL source per driver input, on the nodes that static_rig.spice expects.
+
+    Step k starts at k hold, and each change of a control takes one edge from there. The deck
+    sets hold and edge, so the times stay expressions here.
+    """
+    switches = step_switches()
+    lines = []
+    for cell in range(CELL_COUNT):
+        points = [("0", _level(switches[0, cell]))]
+        for step in range(1, len(switches)):
+            before, after = switches[step - 1, cell], switches[step, cell]
+            if before != after:
+                points.append((f"{{{step}*hold}}", _level(before)))
+                points.append((f"{{{step}*hold+edge}}", _level(after)))
+        pairs = [f"{time} {value}" for time, value in points]
+        chunks = [" ".join(pairs[start : start + POINTS_PER_LINE]) for start in range(0, len(pairs), POINTS_PER_LINE)]
+        lines.append(f"vd{cell} dsrc{cell} 0 pwl(")
+        lines += [f"+ {chunk}" for chunk in chunks]
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+# TABLE CHECK
+def check_steps(table, stop_s, end_s):
+    """Lone-cell and code currents from the staircase table, refused unless every step is there.
+
+    ngspice exits 0 after "Timestep too small", with a transient that stops short, so the
+    step numbers, their sample times and the last simulated time are all checked.
+    """
+    steps = table["step"]
+    expected = np.arange(STEPS)
+    shared = min(len(steps), STEPS)
+    wrong = np.flatnonzero(steps[:shared] != expected[:shared])
+    if len(wrong):
+        row = int(wrong[0])
+        raise ModelError(f"the staircase table holds step {steps[row]:g} where step {row} belongs")
+    if len(steps) != STEPS:
+        raise ModelError(f"the staircase table has {len(steps)} steps, expected {STEPS}")
+    if not (stop_s > 0):
+        raise ModelError(f"the staircase stop time {stop_s!r} is not positive")
+    if end_s < stop_s * (1 - 1e-9):
+        raise ModelError(f"the transient stopped at {end_s:.6g} s of {stop_s:.6g} s")
+    hold = stop_s / STEPS
+    offset = np.abs(table["sample_s"] - (expected + 1) * hold)
+    if np.any(offset > 1e-6 * hold):
+        row = int(np.argmax(offset))
+        raise ModelError(f"step {row} was sampled at {table['sample_s'][row]:.6g} s, not at the end of its hold")
+    current = table["iout_ua"]
+    return current[:ALONE_STEPS], current[ALONE_STEPS:]
+
+
+def read_steps(folder, log):
+    table = blocks.table(folder, TABLE, ["step", "sample_s", "iout_ua", "core_v"])
+    return check_steps(table, blocks.echoed(log, "staircase_stop_s"), blocks.echoed(log, "staircase_end_s"))
+
+
+# RUN
+def simulate(folder, includes):
+    """IOUT with every cell off and each cell alone, then at every code, from one transient."""
+    controls = folder / CONTROLS
+    controls.write_text(control_sources())
+    deck = blocks.compose_deck(DECK, [*includes, *RIG, controls], {})
+    log = blocks.run_ngspice(folder, "agreement", deck)
+    return read_steps(folder, log)
