@@ -5,7 +5,7 @@ VDDH ?= 3.6
 JOBS ?= 6
 SPEC_CORNERS := tt,slow,fast
 
-.PHONY: all setup typical corners noise ripple-paths datasheet layout gds plots model logic logic-bench flow test pytest signoff tables clean
+.PHONY: all setup typical corners noise ripple-paths datasheet layout gds plots model agreement-check logic logic-bench flow test pytest signoff tables clean
 
 all: rtl
 
@@ -38,6 +38,18 @@ model: setup gds
 	$(MODEL_RUN)
 	$(PYTHON) -m model.record build/model/spec/model --command "$(MODEL_RUN)" --plot doc/model_yield.png > build/model/results.md
 	mv build/model/results.md model/results.md
+
+# AGREEMENT CHECK
+# Both agreement methods, the op loop and the transient staircase, on the mismatch-free netlist
+# at tt, outside CI. The record is written even when the check fails, and is committed.
+CHECK_RUN = signoff sim $(CONFIG) agreement_check --corner tt -j 1 --out build/agreement_check
+
+agreement-check: setup gds
+	@status=0; \
+	$(CHECK_RUN) || status=1; \
+	$(PYTHON) -m model.agreement_check --record build/agreement_check/spec/agreement_check/tt --command "$(CHECK_RUN)" > build/agreement_check.md || status=1; \
+	if [ -s build/agreement_check.md ]; then mv build/agreement_check.md model/agreement_check.md; fi; \
+	exit $$status
 
 # LOGIC
 # The decoder bench and the reset test in Icarus, then the stock OpenROAD flow on sink_logic,
