@@ -13,15 +13,15 @@ vsense out iout 0
 * Each step is sampled at its last time point. VDDF recovers from the drivers' switching charge
 * through 40 kOhm and 60 pF, about 3 us at slow, and IOUT follows it. In one-off runs of this
 * deck at slow with 20 us holds, the current 10 us into a step was within 0.11 nA of its value
-* at 20 us. With 3 us holds at tt, the end point sat closer to the op loop than any window
-* average over the end of the step.
+* at 20 us. With 3 us holds at tt, the end point sat closer to the op loop than averages over
+* the last 0.1 to 0.5 us of the step.
 .param hold=10u
 .csparam hold={hold}
 
 * With 1 ns edges the step had grown to 0.2 ns when a code turned four binary cells off and
 * a unary cell on, and the next step failed. The retries never converged again (ngdebug showed
 * NaN node voltages), and the run stopped with "Timestep too small" at the dump clamp diode.
-* A 0.2 ns edge starts each step at 20 ps, and no run with it has stopped.
+* A 0.2 ns edge starts each step at 20 ps, and none of our runs with it has stopped.
 .param edge=0.2n
 
 .save i(vsense) v(xdut.core_out)
@@ -43,7 +43,7 @@ set wr_vecnames
 run
 
 * END OF THE RUN
-* ngspice exits 0 after "Timestep too small" with a transient cut short, so the log
+* After "Timestep too small" ngspice carries on here with the transient cut short, so the log
 * carries the planned stop and the last time point for the script to compare.
 let stop_s = steps*hold
 let end_s = time[length(time) - 1]

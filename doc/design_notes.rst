@@ -127,6 +127,59 @@ Unit deck that missed a slip
    The first unit deck put each unit copy under a copy of the cascode of the 4 uA cell, which the script found as the one cascode over a single unit. The planted fault that moves the 8 uA cell's second unit onto the 4 uA cell's net leaves no such cascode, so the model stopped with an error instead of showing the fault. The units now take their drain voltage from the bias block's replica of a unary cell, which the array run reads, and the deck needs nothing from the array's wiring but the unit devices themselves.
 
 Operating points of the agreement sweep
-   The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC, with the switch drivers, once per sample: every cell off, each cell alone, and the 256 codes, all with ``alter`` and ``op`` in one ngspice run so that one mismatch draw holds throughout. Every operating point needs gmin stepping. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because the cross-coupled driver latches flip at nearly every step and Newton does not converge from the old state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. With ``.option noopiter`` the plain Newton attempt is skipped, which cut a short test sweep by about a sixth. One sample then takes 9 minutes at fast and 14 to 15 minutes at slow on one core, in a whole run with seven other simulations beside it.
+   The first ``agreement`` bench ran the whole DAC through ``alter`` and ``op`` at every cell off, each cell alone and the 256 codes, 276 operating points in one ngspice run per sample. Every operating point needed gmin stepping, because each ``op`` starts cold and the cross-coupled driver latches flip between codes. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because Newton does not converge from the old latch state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. ``.option noopiter`` skipped the plain Newton attempt and cut a short test sweep by about a sixth, but one sample still took 9 minutes at fast and 14 to 15 minutes at slow in a whole run with seven other simulations beside it, and the nine samples were the largest single cost of CI. The bench now steps the codes as one transient (below). The op loop stays as ``benches/agreement_op.sp`` for the check against it.
 
-The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL. In the last whole run the difference was 0.006 to 0.007 LSB at slow, 0.032 to 0.033 LSB at fast and 0.037 to 0.038 LSB at typical. At typical and fast it is a smooth bow, largest near code 128, where the transistors' INL sits above the model's, and the model's full-scale current, built from the lone cells, is 0.15 uA above the transistors' in the first typical sample. The model holds each cell's dump-side switch at the 0.5 V of the array run, while CORE_DUMP in the whole DAC rises from about 0.49 V at code 0 to 0.68 V at full scale. We have not checked whether that accounts for the bow.
+The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC once per sample, with the extracted unit array and protection block, the schematic bias and the 19 transistor switch drivers, as one transient staircase in ``benches/agreement.sp``. One ngspice run holds the sample's mismatch draw throughout.
+
+- IOUT is held at VDDH by a voltage source, as in the protection block run.
+- ``model/staircase.py`` writes one PWL source for each driver input D0 to D18, behind the static rig's 1 kOhm. Step 0 has every cell off, steps 1 to 19 each cell alone, and steps 20 to 275 the codes 0 to 255.
+- Each step holds for 10 us. A control that changes takes a 0.2 ns edge at the start of the step.
+- The sample of each step is the solver's own point at its end, which is also the breakpoint of the next edge. ``linearize`` on the hold as tran step picks these points out, since ``meas`` rounds a result to seven digits. With 3 us holds at tt the end point sat closer to the op loop than averages over the last 0.1 to 0.5 us of each step, so we take the point.
+
+The deck gives the reason beside each setting.
+
+============  ========  ===========================================================================
+setting       value     reason
+============  ========  ===========================================================================
+hold          10 us     VDDF recovers from the drivers' switching charge through 40 kOhm and 60 pF,
+                        about 3 us at slow. There the 10 us sample is within 0.11 nA of a 20 us one.
+edge          0.2 ns    with 1 ns edges the run stopped at "Timestep too small" (note below)
+``trtol``     100       only the settled end of each step is used. With 3 us holds, 31 points per
+                        step against 53 at the default of 7, and no sample moved by more than 5 pA
+largest step  2 us      three or four points cross the settled part of each hold
+============  ========  ===========================================================================
+
+The script then checks the staircase table before it uses any current. Every step must be there in order, each sampled at the end of its hold, and the last time point of the run must be the planned stop. After "Timestep too small" ngspice carries on with the control block on the transient cut short, so a run that stopped could otherwise pass. ``tests/test_staircase.py`` covers a complete table with known currents, a table cut short, a full table from a run that stopped, a missing step, a repeated step, a table sampled mid-step, a garbled field and a log without the end time.
+
+``make agreement-check`` runs both methods on the mismatch-free netlist at tt through the ``agreement_check`` bench, which no row names, so it stays out of CI. ``model/agreement_check.md`` keeps its record. In the run of ``signoff sim signoff/sustain_sink.toml agreement_check --corner tt -j 1 --out build/agreement_check`` on the extracted core the two methods agree far inside 0.002 LSB.
+
+========================================  ==========================  ============
+steps                                     largest difference (LSB)    where
+========================================  ==========================  ============
+every cell off and each cell alone (20)   0.0000002                   cell 0 alone
+codes 0 to 255                            0.0000103                   code 249
+========================================  ==========================  ============
+
+The op loop took 255 s and the staircase 74 s in that run, one after the other on one core. The run times of the bench itself come from ``signoff sim signoff/sustain_sink.toml agreement --corner CORNER --samples 2 -j 1 --out build/agr_CORNER`` at slow and fast and from the three samples of ``signoff sim signoff/sustain_sink.toml agreement --corner tt -j 2 --out build/agr_tt``, all on the extracted core. ``signoff sim`` takes no single sample, so each time is one sample's, from its first block run to its last figure, read from the times of the files in its run folder. The machine ran other simulations beside them.
+
+======  ======  ===========================  ================
+corner  sample  time of one sample (s)       ``inl_error_lsb``
+======  ======  ===========================  ================
+tt      1       82                           0.0366
+tt      2       79                           0.0374
+tt      3       80                           0.0379
+slow    1       89                           0.0056
+slow    2       79                           0.0067
+fast    1       109                          0.0326
+fast    2       130                          0.0324
+======  ======  ===========================  ================
+
+The staircase itself takes 70 to 120 s of each sample, and the model's block runs the rest. Fast is the slowest corner here, and every sample stays under the aim of 4 minutes on one core. The bench's ``minutes`` is 10, several times the longest sample here, so that a CI machine busy on all eight cores still fits.
+
+Staircase stopped at the dump clamp
+   A staircase with 1 ns edges, 3 us holds and a largest step of 0.5 us stopped at tt at 252 us, the step from code 63 to 64, with "Timestep too small; trouble with dparea-instance d.xdut.xprot.x34.d1", the area part of the dump clamp diode. Runs with other settings stopped at other steps where cells turn off as others turn on, such as codes 19 to 20 and 111 to 112, and a 10 ns edge stopped at code 1 to 2. A snapshot of the run just before the edge reproduced the stop in seconds, and with ``set ngdebug`` it showed NaN node voltages. The step had grown to 0.2 ns inside the edge when Newton failed, and no retry converged again however small the step, so the diode named in the message is only where the convergence test gave up. Tolerances and solver options (``itl4``, ``abstol``, KLU, a breakpoint 20 ns ahead of each edge) left the stop in place or moved it to another code. Backward Euler and the trapezoidal rule got past the first stop, but Euler took three times the points and the trapezoidal rule rang from point to point by up to 9 nA. With 0.2 ns edges the first step after the breakpoint is 20 ps, and none of the 23 full staircases we have run with them, at tt, slow and fast, with holds of 3 to 20 us and in and outside ``signoff sim``, has stopped. The table check above fails any run that does.
+
+Hold too short at slow
+   3 us holds put every sample of a tt staircase within 0.04 nA of the op loop, so we took them first. At slow the samples were still moving. One-off runs of the first slow sample's netlist put the 3 us samples up to 0.89 nA from those of 10 us holds, on code 240, as VDDF recovered with about 3 us through the wcs resistor and capacitor. That is under 0.002 LSB but not well under it. A run with 20 us holds put the 10 us samples within 0.11 nA, and 10 us holds with a largest step of 2 us ran no slower at slow than 3 us holds with 0.5 us steps.
+
+The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL. With the staircase the difference is 0.006 to 0.007 LSB at slow, 0.032 to 0.033 LSB at fast and 0.037 to 0.038 LSB at typical (table above), as it was with the op loop in the last whole run. At typical and fast it is a smooth bow, largest near code 128, where the transistors' INL sits above the model's. In the op loop's last whole run the model's full-scale current, built from the lone cells, was 0.15 uA above the transistors' in the first typical sample. The model holds each cell's dump-side switch at the 0.5 V of the array run, while CORE_DUMP in the whole DAC rises from about 0.49 V at code 0 to 0.68 V at full scale. We have not checked whether that accounts for the bow.

@@ -83,7 +83,7 @@ Minor cases
      - ``settle_core_peak`` row at 1.0 V.
    * - M6
      - A transient agreement bench would break the CI time aim.
-     - The ``agreement`` bench runs the 19 cells alone and the 256 codes as DC operating points in one ngspice run per sample. The planted faults aim at the model row and at the zero-code row, not at transient benches.
+     - The case did not hold for a transient that keeps only the settled end of each step. The ``agreement`` bench steps every cell off, each cell alone and the 256 codes on the driver inputs of the whole DAC, on the extracted core, in one transient per sample, holds each step 10 us and takes the current at its end. One sample took 79 to 130 s on one core in ``signoff sim signoff/sustain_sink.toml agreement --corner tt -j 2 --out build/agr_tt`` and in ``--corner slow`` and ``--corner fast`` runs with ``--samples 2 -j 1``, against 9 to 15 minutes for the op loop it replaced. ``make agreement-check`` runs both methods on the mismatch-free netlist at tt. They agree within 0.00002 LSB (``model/agreement_check.md``). The planted faults aim at the model row and at the zero-code row, not at transient benches.
    * - M7
      - The power line left out the IBG branch.
      - The power bench measures both supplies and counts IREF at VDD.

@@ -52,8 +52,8 @@ def control_sources():
 def check_steps(table, stop_s, end_s):
     """Lone-cell and code currents from the staircase table, refused unless every step is there.
 
-    ngspice exits 0 after "Timestep too small", with a transient that stops short, so the
-    step numbers, their sample times and the last simulated time are all checked.
+    After "Timestep too small" ngspice carries on with the control block on a transient cut
+    short, so the step numbers, their sample times and the last simulated time are all checked.
     """
     steps = table["step"]
     expected = np.arange(STEPS)

@@ -69,7 +69,7 @@ bash .ci/run                 # installs the Python packages, builds the RTL mode
 make typical                 # ramp, settle and ripple benches at typical with the logic in the loop
 ```
 
-`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run.
+`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run.
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. The other tools come with the machine image (ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout with its Python module, OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`), and `.ci/run` installs numpy, scipy, matplotlib, pytest and gdstk with pip.
 
@@ -79,7 +79,7 @@ The project needs the `signoff` command, the project's sign-off tool, on the PAT
 |---|---|
 | spice/ | one hand-written subcircuit per block |
 | rtl/ | logic and the co-simulation wrapper, `rtl/cosim.mk` builds the Icarus model, the decoder bench and reset test in `rtl/test/` |
-| model/ | the yield model, its bench, the agreement bench's script and the last `make model` table |
+| model/ | the yield model, its bench, the agreement bench's script and staircase, the last `make model` table and the last `make agreement-check` record |
 | flow/ | the OpenROAD flow script for the logic, its configuration, SDC and timing script |
 | benches/ | plain ngspice decks, one per figure group, and their shared rigs in `benches/include/` |
 | analysis/ | measurement scripts that the benches call after ngspice, with tests in `tests/` |
