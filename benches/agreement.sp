@@ -43,8 +43,8 @@ set wr_vecnames
 run
 
 * END OF THE RUN
-* After "Timestep too small" ngspice carries on here with the transient cut short, so the log
-* carries the planned stop and the last time point for the script to compare.
+* After "Timestep too small" ngspice carries on here with the transient cut short, so the
+* planned stop and the last time point go to the log for the script to compare.
 let stop_s = steps*hold
 let end_s = time[length(time) - 1]
 echo "staircase_stop_s = $&stop_s"
