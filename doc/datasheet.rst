@@ -102,6 +102,31 @@ The table holds every row of the specification and every row that the project ad
 - **model**: the Python yield model in ``model/``, fed by block runs of the extracted array and protection block at the same corner.
 - **RTL** and **routed logic**: the Icarus benches and the OpenROAD flow of ``sink_logic``.
 
+``signoff`` labels a figure as met on the schematic whenever any cell of its run is still a schematic, so its own table gives that label to every whole-DAC figure, the settle figures among them, although the unit array and the protection block run from their extraction there. The table below says which cells each bench had extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - benches
+     - extracted
+     - schematic or RTL
+   * - ``ramp``, ``settle``, ``ripple``, ``power``
+     - unit_array, protection
+     - cascode_bias, switch_driver, the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
+   * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``
+     - unit_array, protection
+     - cascode_bias, switch_driver
+   * - ``model`` (block runs)
+     - unit_array, protection
+     - cascode_bias
+   * - ``array_static`` (``signoff/unit_array.toml``)
+     - unit_array
+     - cascode_bias
+   * - ``protection_core`` (``signoff/protection.toml``)
+     - protection
+     - cascode_bias
+
 .. include:: results.rst
 
 Yield model

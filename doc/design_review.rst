@@ -196,3 +196,58 @@ A reviewer who had only the specification and the changed block, with the failin
      - No change, because the shift is small against the core node's headroom. ``ibg_drain`` holds the drain below 0.5 V, and the core-node rows cover the shift.
 
 These cases held in the reviewer's runs: headroom over 120 points of process, temperature, VDD, VDDH, IOUT and code (CORE_OUT at code 0 at most 0.852 V, smallest saturation margin of the output cascode 0.23 V), start-up with VDD 5 us late in 40 transients (largest hv figure 2.81 V, IOUT at most 1.8 uA while VDD is down), the ratings with VDD down over IOUT from 0 to 3.6 V (largest hv figure 2.70 V), VDDH steps of 0.6 V in 10 ns and 0.3 V ripple at 1 MHz with VDD up (largest hv figure 2.74 V), 200 mismatch samples of the rhigh string (VSH sigma 3.6 mV), and the 0 to 255 step into the electrode (CORE_OUT at most 0.935 V at sf and 85 C). The reviewer did not run VDD-first sequencing, power-up at VDDH 3.0 V, a collapse of VDDH with the electrode charged, MOS mismatch in the mirror, replica or IBG sink, extracted parasitics, or a VDD brown-out.
+
+Review of the landed design
+---------------------------
+
+The landed design was read again in its netlists, layout, benches and CI tables. Each case below has a row, a run or a note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - A clean-clone ``make test`` took 48 to 50 minutes on 8 cores, and its runs added up to far more than a 2-core machine can finish inside CI's 120 minutes. The nine agreement runs, the seven core-node runs and the three ramp runs took most of it, each stepping 256 codes through operating points with gmin stepping or through the switch edges at a forced trtol of 1.
+     - serious
+     - The agreement and core-node benches run as one transient code staircase each, checked against the op loop they replaced. The ramp, ripple and power benches run with ngspice's default truncation tolerance (``xtrtol``) and KLU, and the ramp, ripple, power and power-up benches with longer time steps where the figures stay put.
+     - ``doc/ci_time.md`` (``make ci-time``) tabulates every run of one clean-clone CI run with its minutes, their sum and the wall time. ``make agreement-check`` and ``make ramp-reference`` keep the comparisons with the slower methods.
+   * - L2
+     - The array's VSS return was one 2 um Metal2 bus per row fed from one end and a 2 um trunk, so the unit sources rose by up to 0.44 mV at full scale (about 0.4 % of their current at gm/ID 10). The capacitance-only extraction that every bench simulates cannot see it.
+     - serious
+     - Each row bus is 8.5 um wide and joins a TopMetal1 ring at both ends, and the VSS port sits on the ring. The highest source rise is 0.086 mV.
+     - ``make vss-return`` extracts the drawn array with wire resistance at the three corners and writes ``doc/vss_return.md``. It runs outside CI.
+   * - L3
+     - The CORE_OUT and CORE_DUMP trunks ran 0.5 um apart in Metal3 with 18 fF between the two core nodes, which couples every dump-side kick onto the output.
+     - minor
+     - A VSS line in Metal3 between the trunks. The extracted array has 6.8 fF left between the core nodes, from crossings.
+     - The extracted netlist of every whole-DAC bench, and the settle peaks on it.
+   * - L4
+     - Only full-scale steps were simulated, so the glitch of the mid-scale carry, where eight cells swap, was never seen.
+     - minor
+     - The settle bench steps 127 to 128 and back and measures the larger lobe of the electrode current against the ideal step.
+     - ``settle_carry_up_glitch`` and ``settle_carry_down_glitch``, at most 0.25 pC (half an LSB over one 500 ns period), at every corner.
+   * - L5
+     - The table that ``signoff`` writes labels the settle figures, and every whole-DAC figure, as met on the schematic, though the unit array and the protection block run from their extraction.
+     - minor
+     - ``signoff`` gives a figure the schematic label whenever any cell of its run is still a schematic. The datasheet now says which cells each bench had extracted.
+     - ``doc/datasheet.rst``, Results.
+   * - L6
+     - A transient staircase can stop at "Timestep too small" and still leave a table, and ngspice may carry on in its control block with the short run.
+     - serious
+     - 0.2 ns control edges, which none of the staircase runs has stopped with, and a table check that fails unless every step is there in order, sampled at the end of its hold, and the run reached its planned stop.
+     - ``tests/test_staircase.py``, and the agreement and core-node rows at every corner.
+   * - L7
+     - The ramp's 10 ns maximum step gave the same code currents as 100 ns, at a large cost.
+     - minor
+     - The ramp runs with a 100 ns maximum step.
+     - ``make ramp-reference`` compares the CI deck with the fine-step one at typical (``doc/ramp_reference.md``).
+   * - L8
+     - The settling plot showed the current on a linear scale, where the 0.5 LSB band cannot be seen.
+     - minor
+     - A panel of the error in LSB on a log scale under each step, with the band.
+     - ``doc/settling.png`` from ``make datasheet``.
