@@ -6,12 +6,14 @@ sustain-sink supply sequencing with IREF present and absent
 .param iref_on=1
 .param tvdd=1u
 .param tvddh=1u
+.param edge_top=0
 .include ../spice/dac_core.spice
 
 * SUPPLIES
 * With vdd_on at 0 the core supply stays dead while VDDH ramps. Otherwise VDD ramps first.
+* With edge_top set, VDDH goes to 3.6 V, the top of its range, whatever the corner's VDDH.
 vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd*vdd_on})
-vvddh vddh 0 pwl(0 0 {tvddh} 0 {tvddh+tramp} {vddh})
+vvddh vddh 0 pwl(0 0 {tvddh} 0 {tvddh+tramp} {edge_top ? 3.6 : vddh})
 
 * REFERENCE CURRENT
 * The reference generator has its own quiet supply, which may be up before VDD.
@@ -310,14 +312,15 @@ setplot const
 destroy all
 
 * FAST VDDH EDGE
-* VDDH steps to its full value in 10 ns while VDD is down, so the VSH and VPC divider has to
-* follow through its capacitors alone. The ratings script reads these two tables once more
+* VDDH steps to 3.6 V in 10 ns while VDD is down, at every corner, so the VSH and VPC divider
+* has to follow through its capacitors alone. The ratings script reads these two tables once more
 * under the edge prefix. During the edge the electrode charges the IOUT pin's junctions, up to
 * 51 uA for 10 ns, so the IOUT figure takes the current from 100 ns after the edge, when the
 * 5 ns pad time constant has long passed. The case line prints both.
 alterparam vdd_on = 0
 alterparam iref_on = 1
 alterparam tramp = 10n
+alterparam edge_top = 1
 alterparam tvddh = 1u
 reset
 tran 0.5n 4u 0 2n
@@ -356,6 +359,7 @@ destroy all
 alterparam vdd_on = 0
 alterparam iref_on = 0
 alterparam tramp = 10n
+alterparam edge_top = 1
 alterparam tvddh = 1u
 reset
 tran 0.5n 4u 0 2n
