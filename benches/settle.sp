@@ -45,6 +45,8 @@ vcode0 code0_source 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 10.5u 0 10.5
 rcode0 code0_source code0 1k
 ccode0 code0 0 5f
 
+* KLU solves the same steps as Sparse 1.3 with a sixth of its factor time.
+.option klu
 .tran 0.2n 12.3u 0 1n
 .meas tran iout_min_v min v(iout) from=1.75u to=12.25u
 .meas tran core_peak_v max v(xdut.core_out) from=3.2u to=3.75u

@@ -132,7 +132,7 @@ Coupling between the core trunks
    The CORE_OUT and CORE_DUMP trunks of the array ran side by side in Metal3, 0.5 um apart over the array's height, with 18 fF between the two core nodes. A VSS line in Metal3 now runs between them, tied to the substrate ring at both ends, and the extracted array (``signoff run signoff/unit_array.toml --only drc,lvs,pex``) has 6.8 fF left between the core nodes, from the crossings of the CORE_OUT stubs under the dump trunk.
 
 Time steps of the ripple and power benches
-   Both decks ran with ngspice's default cap on the time step, which is the print step of 1 ns. At typical with ``signoff sim`` (``--samples 0``) a 10 ns cap gave the ripple figures within 3e-5 LSB of the 1 ns run (0.00433 against 0.00435 LSB at code 128, 0.00663 against 0.00665 LSB at code 255) and the same power (0.98392 mW) and full scale (254.51 uA), and the ripple run fell from 6 minutes to under 2. With the truncation tolerance of the ramp bench (``xtrtol`` of 70) and KLU on top, the ripple run took 25 s and the power run 9 s on a lightly loaded machine, with the same figures to 1e-5 LSB. The settle bench keeps its 1 ns cap and the forced trtol of 1, because its settling times moved by 0.8 ns at a 2 ns cap and by 7 ns at 5 ns, and ``xtrtol`` of 70 with KLU lowered the CORE_OUT peak of the full-scale step by 4 mV for a gain of a quarter of its run time.
+   Both decks ran with ngspice's default cap on the time step, which is the print step of 1 ns. At typical with ``signoff sim`` (``--samples 0``) a 10 ns cap gave the ripple figures within 3e-5 LSB of the 1 ns run (0.00433 against 0.00435 LSB at code 128, 0.00663 against 0.00665 LSB at code 255) and the same power (0.98392 mW) and full scale (254.51 uA), and the ripple run fell from 6 minutes to under 2. With the truncation tolerance of the ramp bench (``xtrtol`` of 70) and KLU on top, the ripple run took 25 s and the power run 9 s on a lightly loaded machine, with the same figures to 1e-5 LSB. The settle bench keeps its 1 ns cap and the forced trtol of 1, because its settling times moved by 0.8 ns at a 2 ns cap and by 7 ns at 5 ns, and ``xtrtol`` of 70 with KLU lowered the CORE_OUT peak of the full-scale step by 4 mV for a gain of a quarter of its run time. KLU alone, with the 1 ns cap and trtol of 1, left every settle figure at typical and slow within 0.1 ns and 0.1 mV of the Sparse 1.3 runs of a whole CI run (``signoff sim`` at ``--corner tt,slow --samples 0``), and the settle bench now uses it.
 
 TopMetal1 neck at the divider links
    The first drawing of the divider column failed DRC in ``signoff run -j 2 signoff/protection.toml`` with four TM1.a and one TM1.b errors. Each link strap met its MIM's TopMetal1 only at a corner, 0.86 um by 0.49 um, and KLayout measured the neck across that corner at 0.99 um against 1.64 um. The kit's cmim PCell also insets its TopMetal1 by 0.1 to 0.4 um depending on the size, so one strap came 1.50 um from the next MIM's top plate. The straps now overlap the top plate by 3 um each way and the column gap is 5 um, and the block passes.
