@@ -1,4 +1,4 @@
-sustain-sink core nodes over all 256 codes
+sustain-sink core nodes over all 256 codes, one operating point per code
 .param vdd=1.2
 .param vddh=3.6
 .include ../spice/dac_core.spice
