@@ -15,7 +15,9 @@ vsense out iout 0
 * that changes there takes one edge through the rig's 1 kOhm.
 .param steps=256
 .csparam steps={steps}
-.param hold=10u
+* VDDF recovers from the drivers' switching charge with about 3 us at slow. With 10 us holds
+* it sat up to 0.10 mV from the op loop there, and with 16 us holds 0.014 mV.
+.param hold=16u
 .csparam hold={hold}
 
 * Edges of 1 ns stopped the agreement staircase at the dump clamp diode, and 0.2 ns edges did not.

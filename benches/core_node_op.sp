@@ -10,6 +10,10 @@ sustain-sink core nodes over all 256 codes, one operating point per code
 vout out 0 {vddh}
 vsense out iout 0
 
+* At slow every fallback failed at code 7 while the plain Newton attempt came first, so it is
+* skipped, as in the agreement op loop.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -253,6 +253,101 @@ Hold too short at slow
 
 The agreement script converts each lone cell's rise of IOUT back into array current through the protection curve, and moves it from its own core voltage to the reference voltage with the cell's slope. The model then predicts all 256 codes from those 19 currents, and ``inl_error_lsb`` is the largest difference between the model's and the transistors' endpoint INL. With the staircase the difference is 0.006 to 0.007 LSB at slow, 0.032 to 0.033 LSB at fast and 0.037 to 0.038 LSB at typical (table above), as it was with the op loop in the last whole run. At typical and fast it is a smooth bow, largest near code 128, where the transistors' INL sits above the model's. In the op loop's last whole run the model's full-scale current, built from the lone cells, was 0.15 uA above the transistors' in the first typical sample. The model holds each cell's dump-side switch at the 0.5 V of the array run, while CORE_DUMP in the whole DAC rises from about 0.49 V at code 0 to 0.68 V at full scale. We have not checked whether that accounts for the bow.
 
+Core node staircase
+-------------------
+
+The ``core_node`` bench steps the whole DAC through the 256 codes with IOUT held at VDDH by the bench's source. It runs the extracted unit array and protection block with the schematic bias and the 19 transistor switch drivers, and CI runs it seven times (tt, slow and fast, and two fixed-seed mismatch samples at slow and at fast). It used to take one ``op`` per code through ``alter``, with gmin stepping at every code, and took 545 s at tt and 442 s at slow in the runs below. The bench is now one transient code staircase in ``benches/core_node.sp``, like the agreement staircase above.
+
+- ``benches/include/code_staircase.spice`` holds one PWL source for each driver input D0 to D18, behind the static rig's 1 kOhm. ``python3 -m model.staircase --write-codes benches/include/code_staircase.spice`` writes it from the same code as the agreement controls, and a test holds the committed file to the generator's output.
+- Code k starts at k times the hold, code 0 first. A control that changes takes a 0.2 ns edge at the start of the code.
+- Each code is sampled at the end of its 16 us hold, on the solver's own point, as in the agreement deck.
+- The deck writes ``core_node.dat`` with the columns and code order of the op loop, so ``analysis.linearity``, ``analysis.ratings`` and ``analysis.oplog`` read it unchanged. It also writes ``core_node_steps.dat`` with the sample time of each code.
+- ``python3 -m model.staircase --table core_node_steps.dat`` runs first among the post scripts. It applies the agreement table check to the 256 codes and fails the run when a code is missing or the transient ended early. The post scripts are joined by ``&&``, so a failed check leaves the bench without its script figures, and the deck prints its own figures only when every code is in the table.
+
+The op loop stays as ``benches/core_node_op.sp`` under the bench ``core_node_op``, which no row names.
+
+Staircase against the op loop
+   We ran both decks once at tt and once at slow without mismatch, on the extracted array and protection block.
+
+   - ``signoff sim signoff/sustain_sink.toml core_node --corner CORNER --samples 0 -j 1 --out build/cn_CORNER``
+   - at tt, ``signoff sim signoff/sustain_sink.toml core_node --corner tt --samples 0 -j 1 --out build/cnop_tt``, run before the change, when ``core_node`` was still the op loop
+   - at slow, ``signoff sim signoff/sustain_sink.toml core_node_op --corner slow --samples 0 -j 1 --at vddh=3.6 --out build/cnop2_slow``, with ``noopiter`` in the op deck (note below)
+
+   The differences are staircase minus op loop, over the 256 rows of ``core_node.dat`` and over the figures that the bench prints. A code current in LSB is divided by the op loop's endpoint LSB.
+
+   ============================================  ====================  ====================
+   quantity                                      tt                    slow
+   ============================================  ====================  ====================
+   code current                                  -0.000006 LSB, 255    -0.000021 LSB, 240
+   VDDF                                          +0.0051 mV, 80        -0.0143 mV, 48
+   IBG                                           +0.0040 mV, 80        -0.0109 mV, 32
+   VSH                                           +0.0014 mV, 1         -0.0021 mV, 1
+   MID, DMID, IBM                                +0.0012 mV, 1         -0.0018 mV, 1
+   VPC, PC                                       +0.0010 mV, 1         -0.0015 mV, 1
+   VGH                                           +0.0003 mV, 112       -0.0012 mV, 80
+   CORE_OUT, CORE_DUMP                           +0.0002 mV, 112       -0.0010 mV, 32
+   HR, VPM                                       0.0001 mV or less     0.0006 mV or less
+   IOUT, VDDH, VDD, VBN, VBC                     under 0.0001 mV       under 0.0001 mV
+   ============================================  ====================  ====================
+
+   Each entry gives the largest difference and the code where it occurs. The figures moved as follows.
+
+   ==================================================  ===============  ===============
+   figure                                              tt               slow
+   ==================================================  ===============  ===============
+   ``vcore_max_v``, ``vcore_out_max_v``, ``vgh_v``     under 0.01 uV    under 0.01 uV
+   ``vcore_dump_max_v``, ``vcore_fs_v``                +0.04 uV         -0.15 uV
+   ``static_inl_max_lsb``                              +0.0000024 LSB   -0.0000179 LSB
+   ``static_dnl_max_lsb``                              +0.0000003 LSB   -0.0000011 LSB
+   ``static_lsb_ua``                                   -0.00002 nA      -0.00001 nA
+   ``hv_max_v``                                        +1.4 uV          +0.6 uV
+   ``ibg_max_v``                                       +2.7 uV          -1.7 uV
+   ``lv_max_v``, ``lv_core_max_v``                     under 0.01 uV    under 0.01 uV
+   ``hv_max_device``, ``op_fallbacks``                 equal            equal
+   ==================================================  ===============  ===============
+
+   The deck prints its five figures to six digits, and they read the same in both decks. The differences of those five come from ``core_node.dat``.
+
+Hold
+   VDDF recovers from the drivers' switching charge through 40 kOhm and 60 pF, and it sets the hold. Codes where many cells switch settle slowest, such as code 240, where the last unary cell turns on and four binary cells turn off. We ran the staircase with other holds through ``--at hold=...`` on the same command and compared each with the op loop of the table above. The points are the transient's time points.
+
+   ======  ======  ================  ====================  ======================  =========  ==================
+   corner  hold    code current      VDDF                  largest other node      points     wall time
+   ======  ======  ================  ====================  ======================  =========  ==================
+   tt      4 us    0.00024 LSB       0.41 mV, code 16      IBG 0.32 mV             7292       115 s
+   tt      10 us   0.000011 LSB      0.0015 mV             VSH 0.0043 mV           8059       133 s
+   tt      16 us   0.000006 LSB      0.0051 mV             IBG 0.0040 mV           8826       115 s
+   slow    6 us    0.00043 LSB       0.35 mV, code 240     IBG 0.26 mV             7548       120 s
+   slow    10 us   0.00012 LSB       0.10 mV, code 240     IBG 0.076 mV            8059       129 s
+   slow    16 us   0.000021 LSB      0.014 mV              IBG 0.011 mV            8826       122 s
+   ======  ======  ================  ====================  ======================  =========  ==================
+
+   At slow the VDDF error falls by about 3.5 from 6 to 10 us, a time constant near 3 us. 10 us held the code currents far inside 0.002 LSB but left VDDF 0.1 mV from the op loop, the whole of what we allow the node voltages, so we took 16 us. Each code costs about 27 time points in its edge and one for every 2 us of hold, so the longer hold adds a tenth to the points. The wall times here moved more with the load of the machine (6 to 9 on 8 cores) than with the hold.
+
+Run time
+   The runs of one corner are ``signoff sim signoff/sustain_sink.toml core_node --corner CORNER --samples 0 -j 1 --out build/cn_CORNER``, and the mismatch samples come from ``signoff sim signoff/sustain_sink.toml core_node --corner slow -j 2 --out build/cn_slow_mismatch``. The wall time is that of the whole command under ``/usr/bin/time``, extraction of the two blocks included. The ngspice time runs from the deck to the log in the run folder. The machine ran other simulations beside them.
+
+   ============================  ============  ===========  =====  ===============  ===============
+   run                           wall time     ngspice      points ``vcore_max_v``  ``hv_max_v``
+   ============================  ============  ===========  =====  ===============  ===============
+   tt, ``build/cn_tt``           115 s         108 s        8826   0.75682 V        2.7000 V
+   slow, ``build/cn_slow``       117 s         110 s        8826   0.75700 V        2.7000 V
+   fast, ``build/cn_fast``       132 s         125 s        8824   0.76415 V        2.7000 V
+   slow, mismatch-free           222 s in all  104 s        8826   0.75700 V        2.7000 V
+   slow, sample 1                              102 s        8953   0.76048 V        2.6945 V
+   slow, sample 2                              113 s        8876   0.75594 V        2.6929 V
+   ============================  ============  ===========  =====  ===============  ===============
+
+   The last three rows are the three runs of the mismatch command, two at a time on two cores.
+
+   The op loop took 545 s at tt in ``build/cnop_tt`` and 442 s at slow with ``noopiter`` in ``build/cnop2_slow``, each on one core beside other runs. Every ``core_node`` row is met at tt, slow and fast, and in the two mismatch samples at slow. We did not run the mismatch samples at fast. ``minutes`` of the bench is 10, several times the longest run here, so that a CI machine busy on all eight cores still fits.
+
+Op loop failed at code 7 at slow
+   The first op loop run at slow, ``signoff sim signoff/sustain_sink.toml core_node --corner slow --samples 0 -j 1 --out build/cnop_slow`` before the change, failed after 857 s. At code 7, dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed ("Timestep too small; trouble with dparea-instance d.xdut.xprot.x35.d1"), and the loop went on with an empty plot. We added ``.option noopiter`` to ``benches/core_node_op.sp``, as in the agreement op loop, and ``core_node_op`` at slow then passed every code in 442 s (``build/cnop2_slow`` above). Over the other 255 codes the two op runs agree within 0.000002 LSB.
+
+Figures lost after linearize
+   The first staircase run stopped in its control block with "vector rows is not available". ``linearize`` makes a new plot, and the vector that held the number of complete codes stayed in the transient plot. The deck now compares the string variable that it set from that vector.
+
 Ramp run time
 -------------
 
