@@ -327,16 +327,16 @@ Hold
 Run time
    The runs of one corner are ``signoff sim signoff/sustain_sink.toml core_node --corner CORNER --samples 0 -j 1 --out build/cn_CORNER``, and the mismatch samples come from ``signoff sim signoff/sustain_sink.toml core_node --corner slow -j 2 --out build/cn_slow_mismatch``. The wall time is that of the whole command under ``/usr/bin/time``, extraction of the two blocks included. The ngspice time runs from the deck to the log in the run folder. The machine ran other simulations beside them.
 
-   ============================  ============  ===========  =====  ===============  ===============
-   run                           wall time     ngspice      points ``vcore_max_v``  ``hv_max_v``
-   ============================  ============  ===========  =====  ===============  ===============
-   tt, ``build/cn_tt``           115 s         108 s        8826   0.75682 V        2.7000 V
-   slow, ``build/cn_slow``       117 s         110 s        8826   0.75700 V        2.7000 V
-   fast, ``build/cn_fast``       132 s         125 s        8824   0.76415 V        2.7000 V
-   slow, mismatch-free           222 s in all  104 s        8826   0.75700 V        2.7000 V
-   slow, sample 1                              102 s        8953   0.76048 V        2.6945 V
-   slow, sample 2                              113 s        8876   0.75594 V        2.6929 V
-   ============================  ============  ===========  =====  ===============  ===============
+   ============================  ============  =======  ======  ===============  ============
+   run                           wall time     ngspice  points  ``vcore_max_v``  ``hv_max_v``
+   ============================  ============  =======  ======  ===============  ============
+   tt, ``build/cn_tt``           115 s         108 s    8826    0.75682 V        2.7000 V
+   slow, ``build/cn_slow``       117 s         110 s    8826    0.75700 V        2.7000 V
+   fast, ``build/cn_fast``       132 s         125 s    8824    0.76415 V        2.7000 V
+   slow, mismatch-free           222 s in all  104 s    8826    0.75700 V        2.7000 V
+   slow, sample 1                              102 s    8953    0.76048 V        2.6945 V
+   slow, sample 2                              113 s    8876    0.75594 V        2.6929 V
+   ============================  ============  =======  ======  ===============  ============
 
    The last three rows are the three runs of the mismatch command, two at a time on two cores.
 
