@@ -1,130 +1,103 @@
-sustain-sink core nodes over all 256 codes
+sustain-sink core nodes over all 256 codes, as one transient code staircase
 .param vdd=1.2
 .param vddh=3.6
 .include ../spice/dac_core.spice
 .include include/static_rig.spice
-.include include/static_controls.spice
+.include include/code_staircase.spice
 
 * ELECTRODE SIDE
 * IOUT is held at VDDH, where the code-0 climb of CORE_OUT is largest.
 vout out 0 {vddh}
 vsense out iout 0
 
+* STAIRCASE
+* code_staircase.spice holds the 19 control sources. Code k starts at k hold, and each control
+* that changes there takes one edge through the rig's 1 kOhm.
+.param steps=256
+.csparam steps={steps}
+* VDDF recovers from the drivers' switching charge with about 3 us at slow. With 10 us holds
+* it sat up to 0.10 mV from the op loop there, and with 16 us holds 0.014 mV.
+.param hold=16u
+.csparam hold={hold}
+
+* Edges of 1 ns stopped the agreement staircase at the dump clamp diode, and 0.2 ns edges did not.
+.param edge=0.2n
+
+.save i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump)
+.save v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.xprot.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm)
+.save v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr)
+.save v(xdut.vbn) v(xdut.vbc)
+
+* The operating point at code 0 needs gmin stepping, so the plain Newton attempt is skipped.
+.option noopiter
+
+* Only the settled end of each step is used, as in the agreement staircase.
+.option trtol=100
+.tran {hold} {steps*hold} 0 2u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* SWEEP STORAGE
-let codes = 256
-let code = vector(codes)
-let iout_ua = vector(codes)
-let iout = vector(codes)
-let vddh = vector(codes)
-let vdd = vector(codes)
-let vddf = vector(codes)
-let core_out = vector(codes)
-let core_dump = vector(codes)
-let mid = vector(codes)
-let dmid = vector(codes)
-let vgh = vector(codes)
-let vsh = vector(codes)
-let vpm = vector(codes)
-let vpc = vector(codes)
-let pc = vector(codes)
-let ibm = vector(codes)
-let ibg = vector(codes)
-let hr = vector(codes)
-let vbn = vector(codes)
-let vbc = vector(codes)
+run
 
-* LOGIC LEVEL
-let vlogic = 0
-op
-let const.vlogic[0] = v(vdd)
-setplot const
-destroy all
+* END OF THE RUN
+* After "Timestep too small" ngspice carries on here with the transient cut short, so the
+* planned stop and the last time point go to the log for the post script to compare.
+let stop_s = steps*hold
+let end_s = time[length(time) - 1]
+echo "staircase_stop_s = $&stop_s"
+echo "staircase_end_s = $&end_s"
 
-* CODE SWEEP
-let c = 0
-while c < codes
-  let th = floor(c/16)
-  let lv = vlogic*(th gt 0)
-  alter vd4 dc = $&lv
-  let lv = vlogic*(th gt 1)
-  alter vd5 dc = $&lv
-  let lv = vlogic*(th gt 2)
-  alter vd6 dc = $&lv
-  let lv = vlogic*(th gt 3)
-  alter vd7 dc = $&lv
-  let lv = vlogic*(th gt 4)
-  alter vd8 dc = $&lv
-  let lv = vlogic*(th gt 5)
-  alter vd9 dc = $&lv
-  let lv = vlogic*(th gt 6)
-  alter vd10 dc = $&lv
-  let lv = vlogic*(th gt 7)
-  alter vd11 dc = $&lv
-  let lv = vlogic*(th gt 8)
-  alter vd12 dc = $&lv
-  let lv = vlogic*(th gt 9)
-  alter vd13 dc = $&lv
-  let lv = vlogic*(th gt 10)
-  alter vd14 dc = $&lv
-  let lv = vlogic*(th gt 11)
-  alter vd15 dc = $&lv
-  let lv = vlogic*(th gt 12)
-  alter vd16 dc = $&lv
-  let lv = vlogic*(th gt 13)
-  alter vd17 dc = $&lv
-  let lv = vlogic*(th gt 14)
-  alter vd18 dc = $&lv
-  let lv = vlogic*(floor(c/8) - 2*floor(c/16))
-  alter vd3 dc = $&lv
-  let lv = vlogic*(floor(c/4) - 2*floor(c/8))
-  alter vd2 dc = $&lv
-  let lv = vlogic*(floor(c/2) - 2*floor(c/4))
-  alter vd1 dc = $&lv
-  let lv = vlogic*(c - 2*floor(c/2))
-  alter vd0 dc = $&lv
-  op
-  let const.code[c] = c
-  let const.iout_ua[c] = i(vsense)*1e6
-  let const.iout[c] = v(iout)
-  let const.vddh[c] = v(vddh)
-  let const.vdd[c] = v(vdd)
-  let const.vddf[c] = v(xdut.vddf)
-  let const.core_out[c] = v(xdut.core_out)
-  let const.core_dump[c] = v(xdut.core_dump)
-  let const.mid[c] = v(xdut.xprot.mid)
-  let const.dmid[c] = v(xdut.xprot.dmid)
-  let const.vgh[c] = v(xdut.xprot.vgh)
-  let const.vsh[c] = v(xdut.xprot.vsh)
-  let const.vpm[c] = v(xdut.xprot.vpm)
-  let const.vpc[c] = v(xdut.xprot.vpc)
-  let const.pc[c] = v(xdut.xprot.pc)
-  let const.ibm[c] = v(xdut.xprot.ibm)
-  let const.ibg[c] = v(xdut.ibg)
-  let const.hr[c] = v(xdut.xprot.hr)
-  let const.vbn[c] = v(xdut.vbn)
-  let const.vbc[c] = v(xdut.vbc)
-  setplot const
-  destroy all
-  let c = c + 1
-end
+* SAMPLES
+* Each code ends on a breakpoint, and linearize on the hold puts a point there that is the
+* solver's own. Only codes that end inside the run are sampled.
+let complete = floor(end_s/hold*(1 + 1e-9))
+let rows = complete*(complete lt steps) + steps*(complete ge steps)
+set rows = "$&rows"
+linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump) v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.xprot.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc)
+let step = vector($rows)
+let code = vector($rows)
+let sample_s = time[1,$rows]
+let iout_ua = i(vsense)[1,$rows]*1e6
+let iout = v(iout)[1,$rows]
+let vddh = v(vddh)[1,$rows]
+let vdd = v(vdd)[1,$rows]
+let vddf = v(xdut.vddf)[1,$rows]
+let core_out = v(xdut.core_out)[1,$rows]
+let core_dump = v(xdut.core_dump)[1,$rows]
+let mid = v(xdut.xprot.mid)[1,$rows]
+let dmid = v(xdut.xprot.dmid)[1,$rows]
+let vgh = v(xdut.xprot.vgh)[1,$rows]
+let vsh = v(xdut.xprot.vsh)[1,$rows]
+let vpm = v(xdut.xprot.vpm)[1,$rows]
+let vpc = v(xdut.xprot.vpc)[1,$rows]
+let pc = v(xdut.xprot.pc)[1,$rows]
+let ibm = v(xdut.xprot.ibm)[1,$rows]
+let ibg = v(xdut.ibg)[1,$rows]
+let hr = v(xdut.xprot.hr)[1,$rows]
+let vbn = v(xdut.vbn)[1,$rows]
+let vbc = v(xdut.vbc)[1,$rows]
+let core_v = core_out
+
+setscale step
+wrdata core_node_steps.dat sample_s iout_ua core_v
+setscale code
+wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 
 * FIGURES
-setplot const
-setscale code
-let vout_worst = vecmax(core_out)
-let vdump_worst = vecmax(core_dump)
-let vcore_all = vout_worst*(vout_worst ge vdump_worst) + vdump_worst*(vdump_worst gt vout_worst)
-echo "vcore_max_v = $&vcore_all"
-echo "vcore_out_max_v = $&vout_worst"
-echo "vcore_dump_max_v = $&vdump_worst"
-let vout_fs = core_out[255]
-echo "vcore_fs_v = $&vout_fs"
-let vgh_op = vgh[0]
-echo "vgh_v = $&vgh_op"
-wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+* A staircase cut short prints none, and the post script's table check fails the run.
+if $rows = steps
+  let vout_worst = vecmax(core_out)
+  let vdump_worst = vecmax(core_dump)
+  let vcore_all = vout_worst*(vout_worst ge vdump_worst) + vdump_worst*(vdump_worst gt vout_worst)
+  echo "vcore_max_v = $&vcore_all"
+  echo "vcore_out_max_v = $&vout_worst"
+  echo "vcore_dump_max_v = $&vdump_worst"
+  let vout_fs = core_out[255]
+  echo "vcore_fs_v = $&vout_fs"
+  let vgh_op = vgh[0]
+  echo "vgh_v = $&vgh_op"
+end
 .endc
 .end
