@@ -221,7 +221,7 @@ Layout
      - size
      - picture
    * - unit_array
-     - 208.5 um by 147.2 um
+     - 209.5 um by 147.2 um
      - ``unit_array_layout.png``
    * - protection
      - 117.1 um by 129.5 um
