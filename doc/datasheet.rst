@@ -95,7 +95,7 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 0d1ca7a in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit d92bad7 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the unit array and the protection block from their Magic extraction (capacitance only), and the bias block, the switch drivers and the logic as schematic and RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -128,6 +128,8 @@ The table holds every row of the specification and every row that the project ad
      - cascode_bias
 
 .. include:: results.rst
+
+The whole ``make test`` of that run took 782 s (13 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 80 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 40 minutes.
 
 Yield model
 -----------
@@ -200,7 +202,7 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
 Curves
 ------
 
-Each picture comes from the run folders of the whole run of commit 0d1ca7a (``make datasheet``), with the unit array and the protection block extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
+Each picture comes from the run folders of the whole run of commit d92bad7 (``make datasheet``), with the unit array and the protection block extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 
@@ -234,7 +236,7 @@ Layout
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 0d1ca7a each failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit d92bad7 each failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +250,10 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
      - ``inl_yield``, 0 % in every sample
    * - ``short_output_bleeder.patch``
      - the output bleeder 1.6 um long in place of 16 um, in the schematic and the layout
-     - ``zero_code_current``, 1.6 to 2.2 uA
+     - ``zero_code_current``, 1.56 to 2.19 uA
    * - ``short_vsh_unit.patch``
      - the top VSH resistor drawn at half its length
-     - ``protection_hv_rating``
+     - ``protection_hv_rating``, 3.06 V at every corner
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
      - ``logic_bench``, 1285 failures
@@ -262,7 +264,6 @@ What was not run
 - The bias block, the switch drivers and the logic are schematics and RTL in every whole-DAC bench. Only the unit array and the protection block are drawn.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
-- The results table, the curves and the planted faults come from the whole run of commit 0d1ca7a, before the divider capacitors went into the protection block, so ``powerup_edge_hv_rating`` is not in the table yet. After the change we ran ``powerup`` at every corner and ``core_node``, ``zero_code`` and ``compliance`` at fast on the extracted block, and ``signoff run`` on the protection block's own configuration. ``doc/design_notes.rst`` has those figures.
 - VDDH edges faster than 10 ns were not simulated.
+- ``make model``, ``make noise`` and ``make ripple-paths`` were not run again after the array's VSS ring, the core trunk shield and the divider capacitors went in, so ``model/results.md``, the yield picture, the noise table and ``doc/ripple_paths.md`` come from the circuits before those changes. The CI rows of the model, the ripple and the settling ran on the changed cells.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.
-- The whole CI run took 48 and 50 minutes on 8 cores in the last two clean-clone runs, over the specification's aim of 30 minutes.

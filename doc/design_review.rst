@@ -215,7 +215,7 @@ The landed design was read again in its netlists, layout, benches and CI tables.
      - A clean-clone ``make test`` took 48 to 50 minutes on 8 cores, and its runs added up to far more than a 2-core machine can finish inside CI's 120 minutes. The nine agreement runs, the seven core-node runs and the three ramp runs took most of it, each stepping 256 codes through operating points with gmin stepping or through the switch edges at a forced trtol of 1.
      - serious
      - The agreement and core-node benches run as one transient code staircase each, checked against the op loop they replaced. The ramp, ripple and power benches run with ngspice's default truncation tolerance (``xtrtol``) and KLU, and the ramp, ripple, power and power-up benches with longer time steps where the figures stay put.
-     - ``doc/ci_time.md`` (``make ci-time``) tabulates every run of one clean-clone CI run with its minutes, their sum and the wall time. ``make agreement-check`` and ``make ramp-reference`` keep the comparisons with the slower methods.
+     - ``doc/ci_time.md`` (``make ci-time``) tabulates every run of one clean-clone CI run with its minutes, their sum and the wall time. In the run of commit d92bad7 ``make test`` took 13 minutes on 8 cores and its runs added up to 80 minutes. ``make agreement-check`` and ``make ramp-reference`` keep the comparisons with the slower methods, and ``core_node_op`` the core-node op loop.
    * - L2
      - The array's VSS return was one 2 um Metal2 bus per row fed from one end and a 2 um trunk, so the unit sources rose by up to 0.44 mV at full scale (about 0.4 % of their current at gm/ID 10). The capacitance-only extraction that every bench simulates cannot see it.
      - serious
@@ -251,3 +251,8 @@ The landed design was read again in its netlists, layout, benches and CI tables.
      - minor
      - A panel of the error in LSB on a log scale under each step, with the band.
      - ``doc/settling.png`` from ``make datasheet``.
+   * - L9
+     - The README and the datasheet gave the wall time of CI without the machine it ran on or what else ran beside it, so a later run could not be compared with it.
+     - minor
+     - Both give the wall time and the sum of run times of the newest clean-clone run, with its commit, its machine and its load.
+     - README, Results, and ``doc/datasheet.rst``, Results. ``doc/ci_time.md`` holds the whole table.

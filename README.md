@@ -30,7 +30,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 0d1ca7a in a clean clone, where the extracted core is the whole DAC with the unit array and the protection block extracted and the bias block and the drivers as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit d92bad7 in a clean clone, where the extracted core is the whole DAC with the unit array and the protection block extracted and the bias block and the drivers as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -42,14 +42,18 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | power at code 255, typical | at most 2.0 mW | 0.98 mW | extracted core |
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
+| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.010 pC | extracted core |
+| hv rating during a 10 ns VDDH edge with VDD down | at most 3.0 V | 2.76 V | extracted core |
 
-Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`. A whole `make test` took 2856 s (48 minutes) on 8 cores in the clean-clone run of commit 0d1ca7a and 3024 s (50 minutes) in that of commit 9218a12, against the specification's aim of 30 minutes. The nine agreement runs (9 to 15 minutes each) and the three ramp runs (over 20 minutes each) take most of it. Since then the ramp runs with a 100 ns maximum step and a looser truncation tolerance, and took 155 to 236 s per corner in single `signoff sim` runs (`doc/design_notes.rst`, Ramp run time).
+Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
 
-We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
+A whole `make test` took 782 s (13 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 80 minutes, so a 2-core machine needs about 40 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+
+We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the tree of commit d92bad7): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
-VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge with VDD down (`doc/design_review.rst`, case F1). The `powerup` bench steps VDDH to 3.6 V in 10 ns with VDD down, and the row `powerup_edge_hv_rating` holds the largest hv figure of that edge to 3.0 V. The capacitors and that row came after the clean-clone run of commit 0d1ca7a, and `doc/design_notes.rst` gives their figures and the runs behind them. Edges faster than 10 ns were not simulated.
+VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge with VDD down (`doc/design_review.rst`, case F1). The `powerup` bench steps VDDH to 3.6 V in 10 ns with VDD down, and the row `powerup_edge_hv_rating` holds the largest hv figure of that edge to 3.0 V. Edges faster than 10 ns were not simulated.
 
 ## Layout
 
