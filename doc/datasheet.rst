@@ -141,7 +141,7 @@ Yield model
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC on the extracted core, with the switches static at the code and IOUT held at VDDH, from ``make noise`` on the circuits of commit 0d1ca7a. They leave out the noise that the clocked switching folds down. A one-off run with the noise of each device, at typical and code 255, put 19.2 nA of the 20.1 nA in the bias block, mostly in its four unit replicas, which set VBN for every cell.
+ngspice has no periodic noise analysis and its devices are silent in transient. The figures below are therefore an estimate from ``.noise`` of the whole DAC on the extracted core, with the switches static at the code and IOUT held at VDDH, from ``make noise``, first on the circuits of commit 0d1ca7a and again on those of commit d92bad7, which gave the same figures to the digits shown. They leave out the noise that the clocked switching folds down. A one-off run with the noise of each device, at typical and code 255, put 19.2 nA of the 20.1 nA in the bias block, mostly in its four unit replicas, which set VBN for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -265,5 +265,4 @@ What was not run
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
 - VDDH edges faster than 10 ns were not simulated.
-- ``make model``, ``make noise`` and ``make ripple-paths`` were not run again after the array's VSS ring, the core trunk shield and the divider capacitors went in, so ``model/results.md``, the yield picture, the noise table and ``doc/ripple_paths.md`` come from the circuits before those changes. The CI rows of the model, the ripple and the settling ran on the changed cells.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.

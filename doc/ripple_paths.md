@@ -17,4 +17,4 @@ Each figure is the magnitude of the IOUT current at 1 MHz from a small-signal AC
 | 255 | protection block VDD | 0 | 0 | 0 |
 | 255 | logic levels into the drivers | 2.7e-05 | 0.00014 | 0.00039 |
 | 255 | all paths together, AC | 0.0066 | 0.026 | 0.0073 |
-| 255 | ripple bench, transient | 0.0067 | 0.027 | 0.0074 |
+| 255 | ripple bench, transient | 0.0066 | 0.027 | 0.0074 |
