@@ -89,13 +89,6 @@ def check_table(table, stop_s, end_s, count):
         raise ModelError(f"step {row} was sampled at {table['sample_s'][row]:.6g} s, not at the end of its hold")
 
 
-def check_steps(table, stop_s, end_s):
-    """Lone-cell and code currents from the agreement staircase table, refused unless every step is there."""
-    check_table(table, stop_s, end_s, STEPS)
-    current = table["iout_ua"]
-    return current[:ALONE_STEPS], current[ALONE_STEPS:]
-
-
 def read_table(folder, name, log, count):
     table = blocks.table(folder, name, ["step", "sample_s", "iout_ua", "core_v"])
     check_table(table, blocks.echoed(log, "staircase_stop_s"), blocks.echoed(log, "staircase_end_s"), count)
