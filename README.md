@@ -47,7 +47,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 782 s (13 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 80 minutes, so a 2-core machine needs about 40 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 782 s (13 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 80 minutes, so a 2-core machine needs about 40 minutes. `doc/ci_time.md` gives the minutes of every run. A second clean-clone run, of commit 2bd184e, which changed only documents, records and one unused function, took 884 s (15 minutes) with 92 minutes of runs on the same idle machine. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the tree of commit d92bad7): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
 
