@@ -91,9 +91,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def compute():
-        table = read_table(resolve_path(args.table), [args.column])
-        if "time" not in table:
-            raise GlitchError(f"{args.table}: no time column")
+        table = read_table(resolve_path(args.table), [args.column, "time"])
         result = glitch_impulse(
             table["time"], table[args.column], args.edge, args.end,
             args.level_window, args.min_step, args.max_step,

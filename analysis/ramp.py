@@ -67,9 +67,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def compute():
-        table = read_table(resolve_path(args.table), [args.column])
-        if "time" not in table:
-            raise RampError(f"{args.table}: no time column")
+        table = read_table(resolve_path(args.table), [args.column, "time"])
         samples, figures = ramp_figures(
             table["time"], table[args.column], args.first_edge, args.period, args.codes, args.window
         )

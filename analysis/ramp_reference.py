@@ -38,9 +38,7 @@ class Agreement:
 
 
 def code_currents(path, first_edge, period, codes, window):
-    table = read_table(path, ["iout_ua"])
-    if "time" not in table:
-        raise RampReferenceError(f"{path}: no time column")
+    table = read_table(path, ["iout_ua", "time"])
     return sample_codes(table["time"], table["iout_ua"], first_edge, period, codes, window)
 
 

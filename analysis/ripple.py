@@ -41,9 +41,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def compute():
-        table = read_table(resolve_path(args.table), [args.column])
-        if "time" not in table:
-            raise RippleError(f"{args.table}: no time column")
+        table = read_table(resolve_path(args.table), [args.column, "time"])
         deviation, mean = ripple_deviation(table["time"], table[args.column], args.start, args.stop)
         return [
             (f"{args.prefix}_lsb", deviation / LSB_UA),

@@ -97,9 +97,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def compute():
-        table = read_table(resolve_path(args.table), [args.column])
-        if "time" not in table:
-            raise SettlingError(f"{args.table}: no time column")
+        table = read_table(resolve_path(args.table), [args.column, "time"])
         result = settling_time(
             table["time"], table[args.column], args.edge, args.end,
             args.final_window, args.band * LSB_UA, args.min_step,

@@ -73,7 +73,7 @@ def test_command_prints_prefixed_figures(tmp_path):
     assert values["carry_up_step_ua"] == pytest.approx(1.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("content", [None, "time iout_ua\n0 1\n1e-9 x\n", "time other\n0 1\n1 2\n"])
+@pytest.mark.parametrize("content", [None, "time iout_ua\n0 1\n1e-9 x\n", "time other\n0 1\n1 2\n", "x iout_ua\n0 1\n1 2\n"])
 def test_missing_or_garbled_table_fails(tmp_path, content):
     if content is not None:
         (tmp_path / "settle.dat").write_text(content)
