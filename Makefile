@@ -117,14 +117,17 @@ ramp-reference: setup rtl gds
 	  --out doc/ramp_reference.md
 
 # DRAWN CORE
-# One run of layout/core.py writes the GDS of every drawn cell. The GDS is never committed.
-DRAWN := unit_array protection
+# layout/core.py draws the array and the protection block, and layout/leaf.py the leaf cells
+# placed many times. Both run for any change to either, since leaf.py builds on core.py's
+# helpers. The GDS is never committed.
+DRAWN := unit_array protection switch_driver
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 gds: $(GDS)
 
-$(GDS) &: layout/core.py
+$(GDS) &: layout/core.py layout/leaf.py
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/leaf.py
 
 layout: setup gds
 	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status

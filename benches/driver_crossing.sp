@@ -36,7 +36,10 @@ cwire_dump swd 0 6f
 .meas tran delay_rise_ns param='(t_cross_rise-t_d_rise)*1e9'
 .meas tran delay_fall_ns param='(t_cross_fall-t_d_fall)*1e9'
 .meas tran gate_max_low min par('max(v(swo),v(swd))')
-.meas tran min_gate_max_v param='gate_max_low'
+* The figure rests on both crossings, so that a driver which never switches gives no value
+* rather than its idle gate level. ngspice prints a failed measure and every one built on it
+* as failed, and signoff then gives the run no value.
+.meas tran min_gate_max_v param='gate_max_low + 0*(t_cross_rise + t_cross_fall)'
 .meas tran switch_node_min_v min v(switch_node) from=1n to=12n
 .meas tran vddf_charge integ i(vddf_source) from=1n to=12n
 .meas tran vddf_charge_pc param='-vddf_charge*1e12'

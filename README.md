@@ -2,7 +2,7 @@
 
 sustain-sink is an 8-bit current-steering sink DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode held anywhere from 1.2 V up to VDDH (3.0 to 3.6 V). The converter core is built from sg13_lv devices on a 1.2 V supply. A pair of sg13_hv stacks stands between that core and the electrode, with bleeder currents and a replica gate bias that keep the core nodes below 1.0 V at every code, so no high-voltage driving amplifier is needed.
 
-Every block exists as transistors, and the logic runs in the loop through Icarus co-simulation. The unit array and the protection block are drawn with the kit's device PCells, pass DRC and LVS, and every whole-DAC bench runs on their extracted netlists. The bias block and the switch drivers are schematics. A Python model takes its parameters from block runs at each corner and gives the INL yield over 1000 mismatch samples, and the logic goes through the kit's stock OpenROAD flow.
+Every block exists as transistors, and the logic runs in the loop through Icarus co-simulation. The unit array and the protection block are drawn with the kit's device PCells, pass DRC and LVS, and every whole-DAC bench runs on their extracted netlists. The switch driver is drawn too and passes its own configuration, but the whole-DAC benches still simulate its schematic, as they do the bias block's. A Python model takes its parameters from block runs at each corner and gives the INL yield over 1000 mismatch samples, and the logic goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -57,12 +57,13 @@ VDDH has no rise-time condition. A MIM across each unit of the rhigh string make
 
 ## Layout
 
-One gdstk script, `layout/core.py`, draws both cells from the kit's PCells and writes their GDS to `build/layout/`. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The pictures come from `make plots`.
+The gdstk script `layout/core.py` draws the unit array and the protection block from the kit's PCells and writes their GDS to `build/layout/`. A second script, `layout/leaf.py`, draws the leaf cells that the level above places many times, with the same helpers. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The switch driver is one slice of the array tall, with its outputs on the left at the heights of a slice's SWO and SWD lines, so a column of 19 drivers meets the array's gate lines level. Its two NAND halves are one cell placed twice, mirrored about the axis between the outputs, and the input inverter stands to their right. The pictures come from `make plots`.
 
 | cell | size | picture |
 |---|---|---|
 | unit_array | 209.5 um by 147.2 um | `doc/unit_array_layout.png` |
 | protection | 117.1 um by 129.5 um | `doc/protection_layout.png` |
+| switch_driver | 5.1 um by 7.7 um | `doc/switch_driver_layout.png` |
 
 ## Using it
 
@@ -73,7 +74,7 @@ bash .ci/run                 # installs the Python packages, builds the RTL mode
 make typical                 # ramp, settle and ripple benches at typical with the logic in the loop
 ```
 
-`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
+`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws the cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. The other tools come with the machine image (ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout with its Python module, OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`), and `.ci/run` installs numpy, scipy, matplotlib, pytest and gdstk with pip.
 
@@ -88,7 +89,7 @@ The project needs the `signoff` command, the project's sign-off tool, on the PAT
 | benches/ | plain ngspice decks, one per figure group, and their shared rigs in `benches/include/` |
 | analysis/ | measurement scripts that the benches call after ngspice, with tests in `tests/` |
 | design/ | gm/ID table generator and the tables it writes |
-| layout/ | the gdstk script of the drawn cells, the script that plots them, and the configuration that extracts the array with wire resistance |
+| layout/ | the gdstk scripts of the drawn cells, the script that plots them, and the configuration that extracts the array with wire resistance |
 | signoff/ | the sign-off configurations (whole DAC and each drawn cell), the copies of the locked limits and the list of open items |
 | corners/ | the crossing corners, their configurations, the table script and the last crossing results |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
