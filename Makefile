@@ -117,14 +117,16 @@ ramp-reference: setup rtl gds
 	  --out doc/ramp_reference.md
 
 # DRAWN CORE
-# One run of layout/core.py writes the GDS of every drawn cell. The GDS is never committed.
-DRAWN := unit_array protection
+# layout/core.py draws the unit array and the protection block, and layout/leaf.py the leaf
+# cells beside them. One run of both writes every drawn cell. The GDS is never committed.
+DRAWN := unit_array protection cascode_bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 gds: $(GDS)
 
-$(GDS) &: layout/core.py
+$(GDS) &: layout/core.py layout/leaf.py
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/leaf.py
 
 layout: setup gds
 	@status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status

@@ -10,8 +10,8 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# doc/unit_array_layout.png and doc/protection_layout.png are this script's pictures of the
-# GDS that layout/core.py draws, both made by `make plots`.
+# doc/unit_array_layout.png, doc/protection_layout.png and doc/cascode_bias_layout.png are this
+# script's pictures of the GDS that layout/core.py and layout/leaf.py draw, all made by `make plots`.
 
 # LAYERS, BOTTOM FIRST
 # Cut layers are left out: at this scale they only darken the picture.
@@ -34,6 +34,7 @@ STYLE = [
 CELLS = [
     ("unit_array", (8.0, 6.0), False),
     ("protection", (5.6, 8.6), True),
+    ("cascode_bias", (6.4, 7.2), True),
 ]
 
 

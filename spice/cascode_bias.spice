@@ -13,7 +13,6 @@ xr1 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr2 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr3 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
 xr4 x VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1      $ unit replica
-cx x VSS 20f
 xcvbn VBN VSS cap_cmim w=40u l=40u                  $ about 2.4 pF, holds VBN against switch kicks
 xcvbc tap VSS cap_cmim w=20u l=20u                  $ about 0.6 pF
 xrb tap VBC VSS rppd w=1u l=2u b=0                  $ about 0.5 kOhm, keeps the pad's noise off the cascode gates
@@ -24,10 +23,17 @@ xg1 IBG VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xg2 IBG VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xg3 IBG VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
 xg4 IBG VBN VSS VSS sg13_lv_nmos w=8u l=10u ng=1
-cibg IBG VSS 30f
 
 * VDDF FILTER
 * 40 kOhm and 60 pF put the pole near 65 kHz, fifteen times below the 1 MHz ripple.
 xrf VDD VDDF VSS rhigh w=1u l=28u b=0                $ 1360 Ohm/sq, about 40 kOhm
-xcf VDDF VSS cap_cmim w=200u l=200u                  $ about 60 pF
+* The kit allows at most 5625 um2 in one MIM (MIM.g), so the 60 pF is eight MIMs of 5000 um2 in parallel.
+xcf1 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf2 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf3 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf4 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf5 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf6 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf7 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
+xcf8 VDDF VSS cap_cmim w=70.71u l=70.71u            $ about 7.5 pF
 .ends cascode_bias

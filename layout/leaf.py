@@ -1,0 +1,240 @@
+import math
+
+import gdstk
+
+import core
+from core import box, label, pcell, place, ring, tap, top_via, via, wire, write
+
+
+# CASCODE BIAS
+# The VDDF capacitor fills a 3 by 3 grid of MIMs but for the top right place, which holds the
+# rppd string and the VBN and tap capacitors. The unit row, the replica cascode and the ports
+# run along the top of the grid, and the rhigh filter resistor stands left of it.
+FILTER_MIM = 70.71          # side of each of the eight xcf MIMs
+MIM_GAP = 3.0
+MIM_PITCH = FILTER_MIM + MIM_GAP
+GRID_SIDE = 3 * FILTER_MIM + 2 * MIM_GAP
+GRID_X = 13.0
+GRID_Y = 2.6
+EDGE = 1.0                  # width of the substrate rings
+
+STRIP_PITCH = 2.2           # resistor strips, 1 um wide
+HEAD = 0.28                 # from a strip's end to the centre of its contact head
+TRUNK_WIDTH = 0.6
+
+# unit row: replica (r), IBG (g) and dummy (d) units, left to right
+ROW_PLAN = "drgrggrgrd"
+
+
+def closed_ring(cell, x0, y0, x1, y1):
+    """Substrate ring, with Metal1 down both sides over the corners where the kit's ptap1 leaves notches (M1.b)."""
+    ring(cell, x0, y0, x1, y1, EDGE)
+    for x in (x0, x1 - EDGE):
+        box(cell, "metal1", x + 0.08, y0 + 0.03, x + EDGE - 0.08, y1 - 0.03)
+
+
+def resistor_column(cell, device, lengths, x, top):
+    """Strips of one resistor PCell side by side, unbent, all with their upper end at top.
+
+    The first and last strips are dummies, tied at both ends to a substrate ring around the
+    column. Returns the (upper, lower) head centres of each strip.
+    """
+    heads = []
+    for n, length in enumerate(lengths):
+        strip_x = x + STRIP_PITCH * n
+        place(cell, pcell(device, w="1u", l=f"{length:g}u", b=0), strip_x, top - length)
+        heads.append(((strip_x + 0.5, top + HEAD), (strip_x + 0.5, top - length - HEAD)))
+
+    right = x + STRIP_PITCH * (len(lengths) - 1) + 1.0
+    bottom = top - max(lengths)
+    closed_ring(cell, x - 2.0, bottom - 2.6, right + 2.0, top + 2.6)
+    for ends, ring_x in ((heads[0], x - 1.5), (heads[-1], right + 1.5)):
+        for head_x, y in ends:
+            box(cell, "metal1", min(head_x - 0.48, ring_x), y - 0.15, max(head_x + 0.48, ring_x), y + 0.15)
+    return heads
+
+
+def draw_cascode_bias():
+    top = gdstk.Cell("cascode_bias")
+    slot_x = GRID_X + 2 * MIM_PITCH
+    slot_y = GRID_Y + 2 * MIM_PITCH
+    grid_top = GRID_Y + GRID_SIDE
+    row_y = grid_top + 2.0
+    right = GRID_X + GRID_SIDE + 3.0
+    height = row_y + 13.4
+
+    # VDDF CAPACITOR
+    # Eight equal MIMs, since the kit allows at most 5625 um2 in one (MIM.g). Their bottom
+    # plates share one Metal5 sheet on VSS, and TopMetal1 straps join the top plates.
+    filter_mim = pcell("cmim", w=f"{FILTER_MIM:g}u", l=f"{FILTER_MIM:g}u")
+    places = [(c, r) for r in range(3) for c in range(3) if (c, r) != (2, 2)]
+    for c, r in places:
+        place(top, filter_mim, GRID_X + c * MIM_PITCH, GRID_Y + r * MIM_PITCH)
+    for c, r in places:
+        x, y = GRID_X + c * MIM_PITCH, GRID_Y + r * MIM_PITCH
+        middle_x, middle_y = x + FILTER_MIM / 2, y + FILTER_MIM / 2
+        if (c + 1, r) in places:
+            box(top, "topmetal1", x + FILTER_MIM - 3.0, middle_y - 5.0, x + MIM_PITCH + 3.0, middle_y + 5.0)
+        if (c, r + 1) in places:
+            box(top, "topmetal1", middle_x - 5.0, y + FILTER_MIM - 3.0, middle_x + 5.0, y + MIM_PITCH + 3.0)
+    box(top, "metal5", GRID_X - 0.6, GRID_Y - 0.6, GRID_X + GRID_SIDE + 0.6, slot_y - MIM_GAP / 2)
+    box(top, "metal5", GRID_X - 0.6, GRID_Y - 0.6, slot_x - MIM_GAP / 2, grid_top + 0.6)
+
+    # SUBSTRATE RING
+    # Around the whole block, with the sheet taken down to it along the bottom and right edges.
+    # With the row's own tap below the units, every nmos lies within 10 um of a tie, half the
+    # kit's latch-up distance (LU.b).
+    closed_ring(top, 0, 0, right, height)
+    for x in range(int(GRID_X) + 6, int(GRID_X + GRID_SIDE) - 5, 24):
+        via(top, x, EDGE / 2, 1, 5, 0.8)
+        box(top, "metal5", x - 0.4, 0.1, x + 0.4, GRID_Y - 0.5)
+    for y in range(int(GRID_Y) + 6, int(slot_y) - 5, 24):
+        via(top, right - EDGE / 2, y, 1, 5, 0.8)
+        box(top, "metal5", GRID_X + GRID_SIDE + 0.5, y - 0.4, right - 0.1, y + 0.4)
+
+    # VDDF FILTER RESISTOR
+    # The rhigh strip between two dummies of its own length, so that both its edges see the
+    # same neighbours and etch.
+    filter_top = grid_top - 4.0
+    _, filter_strip, _ = resistor_column(top, "rhigh", [28, 28, 28], 4.0, filter_top)
+    for y in (filter_top - 28 - 2.1, filter_top + 2.1):
+        box(top, "metal1", EDGE / 2, y - 0.3, 2.5, y + 0.3)
+    vdd_x, vdd_y = filter_strip[0]
+    via(top, vdd_x, vdd_y, 1, 2)
+    wire(top, "metal2", 0.4, [(vdd_x, vdd_y), (vdd_x, grid_top + 0.3)])
+    vddf_x, vddf_y = filter_strip[1]
+    stack_y = vddf_y - 5.0
+    via(top, vddf_x, vddf_y, 1, 2)
+    wire(top, "metal2", 0.4, [(vddf_x, vddf_y), (vddf_x, stack_y)])
+    top_via(top, vddf_x, stack_y, lower=2)
+    box(top, "topmetal1", vddf_x - 0.85, stack_y - 1.0, GRID_X + 3.0, stack_y + 1.0)
+
+    # UNIT ROW
+    # Replica and IBG units share one row of the array's unit, in the array's orientation and
+    # pitch, interleaved so that both centroids fall on the row's centre. A dummy at each end
+    # gives every active unit the neighbours it has in the array. The replica then tracks the
+    # array's units, and IBG tracks the replica.
+    cascode_x = slot_x + 9.2
+    row_x = cascode_x - 2.5 - (core.PITCH_X * (len(ROW_PLAN) - 1) + core.UNIT_WIDTH)
+    row_right = row_x + core.PITCH_X * (len(ROW_PLAN) - 1) + core.UNIT_WIDTH
+    tracks = {"x": 0, "IBG": 1}
+    drains = {"x": [], "IBG": []}
+    for n, kind in enumerate(ROW_PLAN):
+        x = row_x + core.PITCH_X * n
+        if kind == "d":
+            core.draw_unit(top, x, row_y, "VSS", "VSS", "VSS", tracks)
+        else:
+            net = "x" if kind == "r" else "IBG"
+            core.draw_unit(top, x, row_y, "VSS", net, "VBN", tracks)
+            drains[net].append(x + core.DRAIN_X)
+
+    # Row tap and VSS bus, both joined to the ring's left side. The tap stops short of the
+    # ring, since the contacts of two abutted ptap1 cells at this width lie 0.16 um apart (Cnt.b).
+    tap(top, EDGE + 0.4, row_y + core.TAP_Y, cascode_x + 9.5, row_y + core.TAP_Y + 0.78)
+    box(top, "metal1", 0.3, row_y + core.TAP_Y + 0.09, EDGE + 0.9, row_y + core.TAP_Y + 0.69)
+    box(top, "metal2", 0.2, row_y + core.VSS_BOTTOM, row_right + 0.2, row_y + core.VSS_TOP)
+    for k in range(4):
+        via(top, EDGE / 2, row_y + 2.5 + 2.0 * k, 1, 2)
+
+    # REPLICA CASCODE
+    # Right of the row's last dummy, turned like the array's cascodes with its gates along x,
+    # so that its threshold tracks theirs. Gate IREF on the left, the two source strips to a bar
+    # on the right for x, and the middle strip, its drain, down to the VBN line.
+    cy = row_y + 3.5
+    place(top, pcell("nmos", w="16u", l="1u", ng=2), cascode_x + 8.0, cy, rotation=math.pi / 2)
+    box(top, "gatpoly", cascode_x - 0.9, cy + 0.34, cascode_x - 0.18, cy + 2.72)
+    box(top, "cont", cascode_x - 0.7, cy + 0.42, cascode_x - 0.54, cy + 0.58)
+    box(top, "metal1", cascode_x - 1.6, cy + 0.32, cascode_x - 0.46, cy + 0.68)
+    iref_x = cascode_x - 1.3
+    via(top, iref_x, cy + 0.5, 1, 3)
+
+    bar = cascode_x + 8.45
+    box(top, "metal1", cascode_x + 7.7, cy + 0.07, bar + 0.17, cy + 0.23)
+    box(top, "metal1", cascode_x + 7.7, cy + 2.83, bar + 0.17, cy + 2.99)
+    box(top, "metal1", bar - 0.17, cy + 0.07, bar + 0.17, cy + 2.99)
+    via(top, bar, cy + 2.8, 1, 2)
+    via(top, cascode_x + 7.6, cy + 1.53, 1, 2)
+
+    # ROW WIRING
+    gate_y = row_y + core.GATE_Y
+    vbn_x, vbc_x = slot_x + 20.0, slot_x + 22.0
+    wire(top, "metal2", 0.4, [(row_x + 1.0, gate_y), (vbn_x, gate_y)])
+    via(top, vbn_x, gate_y, 2, 3)
+    wire(top, "metal2", 0.4, [(cascode_x + 7.6, cy + 1.53), (cascode_x + 7.6, gate_y)])
+    x_track = row_y + core.TRACK_Y
+    wire(top, "metal2", core.TRACK_WIDTH, [(min(drains["x"]), x_track), (bar, x_track)])
+    wire(top, "metal2", 0.4, [(bar, cy + 2.8), (bar, x_track)])
+    ibg_track = x_track + core.TRACK_PITCH
+    wire(top, "metal2", core.TRACK_WIDTH, [(min(drains["IBG"]), ibg_track), (max(drains["IBG"]), ibg_track)])
+
+    # RPPD STRING
+    # xrv, xrt and xrb side by side between two dummies of xrv's length, all in one orientation
+    # with their tap ends in line at the top, so the IR drops that set VBC and the replica gate
+    # see the same sheet resistance and end effects.
+    string_top = slot_y + FILTER_MIM - 3.0
+    _, xrv, xrt, xrb, _ = resistor_column(top, "rppd", [48, 48, 5, 2, 48], slot_x + 3.0, string_top)
+    box(top, "metal1", xrv[0][0] - 0.48, string_top + 0.13, xrb[0][0] + 0.48, string_top + 0.43)
+
+    # The string's ring goes to the VSS sheet through a stack on its left side.
+    sheet_y = slot_y + 40.0
+    via(top, slot_x + 1.5, sheet_y, 1, 5, 0.8)
+    box(top, "metal5", slot_x - MIM_GAP / 2 - 0.1, sheet_y - 0.4, slot_x + 1.9, sheet_y + 0.4)
+
+    # BIAS CAPACITORS
+    # VBN's MIM beside xrv's lower end and the tap's MIM beside the string's upper end, so that
+    # each holds its node through a short wire. Their bottom plates join the sheet below,
+    # and TopMetal1 from a stack on their left reaches each top plate 3 um over its edge.
+    vbn_mim_x, vbn_mim_y = slot_x + FILTER_MIM - 41.5, slot_y + 1.0
+    tap_mim_x, tap_mim_y = slot_x + FILTER_MIM - 21.5, slot_y + FILTER_MIM - 21.5
+    place(top, pcell("cmim", w="40u", l="40u"), vbn_mim_x, vbn_mim_y)
+    place(top, pcell("cmim", w="20u", l="20u"), tap_mim_x, tap_mim_y)
+    box(top, "metal5", vbn_mim_x - 0.6, slot_y - MIM_GAP / 2 - 0.1, vbn_mim_x + 40.6, vbn_mim_y)
+    box(top, "metal5", tap_mim_x - 0.6, vbn_mim_y + 40.0, tap_mim_x + 20.6, tap_mim_y)
+
+    # VBN
+    # From xrv's lower end to its MIM, and up a Metal3 trunk to the unit gates and the port.
+    vbn_y = xrv[1][1]
+    via(top, xrv[1][0], vbn_y, 1, 2)
+    wire(top, "metal2", 0.4, [(xrv[1][0], vbn_y), (vbn_mim_x - 2.5, vbn_y)])
+    top_via(top, vbn_mim_x - 2.5, vbn_y, lower=2)
+    box(top, "topmetal1", vbn_mim_x - 3.35, vbn_y - 1.0, vbn_mim_x + 3.0, vbn_y + 1.0)
+    via(top, vbn_x, vbn_y, 2, 3)
+    wire(top, "metal3", TRUNK_WIDTH, [(vbn_x, vbn_y), (vbn_x, height - 0.2)])
+
+    # TAP
+    tap_y = xrb[0][1]
+    via(top, xrb[0][0], tap_y, 1, 2)
+    wire(top, "metal2", 0.4, [(xrb[0][0], tap_y), (tap_mim_x - 2.5, tap_y)])
+    top_via(top, tap_mim_x - 2.5, tap_y, lower=2)
+    box(top, "topmetal1", tap_mim_x - 3.35, tap_y - 1.0, tap_mim_x + 3.0, tap_y + 1.0)
+
+    # VBC
+    vbc_y = xrb[1][1]
+    via(top, xrb[1][0], vbc_y, 1, 2)
+    wire(top, "metal2", 0.4, [(xrb[1][0], vbc_y), (vbc_x, vbc_y)])
+    via(top, vbc_x, vbc_y, 2, 3)
+    wire(top, "metal3", TRUNK_WIDTH, [(vbc_x, vbc_y), (vbc_x, height - 0.2)])
+
+    # IREF
+    # xrt's lower end lies straight below the cascode gate.
+    via(top, xrt[1][0], xrt[1][1], 1, 3)
+    wire(top, "metal3", TRUNK_WIDTH, [(iref_x, xrt[1][1]), (iref_x, height - 0.2)])
+
+    # PORTS
+    port_y = height - 0.6
+    label(top, "metal3", "IREF", iref_x, port_y)
+    label(top, "metal3", "VBN", vbn_x, port_y)
+    label(top, "metal3", "VBC", vbc_x, port_y - 5.0)
+    label(top, "metal2", "IBG", (min(drains["IBG"]) + max(drains["IBG"])) / 2, ibg_track)
+    label(top, "metal2", "VDD", vdd_x, grid_top)
+    label(top, "metal2", "VDDF", vddf_x, stack_y + 1.5)
+    label(top, "metal2", "VSS", row_x / 2, row_y + core.VSS_Y)
+    return top
+
+
+def main():
+    write(draw_cascode_bias())
+
+
+if __name__ == "__main__":
+    main()

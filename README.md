@@ -57,12 +57,13 @@ VDDH has no rise-time condition. A MIM across each unit of the rhigh string make
 
 ## Layout
 
-One gdstk script, `layout/core.py`, draws both cells from the kit's PCells and writes their GDS to `build/layout/`. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The pictures come from `make plots`.
+Two gdstk scripts draw the cells from the kit's PCells and write their GDS to `build/layout/`. `layout/core.py` draws the unit array and the protection block, and `layout/leaf.py` the leaf cells beside them. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The cascode bias fills a 3 by 3 grid with the eight MIMs of the VDDF capacitor and puts the rppd string and the VBN and tap capacitors in the ninth place. Above the grid, its replica and IBG units share one row in the pattern r g r g g r g r between two dummies, drawn as the array's unit in the array's orientation, with the replica cascode at the right end. The pictures come from `make plots`.
 
 | cell | size | picture |
 |---|---|---|
 | unit_array | 209.5 um by 147.2 um | `doc/unit_array_layout.png` |
 | protection | 117.1 um by 129.5 um | `doc/protection_layout.png` |
+| cascode_bias | 234.2 um by 236.3 um | `doc/cascode_bias_layout.png` |
 
 ## Using it
 
@@ -73,7 +74,7 @@ bash .ci/run                 # installs the Python packages, builds the RTL mode
 make typical                 # ramp, settle and ripple benches at typical with the logic in the loop
 ```
 
-`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws both cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
+`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws the cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. The other tools come with the machine image (ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout with its Python module, OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`), and `.ci/run` installs numpy, scipy, matplotlib, pytest and gdstk with pip.
 
@@ -88,7 +89,7 @@ The project needs the `signoff` command, the project's sign-off tool, on the PAT
 | benches/ | plain ngspice decks, one per figure group, and their shared rigs in `benches/include/` |
 | analysis/ | measurement scripts that the benches call after ngspice, with tests in `tests/` |
 | design/ | gm/ID table generator and the tables it writes |
-| layout/ | the gdstk script of the drawn cells, the script that plots them, and the configuration that extracts the array with wire resistance |
+| layout/ | the gdstk scripts of the drawn cells, the script that plots them, and the configuration that extracts the array with wire resistance |
 | signoff/ | the sign-off configurations (whole DAC and each drawn cell), the copies of the locked limits and the list of open items |
 | corners/ | the crossing corners, their configurations, the table script and the last crossing results |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
