@@ -117,10 +117,10 @@ ramp-reference: setup rtl gds
 	  --out doc/ramp_reference.md
 
 # DRAWN CORE
-# layout/core.py draws the array and the protection block, and layout/leaf.py the leaf cells
-# placed many times. Both run for any change to either, since leaf.py builds on core.py's
-# helpers. The GDS is never committed.
-DRAWN := unit_array protection switch_driver
+# layout/core.py draws the unit array and the protection block, and layout/leaf.py the leaf
+# cells, the bias block and the switch driver. Both run for any change to either, since leaf.py
+# builds on core.py's helpers. The GDS is never committed.
+DRAWN := unit_array protection cascode_bias switch_driver
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 gds: $(GDS)
