@@ -86,7 +86,9 @@ datasheet: setup
 	$(PYTHON) doc/results.py --run "$(RUN_NAME)" \
 	  signoff/sustain_sink.toml=$(RUN)/signoff/sustain_sink/spec/values.csv \
 	  signoff/unit_array.toml=$(RUN)/signoff/unit_array/spec/values.csv \
-	  signoff/protection.toml=$(RUN)/signoff/protection/spec/values.csv > build/results.rst
+	  signoff/protection.toml=$(RUN)/signoff/protection/spec/values.csv \
+	  signoff/cascode_bias.toml=$(RUN)/signoff/cascode_bias/spec/values.csv \
+	  signoff/switch_driver.toml=$(RUN)/signoff/switch_driver/spec/values.csv > build/results.rst
 	mv build/results.rst doc/results.rst
 	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)/signoff/sustain_sink/spec --run "$(RUN_NAME)" --out doc
 

@@ -97,12 +97,12 @@ Results
 
 The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit d92bad7 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
-- **extracted core**: the whole DAC in ngspice, with the unit array and the protection block from their Magic extraction (capacitance only), and the bias block, the switch drivers and the logic as schematic and RTL.
+- **extracted core**: the whole DAC in ngspice, with all four analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only). The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
-- **model**: the Python yield model in ``model/``, fed by block runs of the extracted array and protection block at the same corner.
+- **model**: the Python yield model in ``model/``, fed by block runs of the extracted array, protection block and bias block at the same corner.
 - **RTL** and **routed logic**: the Icarus benches and the OpenROAD flow of ``sink_logic``.
 
-``signoff`` labels a figure as met on the schematic whenever any cell of its run is still a schematic, so its own table gives that label to every whole-DAC figure, the settle figures among them, although the unit array and the protection block run from their extraction there. The table below says which cells each bench had extracted.
+``signoff`` labels a figure as met on the schematic whenever any cell of its run is still a schematic. The dynamic benches run the kit's logic buffers from their schematics, so its own table gives that label to their figures, although every analog block runs from its extraction there. The table below says which cells each bench had extracted.
 
 .. list-table::
    :header-rows: 1
@@ -112,20 +112,26 @@ The table holds every row of the specification and every row that the project ad
      - extracted
      - schematic or RTL
    * - ``ramp``, ``settle``, ``ripple``, ``power``
-     - unit_array, protection
-     - cascode_bias, switch_driver, the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
+     - unit_array, cascode_bias, switch_driver, protection
+     - the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
    * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``
-     - unit_array, protection
-     - cascode_bias, switch_driver
+     - unit_array, cascode_bias, switch_driver, protection
+     - none
    * - ``model`` (block runs)
-     - unit_array, protection
-     - cascode_bias
+     - unit_array, cascode_bias, protection
+     - none
    * - ``array_static`` (``signoff/unit_array.toml``)
      - unit_array
-     - cascode_bias
+     - cascode_bias, as the stimulus
    * - ``protection_core`` (``signoff/protection.toml``)
      - protection
+     - cascode_bias, as the stimulus
+   * - ``bias_point`` (``signoff/cascode_bias.toml``)
      - cascode_bias
+     - none
+   * - ``driver_crossing`` (``signoff/switch_driver.toml``)
+     - switch_driver
+     - the kit's sg13g2_buf_2 input buffer
 
 .. include:: results.rst
 
@@ -228,10 +234,22 @@ Layout
    * - protection
      - 117.1 um by 129.5 um
      - ``protection_layout.png``
+   * - cascode_bias
+     - 234.2 um by 236.3 um
+     - ``cascode_bias_layout.png``
+   * - switch_driver
+     - 5.1 um by 7.7 um
+     - ``switch_driver_layout.png``
+
+The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um square, since the kit allows at most 5625 um2 in one MIM. Its replica and IBG units share one row with dummies at both ends, drawn as the array's unit in the array's orientation. The switch driver is one slice of the array tall, so a column of 19 drivers meets the array's gate lines level.
 
 .. image:: unit_array_layout.png
 
 .. image:: protection_layout.png
+
+.. image:: cascode_bias_layout.png
+
+.. image:: switch_driver_layout.png
 
 Planted faults
 --------------
@@ -261,7 +279,8 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
 What was not run
 ----------------
 
-- The bias block, the switch drivers and the logic are schematics and RTL in every whole-DAC bench. Only the unit array and the protection block are drawn.
+- The logic is RTL in every whole-DAC bench, and its buffers into the drivers are the kit's cells from their schematics. The top-level gate lines between the drivers and the array are 6 fF estimates, because no drawn cell holds them.
+- The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
 - VDDH edges faster than 10 ns were not simulated.

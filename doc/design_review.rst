@@ -95,7 +95,7 @@ Minor cases
      - The model bench copies all 69 unit devices of the extracted array into one mismatch run, with the kit's dW and dL terms, and takes the sigma of their 69 currents.
    * - M10
      - Keeping the cascode saturated through an edge needs a very high crossing.
-     - The cross-coupled driver crosses at 0.83 to 0.91 V over the corners (``driver_crossing`` bench).
+     - The cross-coupled driver crosses at 0.81 to 0.91 V over the corners, drawn and extracted. The row ``driver_crossing`` of ``signoff/switch_driver.toml`` holds it to 0.80 V or more at tt, where the cascode stays saturated down to 0.77 V. At slow the cascode needs 0.84 V, so it drops out briefly at each edge. That costs a glitch only, and the settle and carry rows at slow judge it.
    * - M11
      - The power row counted IREF at VDD while the plan fed IREF from a quiet supply.
      - The power bench counts the quiet supply's current at VDD.

@@ -15,6 +15,8 @@ SOURCES = {
     "flow": "routed logic",
     "array_static": "extracted",
     "protection_core": "extracted",
+    "bias_point": "extracted",
+    "driver_crossing": "extracted",
 }
 WHOLE_DAC = "extracted core"
 

@@ -35,7 +35,8 @@ xdrv1 D1 SWO1 SWD1 VDDF VSS switch_driver
 xdrv0 D0 SWO0 SWD0 VDDF VSS switch_driver
 
 * GATE WIRES
-* Each switch gate line runs about 100 um from its driver into the array.
+* Each switch gate line runs about 100 um from its driver into the array. No drawn cell holds
+* these top-level lines, so their estimate stays while the drivers and the array run extracted.
 cwo18 SWO18 VSS 6f
 cwd18 SWD18 VSS 6f
 cwo17 SWO17 VSS 6f
