@@ -198,7 +198,7 @@ Unit deck that missed a slip
 Operating points of the agreement sweep
    The first ``agreement`` bench ran the whole DAC through ``alter`` and ``op`` at every cell off, each cell alone and the 256 codes, 276 operating points in one ngspice run per sample. Every operating point needed gmin stepping, because each ``op`` starts cold and the cross-coupled driver latches flip between codes. A DC sweep of the codes through behavioural control sources, started from the previous point, was no faster, because Newton does not converge from the old latch state. KLU failed the first operating point outright, and more Newton iterations only made each point slower. ``.option noopiter`` skipped the plain Newton attempt and cut a short test sweep by about a sixth, but one sample still took 9 minutes at fast and 14 to 15 minutes at slow in a whole run with seven other simulations beside it, and the nine samples were the largest single cost of CI. The bench now steps the codes as one transient (below). The op loop stays as ``benches/agreement_op.sp`` for the check against it.
 
-The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC once per sample, with the extracted unit array and protection block, the schematic bias and the 19 transistor switch drivers, as one transient staircase in ``benches/agreement.sp``. One ngspice run holds the sample's mismatch draw throughout.
+The ``agreement`` bench (``python3 -m model.agreement``) runs the whole DAC once per sample, with the extracted unit array, protection block, bias block and 19 switch drivers, as one transient staircase in ``benches/agreement.sp``. One ngspice run holds the sample's mismatch draw throughout.
 
 - IOUT is held at VDDH by a voltage source, as in the protection block run.
 - ``model/staircase.py`` writes one PWL source for each driver input D0 to D18, behind the static rig's 1 kOhm. Step 0 has every cell off, steps 1 to 19 each cell alone, and steps 20 to 275 the codes 0 to 255.
@@ -256,7 +256,7 @@ The agreement script converts each lone cell's rise of IOUT back into array curr
 Core node staircase
 -------------------
 
-The ``core_node`` bench steps the whole DAC through the 256 codes with IOUT held at VDDH by the bench's source. It runs the extracted unit array and protection block with the schematic bias and the 19 transistor switch drivers, and CI runs it seven times (tt, slow and fast, and two fixed-seed mismatch samples at slow and at fast). It used to take one ``op`` per code through ``alter``, with gmin stepping at every code, and took 545 s at tt and 442 s at slow in the runs below. The bench is now one transient code staircase in ``benches/core_node.sp``, like the agreement staircase above.
+The ``core_node`` bench steps the whole DAC through the 256 codes with IOUT held at VDDH by the bench's source. It runs the extracted unit array, protection block, bias block and 19 switch drivers, and CI runs it seven times (tt, slow and fast, and two fixed-seed mismatch samples at slow and at fast). It used to take one ``op`` per code through ``alter``, with gmin stepping at every code, and took 545 s at tt and 442 s at slow in the runs below. The bench is now one transient code staircase in ``benches/core_node.sp``, like the agreement staircase above.
 
 - ``benches/include/code_staircase.spice`` holds one PWL source for each driver input D0 to D18, behind the static rig's 1 kOhm. ``python3 -m model.staircase --write-codes benches/include/code_staircase.spice`` writes it from the same code as the agreement controls, and a test holds the committed file to the generator's output.
 - Code k starts at k times the hold, code 0 first. A control that changes takes a 0.2 ns edge at the start of the code.

@@ -30,30 +30,26 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit d92bad7 in a clean clone, where the extracted core is the whole DAC with the unit array and the protection block extracted and the bias block and the drivers as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 9fa3901 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
-| core node, all codes, VDDH and IOUT 3.6 V | at most 1.0 V | 0.76 V | extracted core |
+| core node, all codes, VDDH and IOUT 3.6 V | at most 1.0 V | 0.77 V | extracted core |
 | zero-code current at 85 C | at most 0.5 uA | 0.30 uA | extracted core |
 | full-scale change, IOUT 1.2 V to 3.6 V | at most 0.25 LSB | 0.019 LSB | extracted core |
 | ripple at codes 128 and 255 | at most 0.1 LSB | 0.027 LSB | extracted core |
 | settling, code 0 to 255 | at most 250 ns | 34 ns | extracted core |
 | power at code 255, typical | at most 2.0 mW | 0.98 mW | extracted core |
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
-| model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
+| model against transistors, largest INL difference | at most 0.15 LSB | 0.037 LSB | model and extracted core |
 | mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.010 pC | extracted core |
 | hv rating during a 10 ns VDDH edge with VDD down | at most 3.0 V | 2.76 V | extracted core |
+| IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
+| switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met, and `signoff/pending` lists nothing. The two drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
+Every row is met, and `signoff/pending` lists nothing. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 782 s (13 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 80 minutes, so a 2-core machine needs about 40 minutes. `doc/ci_time.md` gives the minutes of every run. A second clean-clone run, of commit 2bd184e, which changed only documents, records and one unused function, took 884 s (15 minutes) with 92 minutes of runs on the same idle machine. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
-
-We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the tree of commit d92bad7): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the stack ionisation at 0.016 uA at ss and -20 C. `corners/crossings.md` has every figure.
-
-The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
-
-VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge with VDD down (`doc/design_review.rst`, case F1). The `powerup` bench steps VDDH to 3.6 V in 10 ns with VDD down, and the row `powerup_edge_hv_rating` holds the largest hv figure of that edge to 3.0 V. Edges faster than 10 ns were not simulated.
+A whole `make test` took 608 s (10 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 58 minutes, so a 2-core machine needs about 30 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 ## Layout
 
