@@ -9,7 +9,7 @@ from analysis.cli import resolve_path, run
 from analysis.table import read_table
 
 # Share of VDDH that the rhigh string sets on each tap
-SHARES = {"vsh": 0.75, "vpc": 0.5}
+SHARES = {"vsh": 0.75, "vpc": 0.25}
 COLUMNS = ["vddh", *SHARES]
 
 

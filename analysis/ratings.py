@@ -59,6 +59,11 @@ class Ratings:
     hv_max_row: int
     hv_device_max_v: np.ndarray
 
+    def describe(self, table):
+        device = HV_DEVICES[self.hv_max_device]
+        return (f"{table}: largest hv stress is {self.hv_max_pair} of the {device.name} "
+                f"({device.instance}), {self.hv_max_v:.3f} V")
+
     def figures(self, prefix=None):
         figures = [
             ("lv_max_v", self.lv_max_v),
@@ -129,10 +134,16 @@ def main(argv=None):
     parser.add_argument("--table", required=True)
     parser.add_argument("--prefix", help="name put in front of every figure")
     args = parser.parse_args(argv)
-    return run(
-        parser.prog,
-        lambda: device_ratings(read_bench(resolve_path(args.table))).figures(args.prefix),
-    )
+    found = []
+
+    def compute():
+        found.append(device_ratings(read_bench(resolve_path(args.table))))
+        return found[0].figures(args.prefix)
+
+    status = run(parser.prog, compute)
+    if status == 0:
+        print(found[0].describe(args.table))
+    return status
 
 
 if __name__ == "__main__":

@@ -654,8 +654,8 @@ def divider_column():
         corners[name] = (DIVIDER_X, y)
         y += DIVIDER_CAPS[name][1] + DIVIDER_GAP
     gaps = {
-        "vs3": corners["xcs3"][1] - DIVIDER_GAP / 2,
-        "vpc": corners["xcs2"][1] - DIVIDER_GAP / 2,
+        "vpc": corners["xcs3"][1] - DIVIDER_GAP / 2,
+        "vs2": corners["xcs2"][1] - DIVIDER_GAP / 2,
     }
     return corners, gaps
 
@@ -787,24 +787,25 @@ def draw_protection():
     for left, right in zip(pads[1::2], pads[2::2]):
         box(top, "metal1", left - 0.23, pad_y - 0.15, right + 0.23, pad_y + 0.15)
     ends = {
-        "vgh": pads[0], "vss": (pads[1] + pads[2]) / 2, "vs3": (pads[3] + pads[4]) / 2,
-        "vpc": (pads[5] + pads[6]) / 2, "vsh": (pads[7] + pads[8]) / 2, "vddh": pads[9],
+        "vgh": pads[0], "vss": (pads[1] + pads[2]) / 2, "vpc": (pads[3] + pads[4]) / 2,
+        "vs2": (pads[5] + pads[6]) / 2, "vsh": (pads[7] + pads[8]) / 2, "vddh": pads[9],
     }
     for x in ends.values():
         via(top, x, pad_y, 1, 3, VIA_PAD)
 
     # BIAS CHANNEL
     # One Metal4 track per net between the hv ring and the top row, reached by Metal3 drops.
-    # VPC and vs3 run on to the two stacks of the capacitor column, up its left and right sides.
+    # The two lower taps run on to the stacks of the capacitor column, vs2 up its left side and
+    # VPC up its right side. VPC also drops to the gate bar of the mirror cascode.
     column, gaps = divider_column()
-    vpc_x, vs3_x = DIVIDER_X - 1.1, DIVIDER_X + DIVIDER_CAPS["xcs4"][0] + 1.2
-    tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vpc": 31.6, "vs3": 32.6}
+    left_x, right_x = DIVIDER_X - 1.1, DIVIDER_X + DIVIDER_CAPS["xcs4"][0] + 1.2
+    tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vs2": 31.6, "vpc": 32.6}
     for net, xs, drops in (
         ("vddh", (ends["vddh"], 45.0), [(ends["vddh"], pad_y)]),
         ("vgh", (ends["vgh"], 58.6), [(ends["vgh"], pad_y), (58.6, 32.4), (vgh_x, cascode["bar"][2])]),
         ("vsh", (ends["vsh"], 36.3), [(ends["vsh"], pad_y), (36.3, TOP_Y - 0.65), (vsh_x, shield["bar"][2])]),
-        ("vpc", (ends["vpc"], vpc_x), [(ends["vpc"], pad_y), (62.4, TOP_Y - 0.65), (vpc_x, gaps["vpc"])]),
-        ("vs3", (ends["vs3"], vs3_x), [(ends["vs3"], pad_y), (vs3_x, gaps["vs3"])]),
+        ("vs2", (ends["vs2"], left_x), [(ends["vs2"], pad_y), (left_x, gaps["vs2"])]),
+        ("vpc", (ends["vpc"], right_x), [(ends["vpc"], pad_y), (62.4, TOP_Y - 0.65), (right_x, gaps["vpc"])]),
     ):
         y = tracks[net]
         wire(top, "metal4", 0.6, [(xs[0], y), (xs[1], y)])
@@ -855,21 +856,21 @@ def draw_protection():
     top_via(top, 64.65, vsh_y)
     box(top, "topmetal1", 63.8, vsh_y - 0.85, x0 + 1.0, vsh_y + 0.85)
 
-    y = gaps["vpc"]
-    top_via(top, vpc_x, y, lower=3)
-    box(top, "metal5", vpc_x - 0.5, y - 0.5, x0 + 0.5, column["xcs2"][1] - 0.1)
-    box(top, "topmetal1", vpc_x - 0.85, y - DIVIDER_GAP / 2 - 3.0, x0 + 3.0, y + 0.85)
+    y = gaps["vs2"]
+    top_via(top, left_x, y, lower=3)
+    box(top, "metal5", left_x - 0.5, y - 0.5, x0 + 0.5, column["xcs2"][1] - 0.1)
+    box(top, "topmetal1", left_x - 0.85, y - DIVIDER_GAP / 2 - 3.0, x0 + 3.0, y + 0.85)
 
-    y = gaps["vs3"]
-    top_via(top, vs3_x, y, lower=3)
-    box(top, "metal5", x1 - 0.5, y - 0.5, vs3_x + 0.5, column["xcs3"][1] - 0.1)
-    box(top, "topmetal1", x1 - 3.0, y - DIVIDER_GAP / 2 - 3.0, vs3_x + 0.85, y + 0.85)
+    y = gaps["vpc"]
+    top_via(top, right_x, y, lower=3)
+    box(top, "metal5", x1 - 0.5, y - 0.5, right_x + 0.5, column["xcs3"][1] - 0.1)
+    box(top, "topmetal1", x1 - 3.0, y - DIVIDER_GAP / 2 - 3.0, right_x + 0.85, y + 0.85)
 
     # VSS TO XCS4
     vss_y = DIVIDER_Y - 2.0
-    box(top, "metal5", vpc_x - 0.4, vss_y - 0.4, x0 + 0.5, DIVIDER_Y - 0.1)
-    via(top, vpc_x, vss_y, 3, 5, VIA_PAD)
-    wire(top, "metal3", 0.8, [(vpc_x, vss_y), (dump_x + 1.7, vss_y)])
+    box(top, "metal5", left_x - 0.4, vss_y - 0.4, x0 + 0.5, DIVIDER_Y - 0.1)
+    via(top, left_x, vss_y, 3, 5, VIA_PAD)
+    wire(top, "metal3", 0.8, [(left_x, vss_y), (dump_x + 1.7, vss_y)])
     via(top, dump_x + 1.7, vss_y, 1, 3, VIA_PAD)
 
     # PORTS

@@ -50,19 +50,24 @@ xrgh VGH VSS VSS rhigh w=0.5u l=34u b=9                     $ about 1 MOhm, pull
 * Both gates come from one rhigh string on VDDH, so they hold their share of VDDH with no
 * current anywhere else and keep every hv gate within the kit's 3.0 V of its body when VDD
 * is down. VSH at 0.75 VDDH leaves the output shield under 2 V at full scale with IOUT at
-* 3.6 V. VPC at 0.5 VDDH leaves the mirror output 0.4 V at VDDH 3.0 V.
+* 3.6 V. VPC sits at the lowest tap, 0.25 VDDH, because PC climbs to VPC plus the cascode's
+* VSG whenever the mirror conducts, while VGH can still be near 0 V. With VDD up, a 10 ns
+* VDDH edge does exactly that, and from the middle tap it put 2.90 V across xpc at slow.
+* From the lowest tap xpc still keeps 0.5 V of drain-source voltage at VDDH 3.0 V.
 xrs1 VDDH VSH VSS rhigh w=0.5u l=30u b=9                    $ four equal units of about 0.9 MOhm, 1 uA at 3.6 V
-xrs2 VSH VPC VSS rhigh w=0.5u l=30u b=9
-xrs3 VPC vs3 VSS rhigh w=0.5u l=30u b=9
-xrs4 vs3 VSS VSS rhigh w=0.5u l=30u b=9
+xrs2 VSH vs2 VSS rhigh w=0.5u l=30u b=9
+xrs3 vs2 VPC VSS rhigh w=0.5u l=30u b=9
+xrs4 VPC VSS VSS rhigh w=0.5u l=30u b=9
 
 * DIVIDER CAPACITORS
 * One MIM across each unit makes the string a compensated divider, so VSH and VPC follow a
 * 10 ns VDDH edge with VDD down. Each MIM is the one below it plus four times the charge that
 * its lower node's loads draw per volt of the edge, measured on the extracted block with the
-* taps held at their shares of VDDH. The top plate is the upper node.
+* taps held at their shares of VDDH. The top plate is the upper node. Since the xpc gate moved
+* from vs2 to VPC, moving its 16 fF correction from xcs2 to xcs3 shifts the tap errors of an
+* edge by about 10 mV and leaves the VSH lead that sets the edge rating, so the sizes stand.
 xcs1 VDDH VSH cap_cmim w=32u l=46.975u                      $ xcs2 plus 1.24 pF for the three shield gates, rhigh ends and wiring on VSH
-xcs2 VSH VPC cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF, since the xpc gate pulls VPC toward VDDH harder than its other loads hold it
-xcs3 VPC vs3 cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF for the rhigh ends and wiring on vs3
-xcs4 vs3 VSS cap_cmim w=28u l=23.7u                         $ 1.0 pF, the base of the string
+xcs2 VSH vs2 cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF, sized while the xpc gate sat on vs2
+xcs3 vs2 VPC cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF for the rhigh ends and wiring on VPC
+xcs4 VPC VSS cap_cmim w=28u l=23.7u                         $ 1.0 pF, the base of the string
 .ends protection

@@ -14,7 +14,7 @@ def edge(vsh_offsets, vpc_offsets):
     return {
         "vddh": vddh,
         "vsh": 0.75 * vddh + np.array(vsh_offsets),
-        "vpc": 0.5 * vddh + np.array(vpc_offsets),
+        "vpc": 0.25 * vddh + np.array(vpc_offsets),
     }
 
 
@@ -34,12 +34,12 @@ def test_exact_shares_read_zero():
 
 
 # A tap at the other node's share must not pass, so a swapped pair of columns shows.
-def test_swapped_taps_read_a_quarter_of_vddh():
+def test_swapped_taps_read_half_of_vddh():
     table = edge([0.0] * 5, [0.0] * 5)
     table["vsh"], table["vpc"] = table["vpc"], table["vsh"]
     errors = tap_errors(table)
-    assert errors["vsh"].volts == pytest.approx(-0.9)
-    assert errors["vpc"].volts == pytest.approx(0.9)
+    assert errors["vsh"].volts == pytest.approx(-1.8)
+    assert errors["vpc"].volts == pytest.approx(1.8)
 
 
 @pytest.mark.parametrize(

@@ -120,14 +120,24 @@ def test_cli_prefix_and_refusal(tmp_path):
     done = run_module("analysis.ratings", ["--table", "bench.txt", "--prefix", "tt"], tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [
+    assert [line.split(" = ")[0] for line in lines[:-1]] == [
         "tt_lv_max_v", "tt_hv_max_v", "tt_hv_max_device", "tt_lv_core_max_v", "tt_ibg_max_v",
     ]
     assert "tt_hv_max_device = 3" in lines
     assert float(lines[1].split(" = ")[1]) == pytest.approx(3.1)
+    assert lines[-1] == "bench.txt: largest hv stress is VDS of the dump cascode (xdump), 3.100 V"
 
     (tmp_path / "bench.txt").write_text((CASES / "ratings_missing_column.txt").read_text())
     done = run_module("analysis.ratings", ["--table", "bench.txt", "--prefix", "tt"], tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
     assert "vbc" in done.stderr
+
+
+# The line names the device and pair of the largest stress, so a mirror cascode over its drain
+# rating reads as such and not as its neighbour.
+def test_description_names_the_worst_device_and_pair():
+    result = device_ratings(bench({}, {"pc": 3.3, "vgh": 0.2}))
+    assert result.describe("edge.dat") == "edge.dat: largest hv stress is VDS of the VGH mirror cascode (xpc), 3.100 V"
+    result = device_ratings(bench({"vsh": 2.9}, {}))
+    assert result.describe("edge.dat") == "edge.dat: largest hv stress is VGB of the output shield (xsh), 2.900 V"
