@@ -81,7 +81,7 @@ Operating conditions
      -
      - 50 mV
 
-The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI, and every row held there (``corners/crossings.md``).
+The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI on the circuits of commit 2b9b760, and every row held there (``corners/crossings.md``).
 
 Normal operation
 ----------------
@@ -90,7 +90,7 @@ The register takes CODE at each rising CLK edge. The decoder turns on unary cell
 
 While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
 
-With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps up in 10 ns with VDD down, and every hv device stays within the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns, and 100 ns later IOUT carries less than 0.1 uA.
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. Every hv device then stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.5 uA about 200 ns after the edge, about 0.3 pC in all (``doc/design_notes.rst``).
 
 Results
 -------

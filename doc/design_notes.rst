@@ -137,6 +137,12 @@ Time steps of the ripple and power benches
 TopMetal1 neck at the divider links
    The first drawing of the divider column failed DRC in ``signoff run -j 2 signoff/protection.toml`` with four TM1.a and one TM1.b errors. Each link strap met its MIM's TopMetal1 only at a corner, 0.86 um by 0.49 um, and KLayout measured the neck across that corner at 0.99 um against 1.64 um. The kit's cmim PCell also insets its TopMetal1 by 0.1 to 0.4 um depending on the size, so one strap came 1.50 um from the next MIM's top plate. The straps now overlap the top plate by 3 um each way and the column gap is 5 um, and the block passes.
 
+Mirror cascode during a VDDH edge with VDD up
+   The power-up edge cases all kept VDD down, so IBG was off while VDDH stepped. With VDD settled and IREF present, IBG already pulls on VPM when VDDH steps from 0 V to 3.6 V in 10 ns, and the mirror drives PC up to VPC plus the cascode's VSG while the 2 pF still holds VGH near 0 V. With VPC at half of VDDH, ``powerup`` case 8 put 2.904 V across ``xpc`` at slow (``signoff sim`` of the extracted core), against 2.76 V in the VDD-down edges. We weighed a wider ``xpc``, which only trims the overdrive part of its VSG, and a clamp from PC to VGH, which either shares the cascode's job in DC or must tell an edge from a start-up, and simulated neither. We took the cascode gate from the lowest tap of the rhigh string instead, 0.25 of VDDH. Case 8 then puts 2.276 V across ``xpc`` at slow in a one-off run on the same extracted cells, and the whole power-up bench reads at most 2.761 V over every edge case and corner, set by the output shield's gate to body while VSH leads VDDH by 61 mV. At DC ``xpc`` keeps 0.52 to 0.58 V of drain-source voltage at VDDH 3.0 V, and the core node, zero-code, compliance and linearity figures moved by 2 mV or less.
+
+IOUT after a VDDH edge with VDD up
+   In the same case IOUT carries 3.1 to 3.5 uA about 200 ns after the edge, against the 5 uA row. Before the edge the output stack is off and the bleeder holds CORE_OUT at 0 V. Once VGH passes the cascode's threshold, CORE_OUT charges through the output stack to its code-0 level of 0.76 V, and that charge comes from the electrode. The bench prints 1.38 to 1.52 pC through the pin in the 3 us after the edge. Of that, 0.74 to 0.89 pC is the settled code-0 current over the same time and about 0.3 pC the pin's junctions during the edge, as in the VDD-down edges, which leaves about 0.3 pC for CORE_OUT. That is a single charge when VDDH comes up, 3 uV on the 100 nF, and a full-scale phase of 10 us moves 2.55 nC. We left it, because holding CORE_OUT up while the stack is off would need a path from VDD onto the core node.
+
 Logic flow
 ----------
 

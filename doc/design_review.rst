@@ -131,7 +131,7 @@ The first cut was read again in its netlists, benches and CI tables. Each case b
    * - C1
      - VDDH at 3.6 V with VDD down. IBG stops, VSH rises to about VDDH - 0.2 V and the 1 MOhm pulls VGH to 0 V. The VGH mirror output carried 3.60 V drain to source at fast, both shields 3.34 to 3.40 V gate to body and the IBG cascode 3.34 V gate to drain, against the kit's 3.0 V.
      - serious
-     - VSH and a mirror cascode gate VPC come from a four-unit rhigh string on VDDH at 0.75 and 0.5 of VDDH, which needs no other current. A PMOS cascode on VPC splits VDDH with the mirror output, and an hv shield on VSH sits above the IBG cascode. Nothing in the change needs VDD, and VGH still falls to 0 V.
+     - VSH and a mirror cascode gate VPC come from a four-unit rhigh string on VDDH at 0.75 and 0.5 of VDDH, which needs no other current. VPC later moved to 0.25 of VDDH (case E1). A PMOS cascode on VPC splits VDDH with the mirror output, and an hv shield on VSH sits above the IBG cascode. Nothing in the change needs VDD, and VGH still falls to 0 V.
      - ``powerup_hv_rating`` at every corner (2.73 V at fast on the schematic), with ``powerup_iout``, ``powerup_vdd_current`` and ``powerup_core``. A separate review of the changed block is recorded below.
    * - C2
      - The hv rows read 2.92 to 2.93 V against 3.0 V at fast, a 70 mV margin. The device was the output shield and its dump twin, gate to body.
@@ -256,3 +256,29 @@ The landed design was read again in its netlists, layout, benches and CI tables.
      - minor
      - Both give the wall time and the sum of run times of the newest clean-clone run, with its commit, its machine and its load.
      - README, Results, and ``doc/datasheet.rst``, Results. ``doc/ci_time.md`` holds the whole table.
+
+Supply edges after the compensated divider
+------------------------------------------
+
+The landed design with the compensated divider was read again, and its edge runs repeated on the extracted cells. Both cases concern the VGH mirror, which the sourcing polarity and standby use too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - VDD up and settled, IREF present, code 0, VDDH from 0 V to 3.6 V in 10 ns. IBG already pulls VPM down, so the mirror drives PC to VPC plus the cascode's VSG while the 2 pF still holds VGH near 0 V. The VGH mirror cascode ``xpc`` carried 2.904 V drain to source at slow, and IOUT carried 3.5 uA for a few hundred ns while CORE_OUT charged. No edge case ran with VDD up, so no row saw it.
+     - serious
+     - The cascode gate VPC comes from the lowest tap of the rhigh string, 0.25 of VDDH, in place of 0.5. ``xpc`` then holds 2.28 V in that edge at slow, and the largest hv figure of every edge case is the output shield's gate to body. The IOUT current is CORE_OUT charging through the output stack once VGH passes the cascode's threshold (``doc/design_notes.rst``).
+     - ``powerup`` cases 8 and 9 (VDDH rising and falling in 10 ns with VDD settled and IREF present) at every corner, under ``powerup_edge_hv_rating``, ``powerup_iout``, ``powerup_core`` and the lv and hv rating rows. Each case line prints the charge through the pin and the core-node peak, and the ratings script names the device of the largest figure. ``make corners`` runs the same cases at the crossings (``corners/crossings.md``).
+   * - E2
+     - Standby, which is not built yet. With both supplies up and IREF stepping from 0 to 16 uA at slow, PC sat at 2.76 V with VGH at 0.06 V, so ``xpc`` held 2.70 V before any wake boost. A wake boost that pulls VPM harder than IBG can only raise it.
+     - serious for standby
+     - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too.
+     - Not covered yet. No standby bench exists, so no run of this repository has seen the case since VPC moved.
+

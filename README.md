@@ -43,13 +43,20 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.037 LSB | model and extracted core |
 | mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.010 pC | extracted core |
-| hv rating during a 10 ns VDDH edge with VDD down | at most 3.0 V | 2.76 V | extracted core |
+| hv rating during a 10 ns VDDH edge, either supply order, rising or falling | at most 3.0 V | 2.76 V | extracted core |
+| IOUT current from 100 ns after a 10 ns VDDH edge | at most 5 uA | 3.5 uA | extracted core |
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
 Every row is met, and `signoff/pending` lists nothing. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
 
 A whole `make test` took 608 s (10 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 58 minutes, so a 2-core machine needs about 30 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+
+We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 2b9b760): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node during the power-up bench at 0.92 V, when VGH overshoots after a VDDH edge with VDD up, the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, all at ss and 85 C with 1.08 V. The largest hv figure of any VDDH edge was 2.76 V and the IOUT current from 100 ns after an edge 3.5 uA. `corners/crossings.md` has every figure.
+
+The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
+
+VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most. Edges faster than 10 ns were not simulated.
 
 ## Layout
 
