@@ -101,8 +101,8 @@ while c < codes
   let const.core_dump[c] = v(xdut.core_dump)
   let const.mid[c] = v(xdut.xprot.mid)
   let const.dmid[c] = v(xdut.xprot.dmid)
-  let const.vgh[c] = v(xdut.xprot.vgh)
-  let const.vsh[c] = v(xdut.xprot.vsh)
+  let const.vgh[c] = v(xdut.vgh)
+  let const.vsh[c] = v(xdut.vsh)
   let const.vpm[c] = v(xdut.xprot.vpm)
   let const.vpc[c] = v(xdut.xprot.vpc)
   let const.pc[c] = v(xdut.xprot.pc)

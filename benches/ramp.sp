@@ -73,8 +73,8 @@ let core_out = v(xdut.core_out)
 let core_dump = v(xdut.core_dump)
 let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
-let vgh = v(xdut.xprot.vgh)
-let vsh = v(xdut.xprot.vsh)
+let vgh = v(xdut.vgh)
+let vsh = v(xdut.vsh)
 let vpm = v(xdut.xprot.vpm)
 let vpc = v(xdut.xprot.vpc)
 let pc = v(xdut.xprot.pc)

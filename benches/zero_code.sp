@@ -54,8 +54,8 @@ while p < points
   let const.core_dump[p] = v(xdut.core_dump)
   let const.mid[p] = v(xdut.xprot.mid)
   let const.dmid[p] = v(xdut.xprot.dmid)
-  let const.vgh[p] = v(xdut.xprot.vgh)
-  let const.vsh[p] = v(xdut.xprot.vsh)
+  let const.vgh[p] = v(xdut.vgh)
+  let const.vsh[p] = v(xdut.vsh)
   let const.vpm[p] = v(xdut.xprot.vpm)
   let const.vpc[p] = v(xdut.xprot.vpc)
   let const.pc[p] = v(xdut.xprot.pc)

@@ -606,10 +606,14 @@ def lv_nmos(w, l, ng):
 
 
 def output_stack():
-    """Shield over cascode, with current flowing down through both. Both gate bars reach AXIS."""
+    """Shield over cascode, with current flowing down through both.
+
+    The shield's gate bar reaches AXIS, so both shields share VSH. The cascode's stops 0.3 um short
+    of it, because the output cascode takes VGO and the dump cascode VGH.
+    """
     stack = gdstk.Cell("protection_stack")
     device = hv_nmos(160, 1, 16)
-    cascode = fingers(stack, device, 0, 0, up_to=12.5, down_to=-4.25, bar_right=AXIS - 22.04)
+    cascode = fingers(stack, device, 0, 0, up_to=12.5, down_to=-4.25, bar_right=AXIS - 22.34)
     shield = fingers(stack, device, 0, SHIELD_Y, up_to=27.25, down_to=10.5, bar_right=AXIS - 22.04)
 
     # WIDE BUSES
@@ -684,13 +688,25 @@ def draw_protection():
 
     # VGH REPLICA
     # The replica finger sits 1 um from the cascode's first finger, in the same orientation
-    # and on the same gate bar, so it shares the cascode's threshold and gradient.
-    rep = fingers(top, hv_nmos(10, 1, 1), -2.68, 0, up_to=11.3, down_to=-0.85, bar_left=0.6, bar_right=1.8)
+    # and in line with its gate bar, so it shares the cascode's threshold and gradient. The bars
+    # stop 0.6 um apart, since the output cascode's gate is VGO. The replica's drain climbs to
+    # the VGH track on Metal5.
+    rep = fingers(top, hv_nmos(10, 1, 1), -2.68, 0, up_to=11.3, down_to=-0.85, bar_left=0.6, bar_right=1.2)
     cuts(top, "via1", rep["down"][0] - 0.3, -0.85, rep["down"][0] + 0.3, -0.45, margin=0.05)
+    via(top, rep["down"][0], 5.0, 2, 5)
+    wire(top, "metal5", 0.6, [(rep["down"][0], 5.0), (rep["down"][0], 29.6)])
+    via(top, rep["down"][0], 29.6, 4, 5)
 
     # GAP BETWEEN THE STACKS
+    # VGO on the output cascode's bar left of AXIS, VGH on the dump cascode's bar right of it,
+    # climbing on Metal5 past the VSH and VDDF drops to the VGH track.
     vgh_x, vsh_x, vddf_x = 24.38, 26.38, 27.6
     via(top, vgh_x, cascode["bar"][2], 1, 3, VIA_PAD)
+    wire(top, "metal3", 0.8, [(vgh_x, cascode["bar"][2]), (vgh_x, 3.0)])
+    label(top, "metal3", "VGO", vgh_x, 2.5)
+    via(top, vsh_x, cascode["bar"][2], 1, 5)
+    wire(top, "metal5", 0.6, [(vsh_x, cascode["bar"][2]), (vsh_x, 29.6)])
+    via(top, vsh_x, 29.6, 4, 5)
     via(top, vsh_x, shield["bar"][2], 1, 3, VIA_PAD)
 
     # SUBSTRATE RING AROUND THE HV STACKS
@@ -802,7 +818,7 @@ def draw_protection():
     tracks = {"vddh": 28.6, "vgh": 29.6, "vsh": 30.6, "vs2": 31.6, "vpc": 32.6}
     for net, xs, drops in (
         ("vddh", (ends["vddh"], 45.0), [(ends["vddh"], pad_y)]),
-        ("vgh", (ends["vgh"], 58.6), [(ends["vgh"], pad_y), (58.6, 32.4), (vgh_x, cascode["bar"][2])]),
+        ("vgh", (ends["vgh"], 58.6), [(ends["vgh"], pad_y), (58.6, 32.4)]),
         ("vsh", (ends["vsh"], 36.3), [(ends["vsh"], pad_y), (36.3, TOP_Y - 0.65), (vsh_x, shield["bar"][2])]),
         ("vs2", (ends["vs2"], left_x), [(ends["vs2"], pad_y), (left_x, gaps["vs2"])]),
         ("vpc", (ends["vpc"], right_x), [(ends["vpc"], pad_y), (62.4, TOP_Y - 0.65), (right_x, gaps["vpc"])]),
@@ -831,6 +847,7 @@ def draw_protection():
     via(top, ends["vss"], CAP_Y - 1.8, 3, 5, VIA_PAD)
     wire(top, "metal3", 0.8, [(ends["vss"], pad_y), (ends["vss"], CAP_Y - 1.8)])
 
+    via(top, vgh_x, tracks["vgh"], 3, 4, VIA_PAD)
     wire(top, "metal3", 0.8, [(vgh_x, tracks["vgh"]), (vgh_x, CAP_Y + 17.0)])
     box(top, "topmetal1", 16.0, CAP_Y + 16.0, vgh_x + 1.2, CAP_Y + 18.0)
     via(top, vgh_x, CAP_Y + 17.0, 3, 5, 1.0)
@@ -874,6 +891,9 @@ def draw_protection():
     via(top, dump_x + 1.7, vss_y, 1, 3, VIA_PAD)
 
     # PORTS
+    label(top, "metal4", "VGH", 0.0, tracks["vgh"])
+    label(top, "metal4", "VSH", 20.0, tracks["vsh"])
+    label(top, "metal4", "VMID", 10.0, tracks["vs2"])
     label(top, "metal2", "IOUT", 11.2, 25.75)
     label(top, "metal2", "VDDH", dump_x - 11.2, 25.75)
     label(top, "metal2", "CORE_OUT", 11.2, -2.75)

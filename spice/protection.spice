@@ -1,10 +1,12 @@
-.subckt protection IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD VDDF VSS
+.subckt protection IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD VDDF VSS VGO VGH VSH VMID
 
 * OUTPUT STACK
 * Two hv devices share the electrode swing, so neither sees more than about 1.8 V and
 * impact ionisation stays below 0.01 uA.
 xsh IOUT VSH mid VSS sg13_hv_nmos w=160u l=1u ng=16         $ shield: 16 x 10 um fingers, like the cascode
-xcas mid VGH CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16    $ cascode: moderate inversion at 255 uA, L=1u against DIBL
+* The polarity block gives the output cascode its gate VGO, which is VGH in sink polarity and
+* VSS in source polarity. The dump cascode stays on VGH.
+xcas mid VGO CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16    $ cascode: moderate inversion at 255 uA, L=1u against DIBL
 
 * DUMP STACK
 * At code 0 a lone dump cascode would carry 3.1 V, above the kit's 3.0 V drain-source limit.
@@ -53,10 +55,11 @@ xrgh VGH VSS VSS rhigh w=0.5u l=34u b=9                     $ about 1 MOhm, pull
 * 3.6 V. VPC sits at the lowest tap, 0.25 VDDH, because PC climbs to VPC plus the cascode's
 * VSG whenever the mirror conducts, while VGH can still be near 0 V. With VDD up, a 10 ns
 * VDDH edge does exactly that, and from the middle tap it put 2.90 V across xpc at slow.
-* From the lowest tap xpc still keeps 0.5 V of drain-source voltage at VDDH 3.0 V.
+* From the lowest tap xpc still keeps 0.5 V of drain-source voltage at VDDH 3.0 V. The middle
+* tap VMID, 0.5 VDDH, is the low rail of the polarity block and the source mirror's cascode gate.
 xrs1 VDDH VSH VSS rhigh w=0.5u l=30u b=9                    $ four equal units of about 0.9 MOhm, 1 uA at 3.6 V
-xrs2 VSH vs2 VSS rhigh w=0.5u l=30u b=9
-xrs3 vs2 VPC VSS rhigh w=0.5u l=30u b=9
+xrs2 VSH VMID VSS rhigh w=0.5u l=30u b=9
+xrs3 VMID VPC VSS rhigh w=0.5u l=30u b=9
 xrs4 VPC VSS VSS rhigh w=0.5u l=30u b=9
 
 * DIVIDER CAPACITORS
@@ -64,10 +67,10 @@ xrs4 VPC VSS VSS rhigh w=0.5u l=30u b=9
 * 10 ns VDDH edge with VDD down. Each MIM is the one below it plus four times the charge that
 * its lower node's loads draw per volt of the edge, measured on the extracted block with the
 * taps held at their shares of VDDH. The top plate is the upper node. Since the xpc gate moved
-* from vs2 to VPC, moving its 16 fF correction from xcs2 to xcs3 shifts the tap errors of an
+* from VMID to VPC, moving its 16 fF correction from xcs2 to xcs3 shifts the tap errors of an
 * edge by about 10 mV and leaves the VSH lead that sets the edge rating, so the sizes stand.
 xcs1 VDDH VSH cap_cmim w=32u l=46.975u                      $ xcs2 plus 1.24 pF for the three shield gates, rhigh ends and wiring on VSH
-xcs2 VSH vs2 cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF, sized while the xpc gate sat on vs2
-xcs3 vs2 VPC cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF for the rhigh ends and wiring on VPC
+xcs2 VSH VMID cap_cmim w=28u l=24.145u                       $ xcs3 less 16 fF, sized while the xpc gate sat on VMID
+xcs3 VMID VPC cap_cmim w=28u l=24.525u                       $ xcs4 plus 35 fF for the rhigh ends and wiring on VPC
 xcs4 VPC VSS cap_cmim w=28u l=23.7u                         $ 1.0 pF, the base of the string
 .ends protection

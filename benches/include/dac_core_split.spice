@@ -11,7 +11,7 @@ xarray CORE_OUT CORE_DUMP VBN VBC
 + VSS unit_array
 
 * OUTPUT AND DUMP PROTECTION
-xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS protection
+xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS VGH VGH VSH VMID protection
 
 * SWITCH DRIVERS
 xdrv18 D18 SWO18 SWD18 VDDF VSS switch_driver
