@@ -10,8 +10,8 @@ sink_logic_io smoke test with Icarus co-simulation
 vvdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xlogic rst_n clk code7 code6 code5 code4 code3 code2 code1 code0
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
+xlogic rst_n clk pol code7 code6 code5 code4 code3 code2 code1 code0
++ pol_q d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 sink_logic_io
 
 * CLOCK AND RESET
@@ -23,6 +23,11 @@ cclk clk 0 3f
 vrst_n rst_n_source 0 pulse(0 {vdd} {2.2*tclk} 1n 1n {9.5*tclk} {20*tclk})
 rrst_n rst_n_source rst_n 1k
 crst_n rst_n 0 3f
+
+* POLARITY
+* Sink polarity throughout, with POL_Q left open.
+vpol pol_source 0 0
+rpol pol_source pol 1k
 
 * CODE SEQUENCE
 * One code per clock period, changing on the falling clock edge:

@@ -148,7 +148,7 @@ Logic flow
 
 ``sh flow/run.sh`` takes ``sink_logic`` through the kit's stock OpenROAD flow scripts on the sg13g2 standard cells, from the SystemVerilog through yosys's slang front end to a routed, filled layout. It then times the routed design at the slow and the fast corner, one corner per OpenROAD session, and prints the five flow figures. The ``flow`` bench of ``signoff/sustain_sink.toml`` runs the same script, and ``make flow`` runs that bench. The flow works in ``$SIGNOFF_DIR`` under signoff and in ``/tmp/sustain_sink_flow`` otherwise, so nothing lands in the repository or in the flow scripts' own tree.
 
-We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the decoder, the register and the port budgets of 2 ns on each side still leave 7 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
+We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the polarity sequencer, the decoder, the register and the port budgets of 2 ns on each side still leave more than 6 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
 
 The constraints in ``flow/sink_logic.sdc`` are these.
 
@@ -157,12 +157,12 @@ item                        value
 ==========================  ==========================================================
 clock                       ``clk``, 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
 on-chip variation           early 0.95 and late 1.05, on cell and net delays
-code and outputs            2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
-synchronised reset          recovery and removal from ``reset_sync[1]`` to the 19 clears
+code, pol and outputs       2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
+synchronised reset          recovery and removal from ``reset_sync[1]`` to the 41 clears
 ``rst_n``                   false path
 ==========================  ==========================================================
 
-``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 19 output registers, and OpenSTA times it with recovery and removal checks at both corners. The worst hold-side check of the design is one of them.
+``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 41 registers of the polarity sequencer and the output register, and OpenSTA times it with recovery and removal checks at both corners.
 
 The flow follows signoff's notes for this kit. It repairs both corners at once (``CORNERS = slow fast``, with a 0.1 ns hold and setup margin), builds the clock tree with clusters of at most 8 sinks, lays tracks at 0.48 um by 0.42 um, routes with a layer adjustment of 0.3 and fills with the filler cells alone. Timing repair after the tree runs from ``flow/post_cts.tcl``, which reads the SDC again with the clock propagated. The fillers go in before detailed routing, so that the router's last count covers them.
 
@@ -173,14 +173,14 @@ The last run of the ``flow`` bench gave these figures.
 =====================  ==========  ==========  =========
 figure                 slow        fast        reported
 =====================  ==========  ==========  =========
-setup slack            7.010 ns    7.469 ns    7.010 ns
-hold slack             0.500 ns    0.172 ns    0.172 ns
+setup slack            6.289 ns    7.176 ns    6.289 ns
+hold slack             0.344 ns    0.115 ns    0.115 ns
 derate                 5.000 %     5.000 %     5.000 %
 DRC violations                                 0
 antenna violations                             0
 =====================  ==========  ==========  =========
 
-The worst setup slack is an output path at slow, and the worst hold slack is the removal check of the output register at fast. The routed block is 99.5 um square with 82 standard cells besides the fillers, and the bench took 2 minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+The worst setup slack is the path from the ``pol`` port to the sequencer's ``lag`` register at slow, and the worst hold slack is the sequencer's ``hold`` register feeding itself at fast. The routed block is 139.9 um square with 195 standard cells besides the fillers (3837 um2 of cells, 36 % utilisation), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
 
 Yield model and agreement run
 -----------------------------

@@ -2,16 +2,18 @@
 `timescale 1ns / 1ps
 
 module sink_cosim (
-    input  logic [9:0]  controls,  // {rst_n, clk, code[7:0]}
-    output logic [18:0] switches   // {therm[14:0], bin[3:0]}
+    input  logic [10:0] controls,  // {rst_n, clk, pol, code[7:0]}
+    output logic [19:0] switches   // {pol_q, therm[14:0], bin[3:0]}
 );
 
     sink_logic core (
-        .clk   (controls[8]),
-        .rst_n (controls[9]),
+        .clk   (controls[9]),
+        .rst_n (controls[10]),
+        .pol   (controls[8]),
         .code  (controls[7:0]),
         .therm (switches[18:4]),
-        .bin   (switches[3:0])
+        .bin   (switches[3:0]),
+        .pol_q (switches[19])
     );
 
 endmodule

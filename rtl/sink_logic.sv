@@ -1,10 +1,12 @@
-// Switch code register of the sink DAC with its thermometer decoder.
+// Switch code and polarity register of the DAC with its thermometer decoder.
 module sink_logic (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pol,
     input  logic [7:0]  code,
     output logic [14:0] therm,
-    output logic [3:0]  bin
+    output logic [3:0]  bin,
+    output logic        pol_q
 );
 
     // RESET SYNCHRONISER
@@ -20,11 +22,76 @@ module sink_logic (
 
     assign sync_rst_n = reset_sync[1];
 
+    // POLARITY SEQUENCER
+    // A polarity change loads code 0 with the old polarity, moves pol_q at the next
+    // edge with the code still 0, and loads the new code one edge later. Samples of
+    // {pol, code} that arrive meanwhile wait in a two-deep history and are loaded late,
+    // so a phase is delayed and keeps all its clocks. Pairs of zero samples at the head
+    // are then dropped until the register loads the live sample again.
+    logic [8:0] sample, sample_1, sample_2;
+    logic [8:0] head, behind;
+    logic       head_pol, behind_pol;
+    logic [7:0] head_code, behind_code;
+    logic [1:0] lag, lag_next;
+    logic       hold, hold_next;
+    logic       pol_next;
+    logic [7:0] code_next;
+
+    assign sample = {pol, code};
+
+    always_comb begin
+        case (lag)
+            2'd1:    begin head = sample_1; behind = sample;   end
+            2'd2:    begin head = sample_2; behind = sample_1; end
+            default: begin head = sample;   behind = sample;   end
+        endcase
+    end
+
+    assign {head_pol, head_code}     = head;
+    assign {behind_pol, behind_code} = behind;
+
+    // With two clocks already owed, a further wait drops the head sample. Only a host
+    // that changes polarity again before four clocks at code 0 gets there.
+    always_comb begin
+        code_next = head_code;
+        pol_next  = pol_q;
+        hold_next = 1'b0;
+        lag_next  = lag;
+
+        if (head_pol != pol_q) begin
+            code_next = '0;
+            if (hold)
+                pol_next = head_pol;
+            else
+                hold_next = 1'b1;
+            if (head_code != '0 && lag != 2'd2)
+                lag_next = lag + 2'd1;
+        end else if (lag != 2'd0 && head_code == '0 && behind_code == '0 && behind_pol == pol_q) begin
+            lag_next = lag - 2'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge sync_rst_n) begin
+        if (!sync_rst_n) begin
+            sample_1 <= '0;
+            sample_2 <= '0;
+            lag      <= '0;
+            hold     <= 1'b0;
+            pol_q    <= 1'b0;
+        end else begin
+            sample_1 <= sample;
+            sample_2 <= sample_1;
+            lag      <= lag_next;
+            hold     <= hold_next;
+            pol_q    <= pol_next;
+        end
+    end
+
     // THERMOMETER DECODER
     logic [3:0]  therm_code;
     logic [14:0] therm_next;
 
-    assign therm_code = code[7:4];
+    assign therm_code = code_next[7:4];
 
     always_comb begin
         for (int i = 0; i < 15; i++)
@@ -38,7 +105,7 @@ module sink_logic (
             bin   <= '0;
         end else begin
             therm <= therm_next;
-            bin   <= code[3:0];
+            bin   <= code_next[3:0];
         end
     end
 

@@ -30,9 +30,14 @@ vrst rst_source 0 pwl(0 0 600n 0 601n {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 5f
 
+* POLARITY
+* Sink polarity throughout. POL_Q has no load until the polarity block joins the DAC.
+vpol pol_source 0 0
+rpol pol_source pol 1k
+
 * LOGIC
-xlogic rst_n clk code7 code6 code5 code4 code3 code2 code1 code0
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10
+xlogic rst_n clk pol code7 code6 code5 code4 code3 code2 code1 code0
++ pol_q d18 d17 d16 d15 d14 d13 d12 d11 d10
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 sink_logic_io
 
 * DEVICE UNDER TEST

@@ -39,9 +39,10 @@ module sink_logic_reset_tb;
         return index == 6;
     endfunction
 
-    // CLOCK AND CODES
+    // CLOCK, CODES AND POLARITY
     logic       clk = 1'b0;
-    logic [7:0] code;             // unknown until the first falling edge after assertion
+    logic       pol;              // unknown, like the code, until the first falling edge after assertion
+    logic [7:0] code;
     logic       finished = 1'b0;
 
     always #(PERIOD / 2) clk <= ~clk;
@@ -51,7 +52,7 @@ module sink_logic_reset_tb;
         seed = CODE_SEED;
         #(CODES_FROM);
         forever begin
-            code = 8'($random(seed));
+            {pol, code} = 9'($random(seed));
             @(negedge clk);
         end
     end
@@ -67,13 +68,16 @@ module sink_logic_reset_tb;
         logic        rst_n;       // unknown from power-up
         wire  [14:0] therm;
         wire  [3:0]  bin;
+        wire         pol_q;
 
         sink_logic dut (
             .clk   (clk),
             .rst_n (rst_n),
+            .pol   (pol),
             .code  (code),
             .therm (therm),
-            .bin   (bin)
+            .bin   (bin),
+            .pol_q (pol_q)
         );
 
         task automatic release_at(input real edge_time);
@@ -98,13 +102,13 @@ module sink_logic_reset_tb;
         end
 
         initial begin : sampling
-            logic [18:0] outputs;
+            logic [19:0] outputs;
             unknowns[i] = 0;
             samples[i]  = 0;
             #(ASSERT_AT + SAMPLE_STEP);
             while (!finished) begin
-                outputs = {therm, bin};
-                for (int b = 0; b < 19; b++) begin
+                outputs = {pol_q, therm, bin};
+                for (int b = 0; b < 20; b++) begin
                     samples[i]++;
                     if ($isunknown(outputs[b]))
                         unknowns[i]++;
