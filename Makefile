@@ -2,6 +2,8 @@ CONFIG := signoff/sustain_sink.toml
 PYTHON ?= python3
 CODE ?=
 VDDH ?= 3.6
+POL ?= sink
+POL_LEVEL := $(if $(filter source,$(POL)),1,0)
 JOBS ?= 6
 SPEC_CORNERS := tt,slow,fast
 
@@ -16,8 +18,9 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 
 # TYPICAL CORNER
-# With CODE given, one operating point prints the core output node. Otherwise the
-# ramp, settle and ripple benches run with the logic in the loop.
+# With CODE given, one operating point prints the core output node and the current, in sink
+# polarity or, with POL=source, in source polarity. Otherwise the ramp, settle and ripple
+# benches run with the logic in the loop.
 ifeq ($(strip $(CODE)),)
 typical: setup rtl
 	signoff sim $(CONFIG) ramp --corner tt
@@ -25,7 +28,7 @@ typical: setup rtl
 	signoff sim $(CONFIG) ripple --corner tt
 else
 typical: setup rtl
-	signoff sim $(CONFIG) code_point --corner tt --at code=$(CODE) --at vddh=$(VDDH)
+	signoff sim $(CONFIG) code_point --corner tt --at code=$(CODE) --at vddh=$(VDDH) --at pol=$(POL_LEVEL)
 endif
 
 # YIELD MODEL

@@ -2,6 +2,7 @@ sustain-sink operating point at one code
 .param vdd=1.2
 .param vddh=3.6
 .param code=255
+.param pol=0
 .include ../spice/dac_core.spice
 
 * SUPPLIES
@@ -55,12 +56,18 @@ vd0 dsrc0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 rd0 dsrc0 d0 1k
 
 * ELECTRODE SIDE
-vout out 0 {vddh}
+* At VDDH in sink polarity. A source cannot push current into VDDH, so in source polarity the
+* electrode sits at VCM = (VDDH + 0.2 V)/2, as in the biphasic bench.
+vout out 0 {pol ? (vddh+0.2)/2 : vddh}
 vsense out iout 0
+
+* POLARITY
+vpol polsrc 0 {vdd*pol}
+rpol polsrc pol 1k
 
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol dac_core
 
 .control
 op
@@ -69,6 +76,8 @@ let core_dump = v(xdut.core_dump)
 let iout_ua = i(vsense)*1e6
 echo "core_out_v = $&core_out"
 echo "core_dump_v = $&core_dump"
+let source_ua = -iout_ua
 echo "iout_ua = $&iout_ua"
+echo "source_ua = $&source_ua"
 .endc
 .end

@@ -7,7 +7,8 @@ sustain-sink core nodes over all 256 codes, as one transient code staircase
 
 * ELECTRODE SIDE
 * IOUT is held at VDDH, where the code-0 climb of CORE_OUT is largest.
-vout out 0 {vddh}
+* IOUT at VDDH in sink polarity, and at VCM = (VDDH + 0.2 V)/2 in source polarity.
+vout out 0 {pol ? (vddh+0.2)/2 : vddh}
 vsense out iout 0
 
 * STAIRCASE
@@ -59,7 +60,8 @@ linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.
 let step = vector($rows)
 let code = vector($rows)
 let sample_s = time[1,$rows]
-let iout_ua = i(vsense)[1,$rows]*1e6
+* The magnitude, so the linearity script reads a sourced staircase like a sunk one.
+let iout_ua = abs(i(vsense)[1,$rows]*1e6)
 let iout = v(iout)[1,$rows]
 let vddh = v(vddh)[1,$rows]
 let vdd = v(vdd)[1,$rows]

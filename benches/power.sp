@@ -7,6 +7,7 @@ sustain-sink supply power at full scale
 .include $ROOT/benches/include/logic_io.spice
 .include include/dynamic_rig.spice
 .include include/save_nodes.spice
+.save i(vreturn)
 
 * CODE
 * Code 255 from the edge at 1.75 us.
@@ -72,8 +73,11 @@ let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
 
 * POWER
-* The reference current is drawn from the quiet supply and counted at VDD.
-let supply_w = -v(vdd)*i(vvdd) - v(vddh)*i(vvddh) - v(vdd)*i(vquiet)
+* The reference current is drawn from the quiet supply and counted at VDD. In source polarity
+* the sourced current returns through the electrode's source into the VDDH node and so cancels
+* in the current of vvddh, though the DAC draws it from VDDH. It is counted back at VDDH.
+let returned_a = i(vreturn)*(i(vreturn) gt 0)
+let supply_w = -v(vdd)*i(vvdd) - v(vddh)*i(vvddh) - v(vdd)*i(vquiet) + v(vddh)*returned_a
 meas tran supply_avg_w avg supply_w from=4u to=6u
 meas tran sink_avg_a avg i(vsense) from=4u to=6u
 let total_mw = supply_avg_w*1e3

@@ -74,9 +74,14 @@ rd1 dsrc1 d1 1k
 vd0 dsrc0 0 0
 rd0 dsrc0 d0 1k
 
+* POLARITY
+* The logic's reset holds sink polarity, and its outputs are low while VDD is down.
+vpol polsrc 0 0
+rpol polsrc pol 1k
+
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol dac_core
 .include include/save_nodes.spice
 
 .control

@@ -6,6 +6,7 @@ sustain-sink output current at code 0
 .include include/static_controls.spice
 
 * ELECTRODE SIDE
+* IOUT at VDDH, and then at the low end of the polarity's compliance range.
 vout out 0 {vddh}
 vsense out iout 0
 
@@ -41,7 +42,8 @@ let vbc = vector(points)
 let p = 0
 while p < points
   if p = 1
-    alter vout dc = 1.2
+    let low = 1.2 - 1.0*(@vpol[dc] gt 0)
+    alter vout dc = $&low
   end
   op
   let const.point[p] = p
@@ -76,7 +78,9 @@ let at_vddh = iout_ua[0]
 let at_low = iout_ua[1]
 let core_zero = core_out[0]
 echo "iout_ua = $&at_vddh"
+let magnitude = abs(at_vddh)*(abs(at_vddh) ge abs(at_low)) + abs(at_low)*(abs(at_low) gt abs(at_vddh))
 echo "iout_low_ua = $&at_low"
+echo "iout_magnitude_ua = $&magnitude"
 echo "vcore_zero_v = $&core_zero"
 wrdata zero_code.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
 .endc

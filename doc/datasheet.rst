@@ -43,7 +43,11 @@ Pins
    * - CODE[7:0]
      - digital input
      - VDD levels
-     - sampled at the rising CLK edge, IOUT follows from that edge
+     - sampled at the rising CLK edge, IOUT follows from that edge, or up to two edges later after a change of POL
+   * - POL
+     - digital input
+     - VDD levels, 0 sinks and 1 sources
+     - sampled at the rising CLK edge. On a change the logic loads code 0 with the old polarity, changes polarity one edge later and then loads the waiting codes, so a phase is delayed and never shortened
 
 Operating conditions
 --------------------
@@ -199,11 +203,11 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
    * - check
      - result
    * - decoder and register bench, every code in order and in two fixed-seed random orders, random resets
-     - no failure in 29678 bit checks
+     - no failure in 40415 checks, 9175 of them on the polarity sequence
    * - reset test, release at twelve offsets around the clock edge, each from power-up
-     - no unknown bit in 745332 sampled bits
+     - no unknown bit in 784560 sampled bits, POL_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 7.0 ns worst setup slack (slow), 0.17 ns worst hold slack (fast, removal of the output clears), no DRC or antenna violation, 82 cells besides the fillers
+     - 6.29 ns worst setup slack (slow, from the POL port into the sequencer), 0.115 ns worst hold slack (fast, a sequencer register), no DRC or antenna violation, 195 cells besides the fillers
 
 Curves
 ------

@@ -143,6 +143,20 @@ Mirror cascode during a VDDH edge with VDD up
 IOUT after a VDDH edge with VDD up
    In the same case IOUT carries 3.1 to 3.5 uA about 200 ns after the edge, against the 5 uA row. Before the edge the output stack is off and the bleeder holds CORE_OUT at 0 V. Once VGH passes the cascode's threshold, CORE_OUT charges through the output stack to its code-0 level of 0.76 V, and that charge comes from the electrode. The bench prints 1.38 to 1.52 pC through the pin in the 3 us after the edge. Of that, 0.74 to 0.89 pC is the settled code-0 current over the same time and about 0.3 pC the pin's junctions during the edge, as in the VDD-down edges, which leaves about 0.3 pC for CORE_OUT. That is a single charge when VDDH comes up, 3 uV on the 100 nF, and a full-scale phase of 10 us moves 2.55 nC. We left it, because holding CORE_OUT up while the stack is off would need a path from VDD onto the core node.
 
+Source polarity
+---------------
+
+The notes below come from the first cut of the sourcing polarity. The polarity block and the source mirror are schematics, and every whole-DAC bench runs them beside the four extracted cells.
+
+Mirror gate clamp left out
+   The plan clamped the mirror gate to VDDH in sink polarity through an hv PMOS driven by a VDDH-domain copy of POL. The first cut of that level shifter, in a block run of the polarity block at the three corners, put 1.62 V on an lv follower at fast and moved VMID by about 0.25 V at every change of polarity, and VMID also sets VSH and VPC through the divider capacitors. In sink polarity the source stack's cascode gate sits at VSS, so the mirror's diode carries only the stack's leakage and its output copies that into IOUT. The block run of the mirror with the clamp read at most 0.3 nA of IOUT leakage at 85 C, and with the clamp and the level shifter taken out the zero-code current of the whole DAC in sink polarity reads the same 0.295 uA at fast and 85 C as before the source path was added. So nothing in the DAC needs a VDDH-domain logic signal.
+
+Cascode gates behind the pass devices
+   The polarity block passes VGH to a cascode gate through a 1 um by 2 um hv PMOS, narrow so that the newly-on gate takes only a few uA from the 16 uA replica at a change. The output cascode's gate then sat behind some 100 kOhm instead of on the 2 pF of VGH, and the switch edges that couple into it slowed the full-scale step from 33 ns to 56 ns at typical (``signoff sim`` of the settle bench). A 0.6 pF MIM on each cascode gate brought it back to 38.5 ns, and the pass device charges it well inside the 2 us gap of a biphasic pulse.
+
+Mirror cascodes on VMID
+   The source mirror's two cascodes take their gate from the middle tap of the rhigh string, VMID at 0.5 VDDH, which the protection block now exports. VPC moved to the lowest tap for the supply edges, so it could not serve here. From VMID the full-scale source current moves by 0.016 to 0.043 LSB as IOUT goes from 0.2 V to VDDH - 1.0 V at the three corners (``source_compliance``).
+
 Logic flow
 ----------
 

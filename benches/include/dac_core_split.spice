@@ -1,5 +1,5 @@
 .subckt dac_core_split IOUT VDDH VDD_BIAS VDD_PROTECTION VSS IREF
-+ D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 POL
 
 * BIAS
 xbias IREF VBN VBC IBG VDDF VDD_BIAS VSS cascode_bias
@@ -11,7 +11,17 @@ xarray CORE_OUT CORE_DUMP VBN VBC
 + VSS unit_array
 
 * OUTPUT AND DUMP PROTECTION
-xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS VGH VGH VSH VMID protection
+xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS VGO VGH VSH VMID protection
+
+* POLARITY
+* VGH reaches the output cascode in sink polarity and the source stack's cascode in source
+* polarity. The other gate sits at VSS.
+xpol POL VGH VGO VGR VDD_PROTECTION VSS polarity
+
+* SOURCE PATH
+* In source polarity the array's current leaves CORE_OUT through the source stack, and the
+* PMOS mirror on VDDH returns it to IOUT.
+xsrc IOUT CORE_OUT VGR VSH VMID VDDH VSS source_mirror
 
 * SWITCH DRIVERS
 xdrv18 D18 SWO18 SWD18 VDDF VSS switch_driver

@@ -10,15 +10,18 @@ iref quiet iref 16u
 rshunt quiet iref 100meg
 
 * ELECTRODE
-* The series node starts at VDDH, because with the 100 nF open at DC the operating point
-* would otherwise put IOUT near 0 V.
+* The electrode returns to VDDH, or to VDDH plus electrode_offset through a source in series,
+* and its series node starts at that level, because with the 100 nF open at DC the operating
+* point would otherwise put IOUT near 0 V.
 * The sense source sits in the electrode branch, so the benches see the current that reaches
 * the tissue, after the pad capacitance has been charged.
+.param electrode_offset=0
 cpad iout 0 5p
 vsense tissue iout 0
 relectrode tissue electrode 1k
-celectrode electrode vddh 100n
-.ic v(electrode)={vddh}
+celectrode electrode electrode_return 100n
+vreturn electrode_return vddh {electrode_offset}
+.ic v(electrode)={vddh+electrode_offset}
 
 * CLOCK AND RESET
 * Rising clock edges fall at 250 ns plus whole periods. Reset is released at 600 ns,
@@ -31,8 +34,12 @@ rrst rst_source rst_n 1k
 crst rst_n 0 5f
 
 * POLARITY
-* Sink polarity throughout. POL_Q has no load until the polarity block joins the DAC.
-vpol pol_source 0 0
+* POL starts at pol, rises at pol_on and falls at pol_off. The defaults hold it for the whole
+* run. The logic registers it and drives the DAC's POL.
+.param pol=0
+.param pol_on=1
+.param pol_off=2
+vpol pol_source 0 pwl(0 {vdd*pol} {pol_on} {vdd*pol} {pol_on+1n} {vdd} {pol_off} {vdd} {pol_off+1n} 0)
 rpol pol_source pol 1k
 
 * LOGIC
@@ -42,4 +49,4 @@ xlogic rst_n clk pol code7 code6 code5 code4 code3 code2 code1 code0
 
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol_q dac_core

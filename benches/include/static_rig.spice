@@ -31,6 +31,12 @@ rd2 dsrc2 d2 1k
 rd1 dsrc1 d1 1k
 rd0 dsrc0 d0 1k
 
+* POLARITY
+* Sink unless the bench sets pol or alters the source.
+.param pol=0
+vpol polsrc 0 {vdd*pol}
+rpol polsrc pol 1k
+
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol dac_core

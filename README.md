@@ -7,7 +7,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 ## Block diagram
 
 ```
- CODE[7:0],CLK,RST_N        VDD (1.2 V)                          VDDH (3.0-3.6 V)    IOUT (electrode)
+ CODE[7:0],POL,CLK,RST_N    VDD (1.2 V)                          VDDH (3.0-3.6 V)    IOUT (electrode)
         |                      |                                       |                  |
  +------v-------+   19   +-----v------+  SWO/SWD  +--------------+ CORE_OUT  +-----------v----------+
  | sink_logic   |------->| switch_    |---------->| unit_array   |---------->| protection           |
@@ -25,8 +25,10 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF |
 | switch_driver | spice/switch_driver.spice | cross-coupled NAND driver with a high crossing, one per cell |
 | protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH with a MIM across each unit that sets VSH and the mirror cascode gate (drawn) |
+| polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
+| source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT (schematic) |
 | dac_core | spice/dac_core.spice | wiring only |
-| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser |
+| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, and the polarity register POL_Q, which changes only while code 0 is loaded |
 
 ## Results
 
