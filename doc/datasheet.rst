@@ -199,11 +199,11 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
    * - check
      - result
    * - decoder and register bench, every code in order and in two fixed-seed random orders, random resets
-     - no failure in 29678 bit checks
+     - no failure in 40415 checks, 9175 of them on the polarity sequence
    * - reset test, release at twelve offsets around the clock edge, each from power-up
-     - no unknown bit in 745332 sampled bits
+     - no unknown bit in 784560 sampled bits, POL_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 7.0 ns worst setup slack (slow), 0.17 ns worst hold slack (fast, removal of the output clears), no DRC or antenna violation, 82 cells besides the fillers
+     - 6.29 ns worst setup slack (slow, from the POL port into the sequencer), 0.115 ns worst hold slack (fast, a sequencer register), no DRC or antenna violation, 195 cells besides the fillers
 
 Curves
 ------
@@ -275,6 +275,9 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
      - ``logic_bench``, 1285 failures
+   * - ``pol_same_edge.patch``
+     - the polarity register moves at the same edge as code 0 is loaded, in place of one edge later
+     - ``logic_bench``, 268 failures
 
 What was not run
 ----------------
@@ -282,6 +285,7 @@ What was not run
 - The logic is RTL in every whole-DAC bench, and its buffers into the drivers are the kit's cells from their schematics. The top-level gate lines between the drivers and the array are 6 fF estimates, because no drawn cell holds them.
 - The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
+- The sourcing polarity is built in the logic only. POL_Q and the protection block's VGO, VGH, VSH and VMID ports are in place, and the output cascode's gate VGO is wired to VGH in ``dac_core``. The source mirror, the polarity block and their rows are open items in ``signoff/pending``.
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
 - VDDH edges faster than 10 ns were not simulated.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.

@@ -77,7 +77,7 @@ Minor cases
      - The locked row runs at 3.6 V and ``compliance_low_vddh`` adds 3.0 V.
    * - M4
      - A reset released near a clock edge loads part of the 19 bits.
-     - Release through a two-stage synchroniser in ``sink_logic``. The Icarus reset test (``logic_reset``) releases reset at ten offsets from 3 ns before to 3 ns after a clock edge and twice exactly on it, from power-up each time. The flow's SDC constrains recovery and removal from the synchroniser to the 19 output clears, and ``flow_setup`` and ``flow_hold`` include them at both corners.
+     - Release through a two-stage synchroniser in ``sink_logic``. The Icarus reset test (``logic_reset``) releases reset at ten offsets from 3 ns before to 3 ns after a clock edge and twice exactly on it, from power-up each time. The flow's SDC constrains recovery and removal from the synchroniser to the 41 register clears, and ``flow_setup`` and ``flow_hold`` include them at both corners.
    * - M5
      - At the 0 to 255 step the switch gates couple into CORE_OUT at its code-0 impedance.
      - ``settle_core_peak`` row at 1.0 V.
