@@ -95,7 +95,7 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 549d6e4 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit c6bd079 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with all four analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only). The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -135,7 +135,7 @@ The table holds every row of the specification and every row that the project ad
 
 .. include:: results.rst
 
-The whole ``make test`` of that run took 653 s (11 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 66 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 33 minutes.
+The whole ``make test`` of that run took 694 s (12 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 70 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 35 minutes.
 
 Yield model
 -----------
@@ -208,7 +208,7 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
 Curves
 ------
 
-Each picture comes from the run folders of the whole run of commit 549d6e4 (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
+Each picture comes from the run folders of the whole run of commit c6bd079 (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 
@@ -254,7 +254,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 549d6e4 each failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit c6bd079 each failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +274,7 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
      - ``protection_hv_rating``, 3.06 V at every corner
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
-     - ``logic_bench``, 1285 failures
+     - ``logic_bench``, 2767 failures
    * - ``pol_same_edge.patch``
      - the polarity register moves at the same edge as code 0 is loaded, in place of one edge later
      - ``logic_bench``, 268 failures

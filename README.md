@@ -30,7 +30,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 549d6e4 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit c6bd079 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -48,9 +48,9 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met, and `signoff/pending` lists nothing. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Five planted faults, two in the circuits, one in the layout and two in the logic, each fail their row in `signoff run`.
+Every row of the sink DAC is met. `signoff/pending` lists the parts of the sourcing polarity that are not built yet, which only the logic has so far. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Five planted faults, two in the circuits, one in the layout and two in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 653 s (11 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 66 minutes, so a 2-core machine needs about 33 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 694 s (12 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 70 minutes, so a 2-core machine needs about 35 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 2b9b760): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node during the power-up bench at 0.92 V, when VGH overshoots after a VDDH edge with VDD up, the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, all at ss and 85 C with 1.08 V. The largest hv figure of any VDDH edge was 2.76 V and the IOUT current from 100 ns after an edge 3.5 uA. `corners/crossings.md` has every figure.
 
