@@ -96,12 +96,14 @@ While RST_N is low the register holds code 0, and IOUT carries only the bleeder 
 
 With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. Every hv device then stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.5 uA about 200 ns after the edge, about 0.3 pC in all (``doc/design_notes.rst``).
 
+In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
+
 Results
 -------
 
 The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit c6bd079 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
-- **extracted core**: the whole DAC in ngspice, with all four analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only). The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
+- **extracted core**: the whole DAC in ngspice, with the four drawn analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only) and the polarity block and the source mirror as schematics. The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
 - **model**: the Python yield model in ``model/``, fed by block runs of the extracted array, protection block and bias block at the same corner.
 - **RTL** and **routed logic**: the Icarus benches and the OpenROAD flow of ``sink_logic``.
@@ -115,12 +117,12 @@ The table holds every row of the specification and every row that the project ad
    * - benches
      - extracted
      - schematic or RTL
-   * - ``ramp``, ``settle``, ``ripple``, ``power``
+   * - ``ramp``, ``settle``, ``ripple``, ``power``, ``biphasic``
      - unit_array, cascode_bias, switch_driver, protection
-     - the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
-   * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``
+     - polarity, source_mirror, the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
+   * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``, ``source_match``, ``source_compliance``
      - unit_array, cascode_bias, switch_driver, protection
-     - none
+     - polarity, source_mirror
    * - ``model`` (block runs)
      - unit_array, cascode_bias, protection
      - none
@@ -289,7 +291,7 @@ What was not run
 - The logic is RTL in every whole-DAC bench, and its buffers into the drivers are the kit's cells from their schematics. The top-level gate lines between the drivers and the array are 6 fF estimates, because no drawn cell holds them.
 - The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
-- The sourcing polarity is built in the logic only. POL_Q and the protection block's VGO, VGH, VSH and VMID ports are in place, and the output cascode's gate VGO is wired to VGH in ``dac_core``. The source mirror, the polarity block and their rows are open items in ``signoff/pending``.
+- The polarity block and the source mirror are schematics in every whole-DAC bench, and the rating rows do not cover their devices yet (``signoff/pending``).
 - The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
 - VDDH edges faster than 10 ns were not simulated.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.

@@ -154,8 +154,11 @@ Mirror gate clamp left out
 Cascode gates behind the pass devices
    The polarity block passes VGH to a cascode gate through a 1 um by 2 um hv PMOS, narrow so that the newly-on gate takes only a few uA from the 16 uA replica at a change. The output cascode's gate then sat behind some 100 kOhm instead of on the 2 pF of VGH, and the switch edges that couple into it slowed the full-scale step from 33 ns to 56 ns at typical (``signoff sim`` of the settle bench). A 0.6 pF MIM on each cascode gate brought it back to 38.5 ns, and the pass device charges it well inside the 2 us gap of a biphasic pulse.
 
-Mirror cascodes on VMID
-   The source mirror's two cascodes take their gate from the middle tap of the rhigh string, VMID at 0.5 VDDH, which the protection block now exports. VPC moved to the lowest tap for the supply edges, so it could not serve here. From VMID the full-scale source current moves by 0.016 to 0.043 LSB as IOUT goes from 0.2 V to VDDH - 1.0 V at the three corners (``source_compliance``).
+Gates of the source path on a divider of their own
+   The first cut took the mirror cascodes' gates from VMID and the source stack's shield gate from VSH, the protection block's divider taps. Those gates add some 2 pF that moves with VDDH, and in the power-up bench at fast VSH then rose to 0.79 of VDDH after a 1 us ramp and the shields' gate to body read 2.86 V (``signoff sim`` of ``powerup``). A rhigh unit in series with each gate only spread the same charge over microseconds (2.81 V), and a MIM on each isolated gate overshot the other way. The source path now has its own string of eight rhigh units on VDDH, 0.5 uA at 3.6 V, with the shield gate at 5/8 and the cascode gates at 1/2 of VDDH, and a MIM across each of its three sections sized for the section's resistance and the gates it carries. The power-up bench then reads 2.760 V at most over every case and corner, as before the source path. The shield gate sits lower than VSH, which keeps its gate to body at 2.25 V with VDDH at 3.6 V.
+
+IOUT during the 1 us supply ramps
+   With the source path present, IOUT carries up to 4.66 uA at fast during the 1 us ramps with VDD down, against 0.4 uA before and the 5 uA row. The electrode ties IOUT to VDDH, so IOUT ramps with it, and the current is the charge of the source mirror's output side. A MIM from the mirror gate to VDDH raised the VDDH-first cases from 4.0 to 4.4 uA, so we left it out. The row holds at the three corners, and the margin is thin.
 
 Logic flow
 ----------

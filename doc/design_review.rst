@@ -282,3 +282,48 @@ The landed design with the compensated divider was read again, and its edge runs
      - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too.
      - Not covered yet. No standby bench exists, so no run of this repository has seen the case since VPC moved.
 
+Second polarity
+---------------
+
+The plan of the sourcing polarity came with its own review. Each case below names what covers it in the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - A mirror output that sees less VSD than its diode sources 2.2 to 3.1 % too little at full scale and VDDH 3.0 V.
+     - serious
+     - Both mirror devices sit under cascodes on the same gate, and the mirror gates come from the diode cascode's drain.
+     - ``source_match`` at every corner (the slow corner runs at VDDH 3.0 V) and ``source_match_mismatch`` at slow and fast.
+   * - P2
+     - Wake from standby needs a boost in cascode_bias.
+     - serious
+     - Standby is not built.
+     - Not covered yet.
+   * - P3
+     - The polarity block cannot pass VGH through a PMOS gated to VPC or an NMOS driven to VDDH.
+     - serious
+     - Each cascode gate passes through an hv PMOS in an n-well on VGH, gated 0 V or VDD, and an hv NMOS gated from VDD holds the other gate at VSS. A MIM on each gate holds it against switch kicks.
+     - The whole-DAC rows in both polarities. The hv ratings of the polarity block's devices are not in the rating rows yet (``signoff/pending``).
+   * - P4
+     - POL presented with the first source code shortens the source phase by one clock.
+     - minor
+     - The logic loads code 0 with the old polarity, changes polarity one clock later and delays the waiting codes, so a phase is never shortened.
+     - ``logic_bench`` checks equal phase lengths, and ``pol_same_edge.patch`` is a planted slip in the hold that the bench catches. ``biphasic`` runs a pulse with the logic in the loop.
+   * - P5
+     - Standby with IREF left on sinks 16 uA at VDD.
+     - minor
+     - Standby is not built.
+     - Not covered yet.
+   * - P6
+     - The source PMOS cascode carries about 3 V at IOUT = 0 V and VDDH 3.6 V.
+     - minor
+     - Source compliance starts at 0.2 V.
+     - ``source_compliance`` from 0.2 V to VDDH - 1.0 V.
+

@@ -15,13 +15,20 @@ xcd MIR cascode_gate dmid VDDH sg13_hv_pmos w=220u l=1u ng=22        $ diode cas
 xmo omid MIR VDDH VDDH sg13_hv_pmos w=220u l=2u ng=22        $ output, twin of the diode
 xco IOUT cascode_gate omid VDDH sg13_hv_pmos w=220u l=1u ng=22       $ output cascode, twin of the diode cascode
 
-* GATE ISOLATION
-* The gates of the source stack's shield and of the mirror cascodes take VSH and VMID through
-* a rhigh unit each. Their gate capacitance couples to VDDH and to MIR, and on the divider taps
-* it would pull VSH and VMID off their shares during a VDDH edge. Behind the resistors the
-* gates follow their own sources and leave the taps to the compensated divider.
-xrsg VSH shield_gate VSS rhigh w=0.5u l=30u b=9                 $ about 0.9 MOhm, no DC current
-xrcg VMID cascode_gate VSS rhigh w=0.5u l=30u b=9               $ about 0.9 MOhm, no DC current
-xccg cascode_gate VSS cap_cmim w=40u l=40u                      $ test
-xcsg shield_gate VSS cap_cmim w=20u l=20u                       $ test
+* GATE DIVIDER
+* The shield and the two mirror cascodes take their gates from a rhigh string of their own on
+* VDDH, at 5/8 and 1/2 of VDDH. On the protection block's taps their gate capacitance, some
+* 2 pF that moves with VDDH, pulled VSH to 0.78 of VDDH after a 1 us ramp. A MIM across each
+* unit makes the string a compensated divider that carries those gates through a VDDH edge.
+xrg1 VDDH g1 VSS rhigh w=0.5u l=30u b=9                         $ eight units of about 0.9 MOhm, 0.5 uA at 3.6 V
+xrg2 g1 g2 VSS rhigh w=0.5u l=30u b=9
+xrg3 g2 shield_gate VSS rhigh w=0.5u l=30u b=9
+xrg4 shield_gate cascode_gate VSS rhigh w=0.5u l=30u b=9
+xrg5 cascode_gate g5 VSS rhigh w=0.5u l=30u b=9
+xrg6 g5 g6 VSS rhigh w=0.5u l=30u b=9
+xrg7 g6 g7 VSS rhigh w=0.5u l=30u b=9
+xrg8 g7 VSS VSS rhigh w=0.5u l=30u b=9
+xcg1 VDDH shield_gate cap_cmim w=40u l=40u                      $ across the three top units
+xcg2 shield_gate cascode_gate cap_cmim w=71u l=71u              $ across one unit, three times xcg1 plus the shield gate load
+xcg3 cascode_gate VSS cap_cmim w=50u l=50u                      $ across the four bottom units, three quarters of xcg1 plus the cascode gates
 .ends source_mirror

@@ -2,7 +2,7 @@
 
 sustain-sink is an 8-bit current-steering sink DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode held anywhere from 1.2 V up to VDDH (3.0 to 3.6 V). The converter core is built from sg13_lv devices on a 1.2 V supply. A pair of sg13_hv stacks stands between that core and the electrode, with bleeder currents and a replica gate bias that keep the core nodes below 1.0 V at every code, so no high-voltage driving amplifier is needed.
 
-Every block exists as transistors, and the logic runs in the loop through Icarus co-simulation. All four analog blocks, the unit array, the cascode bias, the switch driver and the protection block, are drawn with the kit's device PCells and pass DRC and LVS in configurations of their own. Every whole-DAC bench runs on their extracted netlists, with the logic buffers as the kit's cells at transistor level. A Python model takes its parameters from block runs at each corner and gives the INL yield over 1000 mismatch samples, and the logic goes through the kit's stock OpenROAD flow.
+Every block exists as transistors, and the logic runs in the loop through Icarus co-simulation. All four analog blocks, the unit array, the cascode bias, the switch driver and the protection block, are drawn with the kit's device PCells and pass DRC and LVS in configurations of their own. Every whole-DAC bench runs on their extracted netlists, with the logic buffers as the kit's cells at transistor level. The polarity block and the source mirror of the sourcing polarity are schematics. A Python model takes its parameters from block runs at each corner and gives the INL yield over 1000 mismatch samples, and the logic goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -26,13 +26,13 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | switch_driver | spice/switch_driver.spice | cross-coupled NAND driver with a high crossing, one per cell |
 | protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH with a MIM across each unit that sets VSH and the mirror cascode gate (drawn) |
 | polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
-| source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT (schematic) |
+| source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT, with a compensated rhigh divider for its gates (schematic) |
 | dac_core | spice/dac_core.spice | wiring only |
 | sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, and the polarity register POL_Q, which changes only while code 0 is loaded |
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 549d6e4 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit c6bd079 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -50,9 +50,9 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met, and `signoff/pending` lists nothing. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Four planted faults, two in the circuits, one in the layout and one in the logic, each fail their row in `signoff run`.
+Every row is met in both polarities. `signoff/pending` lists what is left of the sourcing polarity: the hv ratings of its new devices, the model's source-to-sink yield, the mirror's pole and sigma against their budgets, the crossing runs and the biphasic plot. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Five planted faults, two in the circuits, one in the layout and two in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 653 s (11 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 66 minutes, so a 2-core machine needs about 33 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 694 s (12 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 70 minutes, so a 2-core machine needs about 35 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 2b9b760): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node during the power-up bench at 0.92 V, when VGH overshoots after a VDDH edge with VDD up, the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, all at ss and 85 C with 1.08 V. The largest hv figure of any VDDH edge was 2.76 V and the IOUT current from 100 ns after an edge 3.5 uA. `corners/crossings.md` has every figure.
 
