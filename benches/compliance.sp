@@ -84,7 +84,7 @@ while p < points
   let const.mid[p] = v(xdut.xprot.mid)
   let const.dmid[p] = v(xdut.xprot.dmid)
   let const.vgh[p] = v(xdut.vgh)
-  let const.vsh[p] = v(xdut.vsh)
+  let const.vsh[p] = v(xdut.xprot.vsh)
   let const.vpm[p] = v(xdut.xprot.vpm)
   let const.vpc[p] = v(xdut.xprot.vpc)
   let const.pc[p] = v(xdut.xprot.pc)

@@ -25,7 +25,7 @@ vsense out iout 0
 .param edge=0.2n
 
 .save i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump)
-.save v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.vsh) v(xdut.xprot.vpm)
+.save v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm)
 .save v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr)
 .save v(xdut.vbn) v(xdut.vbc)
 
@@ -56,7 +56,7 @@ echo "staircase_end_s = $&end_s"
 let complete = floor(end_s/hold*(1 + 1e-9))
 let rows = complete*(complete lt steps) + steps*(complete ge steps)
 set rows = "$&rows"
-linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump) v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.vsh) v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc)
+linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump) v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc)
 let step = vector($rows)
 let code = vector($rows)
 let sample_s = time[1,$rows]
@@ -71,7 +71,7 @@ let core_dump = v(xdut.core_dump)[1,$rows]
 let mid = v(xdut.xprot.mid)[1,$rows]
 let dmid = v(xdut.xprot.dmid)[1,$rows]
 let vgh = v(xdut.vgh)[1,$rows]
-let vsh = v(xdut.vsh)[1,$rows]
+let vsh = v(xdut.xprot.vsh)[1,$rows]
 let vpm = v(xdut.xprot.vpm)[1,$rows]
 let vpc = v(xdut.xprot.vpc)[1,$rows]
 let pc = v(xdut.xprot.pc)[1,$rows]

@@ -102,7 +102,7 @@ while c < codes
   let const.mid[c] = v(xdut.xprot.mid)
   let const.dmid[c] = v(xdut.xprot.dmid)
   let const.vgh[c] = v(xdut.vgh)
-  let const.vsh[c] = v(xdut.vsh)
+  let const.vsh[c] = v(xdut.xprot.vsh)
   let const.vpm[c] = v(xdut.xprot.vpm)
   let const.vpc[c] = v(xdut.xprot.vpc)
   let const.pc[c] = v(xdut.xprot.pc)

@@ -62,7 +62,7 @@ let core_dump = v(xdut.core_dump)
 let mid = v(xdut.xprot.mid)
 let dmid = v(xdut.xprot.dmid)
 let vgh = v(xdut.vgh)
-let vsh = v(xdut.vsh)
+let vsh = v(xdut.xprot.vsh)
 let vpm = v(xdut.xprot.vpm)
 let vpc = v(xdut.xprot.vpc)
 let pc = v(xdut.xprot.pc)

@@ -20,7 +20,7 @@ xbias iref vbn vbc ibg vdd vdd 0 cascode_bias
 vout iout 0 {vddh}
 
 * DEVICE UNDER TEST
-xprot iout vddh core_out core_dump vbn ibg vdd vdd 0 vgh vgh vsh vmid protection
+xprot iout vddh core_out core_dump vbn ibg vdd vdd 0 vgh vgh protection
 
 * ARRAY LOAD
 * The array sinks the output current at CORE_OUT and the rest of full scale at CORE_DUMP.
@@ -73,7 +73,7 @@ while n < steps
   let const.mid[n] = v(xprot.mid)
   let const.dmid[n] = v(xprot.dmid)
   let const.vgh[n] = v(vgh)
-  let const.vsh[n] = v(vsh)
+  let const.vsh[n] = v(xprot.vsh)
   let const.vpm[n] = v(xprot.vpm)
   let const.vpc[n] = v(xprot.vpc)
   let const.pc[n] = v(xprot.pc)

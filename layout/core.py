@@ -892,8 +892,6 @@ def draw_protection():
 
     # PORTS
     label(top, "metal4", "VGH", 0.0, tracks["vgh"])
-    label(top, "metal4", "VSH", 20.0, tracks["vsh"])
-    label(top, "metal4", "VMID", 10.0, tracks["vs2"])
     label(top, "metal2", "IOUT", 11.2, 25.75)
     label(top, "metal2", "VDDH", dump_x - 11.2, 25.75)
     label(top, "metal2", "CORE_OUT", 11.2, -2.75)

@@ -17,6 +17,7 @@ xpo VGO POL_B VGH VGH sg13_hv_pmos w=1u l=2u ng=1             $ passes VGH to th
 xno VGO POL_B VSS VSS sg13_hv_nmos w=1u l=1u ng=1             $ empties the output cascode gate in about 0.1 us
 xpr VGR POL_N VGH VGH sg13_hv_pmos w=1u l=2u ng=1             $ twin of xpo for the source stack cascode
 xnr VGR POL_N VSS VSS sg13_hv_nmos w=1u l=1u ng=1             $ twin of xno
+
 * GATE CAPACITORS
 * The pass device leaves each cascode gate behind some 100 kOhm, so the switch edges that
 * couple into the gate would no longer meet the 2 pF on VGH. A MIM on each gate holds it, and

@@ -1,4 +1,4 @@
-.subckt protection IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD VDDF VSS VGO VGH VSH VMID
+.subckt protection IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD VDDF VSS VGO VGH
 
 * OUTPUT STACK
 * Two hv devices share the electrode swing, so neither sees more than about 1.8 V and
@@ -55,8 +55,7 @@ xrgh VGH VSS VSS rhigh w=0.5u l=34u b=9                     $ about 1 MOhm, pull
 * 3.6 V. VPC sits at the lowest tap, 0.25 VDDH, because PC climbs to VPC plus the cascode's
 * VSG whenever the mirror conducts, while VGH can still be near 0 V. With VDD up, a 10 ns
 * VDDH edge does exactly that, and from the middle tap it put 2.90 V across xpc at slow.
-* From the lowest tap xpc still keeps 0.5 V of drain-source voltage at VDDH 3.0 V. The middle
-* tap VMID, 0.5 VDDH, is the low rail of the polarity block and the source mirror's cascode gate.
+* From the lowest tap xpc still keeps 0.5 V of drain-source voltage at VDDH 3.0 V.
 xrs1 VDDH VSH VSS rhigh w=0.5u l=30u b=9                    $ four equal units of about 0.9 MOhm, 1 uA at 3.6 V
 xrs2 VSH VMID VSS rhigh w=0.5u l=30u b=9
 xrs3 VMID VPC VSS rhigh w=0.5u l=30u b=9

@@ -1,25 +1,26 @@
-.subckt source_mirror IOUT CORE_OUT VGR VSH VMID VDDH VSS
+.subckt source_mirror IOUT CORE_OUT VGR VDDH VSS
 
 * SOURCE STACK
 * Twin of the output stack in protection, with its drain at MIR. VGR sits at VSS in sink
 * polarity, so the stack is off and the mirror copies only its leakage into IOUT.
-xssh MIR shield_gate smid VSS sg13_hv_nmos w=160u l=1u ng=16         $ shield, twin of xsh
+xssh MIR shield_gate smid VSS sg13_hv_nmos w=160u l=1u ng=16 $ shield, twin of xsh
 xscas smid VGR CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16   $ cascode, twin of xcas
 
 * MIRROR
-* Both cascodes sit on VMID, and the mirror gates come from the diode cascode's drain, so the
+* Both cascodes share one gate, and the mirror gates come from the diode cascode's drain, so the
 * two mirror devices see the same VSD at every code (review case P1). The kit gives each hv
 * PMOS an absolute 3 nm sigma on L besides its area terms, which sets the length.
 xmd dmid MIR VDDH VDDH sg13_hv_pmos w=220u l=2u ng=22        $ diode: L=2u for the 3 nm L sigma, W/L 110 for gm/ID near 5
-xcd MIR cascode_gate dmid VDDH sg13_hv_pmos w=220u l=1u ng=22        $ diode cascode: wide, so its VSG leaves the diode VSD at slow
+xcd MIR cascode_gate dmid VDDH sg13_hv_pmos w=220u l=1u ng=22 $ diode cascode: wide, so its VSG leaves the diode VSD at slow
 xmo omid MIR VDDH VDDH sg13_hv_pmos w=220u l=2u ng=22        $ output, twin of the diode
-xco IOUT cascode_gate omid VDDH sg13_hv_pmos w=220u l=1u ng=22       $ output cascode, twin of the diode cascode
+xco IOUT cascode_gate omid VDDH sg13_hv_pmos w=220u l=1u ng=22 $ output cascode, twin of the diode cascode
 
 * GATE DIVIDER
 * The shield and the two mirror cascodes take their gates from a rhigh string of their own on
-* VDDH, at 5/8 and 1/2 of VDDH. On the protection block's taps their gate capacitance, some
-* 2 pF that moves with VDDH, pulled VSH to 0.78 of VDDH after a 1 us ramp. A MIM across each
-* unit makes the string a compensated divider that carries those gates through a VDDH edge.
+* VDDH, at 5/8 and 1/2 of VDDH. On the protection block's VSH and VMID taps their gate
+* capacitance, some 2 pF that moves with VDDH, pulled VSH to 0.78 of VDDH after a 1 us ramp.
+* A MIM across each unit makes the string a compensated divider that carries those gates
+* through a VDDH edge.
 xrg1 VDDH g1 VSS rhigh w=0.5u l=30u b=9                         $ eight units of about 0.9 MOhm, 0.5 uA at 3.6 V
 xrg2 g1 g2 VSS rhigh w=0.5u l=30u b=9
 xrg3 g2 shield_gate VSS rhigh w=0.5u l=30u b=9

@@ -11,7 +11,7 @@ xarray CORE_OUT CORE_DUMP VBN VBC
 + VSS unit_array
 
 * OUTPUT AND DUMP PROTECTION
-xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS VGO VGH VSH VMID protection
+xprot IOUT VDDH CORE_OUT CORE_DUMP VBN IBG VDD_PROTECTION VDDF VSS VGO VGH protection
 
 * POLARITY
 * VGH reaches the output cascode in sink polarity and the source stack's cascode in source
@@ -21,7 +21,7 @@ xpol POL VGH VGO VGR VDD_PROTECTION VSS polarity
 * SOURCE PATH
 * In source polarity the array's current leaves CORE_OUT through the source stack, and the
 * PMOS mirror on VDDH returns it to IOUT.
-xsrc IOUT CORE_OUT VGR VSH VMID VDDH VSS source_mirror
+xsrc IOUT CORE_OUT VGR VDDH VSS source_mirror
 
 * SWITCH DRIVERS
 xdrv18 D18 SWO18 SWD18 VDDF VSS switch_driver

@@ -1,5 +1,5 @@
 * SAVED NODES
 .save i(vsense) i(vvdd) i(vvddh) i(vquiet) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump)
-+ v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.vsh) v(xdut.ibg)
++ v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.ibg)
 + v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm)
 + v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc)

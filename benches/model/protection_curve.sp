@@ -20,7 +20,7 @@ icore core_out 0 dc 0
 idump core_dump 0 dc 255u
 
 * PROTECTION
-xprot iout vddh core_out core_dump vbn ibg vdd vddf 0 vgh vgh vsh vmid protection
+xprot iout vddh core_out core_dump vbn ibg vdd vddf 0 vgh vgh protection
 
 .save i(vsense) v(core_out) v(core_dump)
 

@@ -32,7 +32,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit c6bd079 in a clean clone, where the extracted core is the whole DAC with all four analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit c6bd079 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -40,13 +40,19 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | zero-code current at 85 C | at most 0.5 uA | 0.30 uA | extracted core |
 | full-scale change, IOUT 1.2 V to 3.6 V | at most 0.25 LSB | 0.019 LSB | extracted core |
 | ripple at codes 128 and 255 | at most 0.1 LSB | 0.027 LSB | extracted core |
-| settling, code 0 to 255 | at most 250 ns | 34 ns | extracted core |
-| power at code 255, typical | at most 2.0 mW | 0.98 mW | extracted core |
+| settling, code 0 to 255 | at most 250 ns | 40 ns | extracted core |
+| power at code 255, typical | at most 2.0 mW | 0.99 mW | extracted core |
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.037 LSB | model and extracted core |
-| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.010 pC | extracted core |
+| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.011 pC | extracted core |
 | hv rating during a 10 ns VDDH edge, either supply order, rising or falling | at most 3.0 V | 2.76 V | extracted core |
-| IOUT current from 100 ns after a 10 ns VDDH edge | at most 5 uA | 3.5 uA | extracted core |
+| largest IOUT current while the supplies come up, and from 100 ns after a 10 ns VDDH edge | at most 5 uA | 4.7 uA | extracted core |
+| source against sink at codes 1, 16, 128 and 255, beyond 1 % plus 0.25 LSB | at most 0 uA | -0.26 uA | extracted core |
+| source compliance, IOUT 0.2 V to VDDH - 1.0 V | at most 0.25 LSB | 0.043 LSB | extracted core |
+| biphasic pulse at full scale, residual charge | at most 1 % | 0.050 % | extracted core |
+| source step settling, code 0 to 255 | at most 250 ns | 48 ns | extracted core |
+| polarity change at code 0, charge into the electrode | at most 1 pC | 0.20 pC | extracted core |
+| power at code 255 in source polarity, typical | at most 2.0 mW | 1.83 mW | extracted core |
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
