@@ -6,7 +6,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)(?P<at>(?:_[a-z]+_[-0-9.e]+)*?)(?:_sample_(?P<sample>\d+))?$")
+RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)(?P<at>(?:_[a-z][a-z_]*?_[-0-9.e]+)*?)(?:_sample_(?P<sample>\d+))?$")
 WALL_LINE = re.compile(r"^ci: make test took (\d+) s$", re.M)
 
 
@@ -57,7 +57,7 @@ def describe(configuration, relative):
         if not match:
             raise TimeTableError(f"{configuration}/{relative}: run folder {parts[2]!r} has no corner")
         at = " ".join(
-            f"{name}={value}" for name, value in re.findall(r"_([a-z]+)_([-0-9.e]+)", match["at"])
+            f"{name}={value}" for name, value in re.findall(r"_([a-z][a-z_]*?)_([-0-9.e]+)", match["at"])
         )
         where = match["corner"] + (f" {at}" if at else "")
         return "spec", parts[1], where, match["sample"] or "", fault

@@ -101,7 +101,7 @@ In source polarity (POL high) the polarity block passes VGH to the source stack'
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit c6bd079 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit d5fd87f in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the four drawn analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only) and the polarity block and the source mirror as schematics. The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -141,7 +141,7 @@ The table holds every row of the specification and every row that the project ad
 
 .. include:: results.rst
 
-The whole ``make test`` of that run took 694 s (12 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 70 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 35 minutes.
+The whole ``make test`` of that run took 891 s (15 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 48 minutes.
 
 Yield model
 -----------
@@ -214,7 +214,7 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
 Curves
 ------
 
-Each picture comes from the run folders of the whole run of commit c6bd079 (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
+Each picture comes from the run folders of the whole run of commit d5fd87f (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 
@@ -260,7 +260,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit c6bd079 each failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit d5fd87f each failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1

@@ -109,3 +109,11 @@ def test_garbled_report_and_run_folder_fail(tmp_path):
 
 def test_command_fails_without_output(tmp_path):
     assert ci_time.main([str(tmp_path), "--run", "nothing"]) == 1
+
+
+# A parameter name may hold an underscore and its value a minus sign, as in the source power run.
+def test_parameter_names_with_underscores_and_negative_values():
+    relative = Path("spec") / "power" / "tt_electrode_offset_-1.55_pol_1"
+    assert ci_time.describe("sustain_sink", relative) == ("spec", "power", "tt electrode_offset=-1.55 pol=1", "", "")
+    relative = Path("spec") / "core_node" / "slow_pol_1_vddh_3.6_sample_2"
+    assert ci_time.describe("sustain_sink", relative) == ("spec", "core_node", "slow pol=1 vddh=3.6", "2", "")

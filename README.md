@@ -32,7 +32,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit c6bd079 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit d5fd87f in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -44,13 +44,13 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | power at code 255, typical | at most 2.0 mW | 0.99 mW | extracted core |
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
 | model against transistors, largest INL difference | at most 0.15 LSB | 0.037 LSB | model and extracted core |
-| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.011 pC | extracted core |
+| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.012 pC | extracted core |
 | hv rating during a 10 ns VDDH edge, either supply order, rising or falling | at most 3.0 V | 2.76 V | extracted core |
 | largest IOUT current while the supplies come up, and from 100 ns after a 10 ns VDDH edge | at most 5 uA | 4.7 uA | extracted core |
 | source against sink at codes 1, 16, 128 and 255, beyond 1 % plus 0.25 LSB | at most 0 uA | -0.26 uA | extracted core |
 | source compliance, IOUT 0.2 V to VDDH - 1.0 V | at most 0.25 LSB | 0.043 LSB | extracted core |
-| biphasic pulse at full scale, residual charge | at most 1 % | 0.050 % | extracted core |
-| source step settling, code 0 to 255 | at most 250 ns | 48 ns | extracted core |
+| biphasic pulse at full scale, residual charge | at most 1 % | 0.051 % | extracted core |
+| source step settling, code 0 to 255 | at most 250 ns | 47 ns | extracted core |
 | polarity change at code 0, charge into the electrode | at most 1 pC | 0.20 pC | extracted core |
 | power at code 255 in source polarity, typical | at most 2.0 mW | 1.83 mW | extracted core |
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
@@ -58,7 +58,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 Every row is met in both polarities. `signoff/pending` lists what is left of the sourcing polarity: the hv ratings of its new devices, the model's source-to-sink yield, the mirror's pole and sigma against their budgets, the crossing runs and the biphasic plot. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Five planted faults, two in the circuits, one in the layout and two in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 694 s (12 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 70 minutes, so a 2-core machine needs about 35 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 891 s (15 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes, so a 2-core machine needs about 48 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 2b9b760): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node during the power-up bench at 0.92 V, when VGH overshoots after a VDDH edge with VDD up, the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, all at ss and 85 C with 1.08 V. The largest hv figure of any VDDH edge was 2.76 V and the IOUT current from 100 ns after an edge 3.5 uA. `corners/crossings.md` has every figure.
 
