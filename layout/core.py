@@ -184,6 +184,13 @@ def ring(cell, x0, y0, x1, y1, width=1.0, well=False):
     tap(cell, x1 - width, y0 + width, x1, y1 - width, well)
 
 
+def closed_ring(cell, x0, y0, x1, y1, width=1.0):
+    """Substrate ring, with Metal1 down both sides over the corners where the kit's ptap1 leaves notches (M1.b)."""
+    ring(cell, x0, y0, x1, y1, width)
+    for x in (x0, x1 - width):
+        box(cell, "metal1", x + 0.08, y0 + 0.03, x + width - 0.08, y1 - 0.03)
+
+
 # UNIT ARRAY
 # Grid of 8 rows by 14 columns of unit sources. The outer ring is dummies, and the
 # 6 by 12 core is split into four quadrants of 3 by 6 around the array centre.
@@ -712,12 +719,7 @@ def draw_protection():
     # SUBSTRATE RING AROUND THE HV STACKS
     # Takes the stacks' substrate current straight to VSS and keeps every NMOS in the block
     # within the kit's 20 um of a substrate tie (LU.b).
-    ring(top, -5.1, -6.0, dump_x + 2.2, 29.0)
-
-    # The kit's ptap1 stops its Metal1 short of the strip ends, which leaves notches at the
-    # corners (M1.b). A full-height Metal1 strip down each side closes them.
-    for x in (-5.1, dump_x + 1.2):
-        box(top, "metal1", x + 0.08, -5.97, x + 0.92, 28.97)
+    closed_ring(top, -5.1, -6.0, dump_x + 2.2, 29.0)
 
     # HEADROOM DEVICE
     # Diode-connected through a via from its drain strip onto the gate bar.

@@ -3,7 +3,7 @@ import math
 import gdstk
 
 import core
-from core import box, label, pcell, place, ring, tap, top_via, via, wire, write
+from core import box, closed_ring, label, pcell, place, tap, top_via, via, wire, write
 
 
 # CASCODE BIAS
@@ -26,13 +26,6 @@ TRUNK_WIDTH = 0.6
 ROW_PLAN = "drgrggrgrd"
 
 
-def closed_ring(cell, x0, y0, x1, y1):
-    """Substrate ring, with Metal1 down both sides over the corners where the kit's ptap1 leaves notches (M1.b)."""
-    ring(cell, x0, y0, x1, y1, EDGE)
-    for x in (x0, x1 - EDGE):
-        box(cell, "metal1", x + 0.08, y0 + 0.03, x + EDGE - 0.08, y1 - 0.03)
-
-
 def resistor_column(cell, device, lengths, x, top):
     """Strips of one resistor PCell side by side, unbent, all with their upper end at top.
 
@@ -47,7 +40,7 @@ def resistor_column(cell, device, lengths, x, top):
 
     right = x + STRIP_PITCH * (len(lengths) - 1) + 1.0
     bottom = top - max(lengths)
-    closed_ring(cell, x - 2.0, bottom - 2.6, right + 2.0, top + 2.6)
+    closed_ring(cell, x - 2.0, bottom - 2.6, right + 2.0, top + 2.6, EDGE)
     for ends, ring_x in ((heads[0], x - 1.5), (heads[-1], right + 1.5)):
         for head_x, y in ends:
             box(cell, "metal1", min(head_x - 0.48, ring_x), y - 0.15, max(head_x + 0.48, ring_x), y + 0.15)
@@ -84,7 +77,7 @@ def draw_cascode_bias():
     # Around the whole block, with the sheet taken down to it along the bottom and right edges.
     # With the row's own tap below the units, every nmos lies within 10 um of a tie, half the
     # kit's latch-up distance (LU.b).
-    closed_ring(top, 0, 0, right, height)
+    closed_ring(top, 0, 0, right, height, EDGE)
     for x in range(int(GRID_X) + 6, int(GRID_X + GRID_SIDE) - 5, 24):
         via(top, x, EDGE / 2, 1, 5, 0.8)
         box(top, "metal5", x - 0.4, 0.1, x + 0.4, GRID_Y - 0.5)
