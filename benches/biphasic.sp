@@ -10,7 +10,7 @@ sustain-sink charge-balanced biphasic pulse at full scale
 
 * ELECTRODE RETURN
 * The electrode returns to VCM = (VDDH + 0.2 V)/2, the middle of the two compliance ranges.
-.param electrode_offset={(0.2 - vddh)/2}
+.param vcm_return=1
 
 * PULSE
 * Code 255 loads at the edge at 1.75 us and code 0 at 11.75 us, a 10 us sink phase. POL rises

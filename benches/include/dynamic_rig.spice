@@ -10,12 +10,13 @@ iref quiet iref 16u
 rshunt quiet iref 100meg
 
 * ELECTRODE
-* The electrode returns to VDDH, or to VDDH plus electrode_offset through a source in series,
-* and its series node starts at that level, because with the 100 nF open at DC the operating
-* point would otherwise put IOUT near 0 V.
+* The electrode returns to VDDH, or with vcm_return to VCM = (VDDH + 0.2 V)/2 through a source
+* in series, and its series node starts at that level, because with the 100 nF open at DC the
+* operating point would otherwise put IOUT near 0 V.
 * The sense source sits in the electrode branch, so the benches see the current that reaches
 * the tissue, after the pad capacitance has been charged.
-.param electrode_offset=0
+.param vcm_return=0
+.param electrode_offset={vcm_return ? (0.2 - vddh)/2 : 0}
 cpad iout 0 5p
 vsense tissue iout 0
 relectrode tissue electrode 1k
