@@ -94,7 +94,7 @@ The register takes CODE at each rising CLK edge. The decoder turns on unary cell
 
 While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
 
-With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. Every hv device then stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the IOUT pin's junctions with up to 51 uA for 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.5 uA about 200 ns after the edge, about 0.3 pC in all (``doc/design_notes.rst``).
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. In the whole run of commit d5fd87f (extracted core, with the polarity block and the source mirror as schematics) every hv device stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the junctions on the IOUT pin, the source mirror's output among them, with up to 210 uA on a rising edge and 930 uA on a falling one for about 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.1 uA about 200 ns after the edge (``doc/design_notes.rst``). The 1 us ramps draw up to 4.7 uA through IOUT at fast, the charge of the source mirror's output side.
 
 In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
 

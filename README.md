@@ -64,7 +64,7 @@ We also ran each block's shortest benches once at the crossings of the specifica
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
-VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most. Edges faster than 10 ns were not simulated.
+VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most in the run of commit d5fd87f on the extracted core. Edges faster than 10 ns were not simulated.
 
 ## Layout
 
