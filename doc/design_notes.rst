@@ -160,6 +160,21 @@ Gates of the source path on a divider of their own
 IOUT during the 1 us supply ramps
    With the source path present, IOUT carries up to 4.66 uA at fast during the 1 us ramps with VDD down, against 0.4 uA before and the 5 uA row. The electrode ties IOUT to VDDH, so IOUT ramps with it, and the current is the charge of the source mirror's output side. A MIM from the mirror gate to VDDH raised the VDDH-first cases from 4.0 to 4.4 uA, so we left it out. The row holds at the three corners, and the margin is thin.
 
+Mirror sigma against its pole
+   The architecture gives the mirror two budgets, 0.25 % source-to-sink sigma at full scale and a 25 ns pole at code 1, and the source compliance row needs the mirror and its cascode inside 1.0 V at 255 uA. We ran each mirror size through the model's mirror deck (``mirror_sigma`` in ``model/blocks.py``, 100 copies on the mismatch headers of both ``make model`` samples), through an ac run of the mirror with the source stack at code 1 for the pole, and through an IOUT sweep from 0.2 V to VDDH - 1.0 V at 255 uA for the mirror's share of compliance. The cascodes stayed at 220 um by 1 um throughout.
+
+   ==================  =============  ====================  ================  ======================
+   mirror W / L        area (um2)     sigma (%)             pole (ns)         compliance (uA)
+   ==================  =============  ====================  ================  ======================
+   40 um / 2 um        80             0.26 to 0.32          15 to 34          2.0 to 2.2
+   60 um / 2 um        120            0.23 to 0.33          19 to 45          0.78 to 1.8
+   120 um / 2 um       240            0.23 to 0.26          29 to 76          0.04 to 0.59
+   220 um / 2 um       440            0.26 to 0.27          47 to 128         0.015 to 0.044
+   242 um / 2.2 um     532            0.23 to 0.24          56 to 147         not run
+   ==================  =============  ====================  ================  ======================
+
+   The sigma hardly falls with area, because the kit's absolute 3 nm sigma on L sets most of it, so a longer device helps and a larger one does not. The pole follows the gate area, and a mirror small enough for 25 ns at fast leaves its output device at 0.12 to 0.24 V of VSD at slow and fails the compliance row by a factor of eight. We took 242 um by 2.2 um, which meets the sigma budget and keeps compliance and the power-up IOUT row (``signoff sim`` of ``source_compliance`` at slow, 0.039 LSB, and of ``powerup`` at fast, 4.655 uA against 4.66 uA before). The pole stays unmet, and ``signoff/pending`` keeps it with these runs.
+
 Logic flow
 ----------
 

@@ -136,11 +136,38 @@ def core_node(spec, run_name, path):
     finish(fig, f"Core nodes with IOUT and VDDH at 3.6 V, extracted core\n{run_name}", path)
 
 
+# BIPHASIC PULSE
+# The sink phase runs from the edge at 1.75 us, the source phase from 13.75 us, 10 us each.
+BIPHASIC_PHASES = [("sink", 1.75e-6), ("source", 13.75e-6)]
+BIPHASIC_PHASE = 10e-6
+
+
+def biphasic(spec, run_name, path):
+    fig, (current, pin) = plt.subplots(2, 1, figsize=(6.0, 4.6), dpi=110, sharex=True)
+    for corner in CORNERS:
+        data = read_table(str(folder(spec, "biphasic", corner) / "biphasic.dat"), ["time", "iout_ua", "iout"])
+        time_us = 1e6 * data["time"]
+        current.plot(time_us, data["iout_ua"], color=COLOURS[corner], label=corner, linewidth=0.9)
+        pin.plot(time_us, data["iout"], color=COLOURS[corner], linewidth=0.9)
+    for name, start in BIPHASIC_PHASES:
+        for axes in (current, pin):
+            axes.axvspan(1e6 * start, 1e6 * (start + BIPHASIC_PHASE), color="grey", alpha=0.08, linewidth=0)
+        current.text(1e6 * (start + BIPHASIC_PHASE / 2), 0, f"{name} phase", ha="center", va="bottom", fontsize=7)
+    current.set_ylabel("current into IOUT (uA)")
+    pin.set_ylabel("IOUT (V)")
+    pin.set_xlabel("time (us)")
+    for axes in (current, pin):
+        axes.grid(alpha=0.3)
+    current.legend(fontsize=7)
+    finish(fig, f"Biphasic pulse at code 255, electrode returned to VCM at each corner's VDDH, extracted core\n{run_name}", path)
+
+
 PLOTS = {
     "linearity": linearity,
     "settling": settling,
     "compliance": compliance,
     "core_node": core_node,
+    "biphasic": biphasic,
 }
 
 

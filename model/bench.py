@@ -6,7 +6,7 @@ import numpy as np
 
 from analysis.cli import run
 from model import blocks
-from model.dac import endpoint_linearity, linearity_yield, output_current
+from model.dac import FULL_SCALE, endpoint_linearity, linearity_yield, output_current, source_match
 
 SAMPLES = 1000
 
@@ -22,12 +22,37 @@ def electrode_voltage():
         raise blocks.SimulationError(f"SIGNOFF_VDDH {text!r} is not a number")
 
 
+def common_mode(vddh):
+    """VCM = (VDDH + 0.2 V)/2, where the source_match row holds IOUT."""
+    return (vddh + 0.2) / 2
+
+
 # BLOCK RUNS
 def measure_blocks(folder, vout):
     """Array and protection without mismatch, and the unit sigma of this run's mismatch sample."""
     array, bias, protection = blocks.mismatch_free_blocks(folder, vout)
-    sigma = blocks.unit_sigma(folder.path, folder.header, folder.netlist.read_text(), bias)
-    return array, protection, sigma
+    netlist = folder.netlist.read_text()
+    sigma = blocks.unit_sigma(folder.path, folder.header, netlist, bias)
+    return array, bias, protection, sigma
+
+
+def measure_source(folder, vddh):
+    """Both polarities at VCM without mismatch, and the mirror's ratio sigma of this sample."""
+    sink, source = blocks.source_block(folder.path, folder.path / "header_nominal.spice", folder.netlist, common_mode(vddh))
+    _, mirror_sigma = blocks.mirror_sigma(folder.path, folder.header, folder.netlist.read_text(), vddh)
+    return sink, source, mirror_sigma
+
+
+def source_figures(array, sink, source, sigma, mirror_sigma, seed, samples=SAMPLES):
+    result = source_match(array, sink, source, sigma, mirror_sigma, samples, seed)
+    sunk = output_current(array, sink, array.cell_ua, codes=[FULL_SCALE])[0, 0]
+    sourced = output_current(array, source, array.cell_ua, codes=[FULL_SCALE])[0, 0]
+    return [
+        ("mirror_ratio", float(sourced / sunk)),
+        ("mirror_sigma_pct", 100.0 * mirror_sigma),
+        ("source_yield_pct", float(result.yield_pct)),
+        ("source_p99_pct", float(np.percentile(np.abs(result.mismatch_pct), 99))),
+    ]
 
 
 def figures(array, protection, sigma, seed, samples=SAMPLES):
@@ -55,8 +80,10 @@ def main(argv=None):
     def compute():
         folder = blocks.RunFolder.from_environment()
         seed = blocks.seed_from_environment()
-        array, protection, sigma = measure_blocks(folder, electrode_voltage())
-        return figures(array, protection, sigma, seed)
+        vddh = electrode_voltage()
+        array, _, protection, sigma = measure_blocks(folder, vddh)
+        sink, source, mirror_sigma = measure_source(folder, vddh)
+        return figures(array, protection, sigma, seed) + source_figures(array, sink, source, sigma, mirror_sigma, seed)
 
     return run(parser.prog, compute)
 

@@ -265,3 +265,89 @@ def read_unit_sigma(folder, units=UNIT_COUNT):
     if len(currents) != units or not np.all(currents > 0):
         raise SimulationError("unit_mismatch.dat does not hold a positive current for every unit")
     return float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+# SOURCE PATH
+def source_block(folder, header, netlist, vout):
+    """Sink and source currents with IOUT held at vout, each against the array current."""
+    deck = compose_deck(DECKS / "source_curve.sp", [header, netlist], {"vout": vout})
+    run_ngspice(folder, "source_curve", deck)
+    return read_source(folder)
+
+
+def read_source(folder):
+    data = table(folder, "source_curve.dat", ["array_ua", "sink_ua", "source_ua", "sink_core_v", "source_core_v"])
+    sink = Protection(array_ua=data["array_ua"], core_v=data["sink_core_v"], iout_ua=data["sink_ua"])
+    source = Protection(array_ua=data["array_ua"], core_v=data["source_core_v"], iout_ua=data["source_ua"])
+    return sink, source
+
+
+MIRROR_DEVICES = ("xmd", "xcd", "xmo", "xco")
+MIRROR_COPIES = 100
+
+
+def mirror_devices(text):
+    """The source mirror's diode, output and their two cascodes, by instance name."""
+    found = {device.name.lower(): device for device in subckt_devices(text, "source_mirror")}
+    missing = [name for name in MIRROR_DEVICES if name not in found]
+    if missing:
+        raise SimulationError(f"the source mirror netlist has no {', '.join(missing)}")
+    return [found[name] for name in MIRROR_DEVICES]
+
+
+def mirror_sigma(folder, header, netlist_text, vddh, current_ua=255.0, copies=MIRROR_COPIES):
+    """Relative sigma of the mirror's output over its input, over copies of the four devices."""
+    diode, diode_cascode, output, output_cascode = mirror_devices(netlist_text)
+    vout = (vddh + 0.2) / 2
+    lines = [
+        "model block run, mismatch of the source mirror's ratio",
+        f".include {header}",
+        "",
+        "* BIAS POINT",
+        "* The cascodes take the divider's 1/2 VDDH tap, the diode takes the full-scale current and",
+        "* each output sits at VCM, as in the source_match bench.",
+        f"vvddh vddh 0 {vddh!r}",
+        f"vcascode cascode_gate 0 {vddh / 2!r}",
+        "",
+        "* MIRROR COPIES",
+    ]
+    for index in range(copies):
+        lines += [
+            diode.line(f"xdiode{index}", f"dm{index}", f"m{index}", "vddh", "vddh"),
+            diode_cascode.line(f"xdiode_cascode{index}", f"m{index}", "cascode_gate", f"dm{index}", "vddh"),
+            output.line(f"xoutput{index}", f"om{index}", f"m{index}", "vddh", "vddh"),
+            output_cascode.line(f"xoutput_cascode{index}", f"o{index}", "cascode_gate", f"om{index}", "vddh"),
+            f"iin{index} m{index} 0 {current_ua * 1e-6!r}",
+            f"vout{index} o{index} 0 {vout!r}",
+        ]
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"let copies = {copies}",
+        "let copy = vector(copies)",
+        "let ratio = vector(copies)",
+        "op",
+        "let k = 0",
+        "while k < copies",
+        '  set ks = "$&k"',
+        f"  let const.ratio[k] = i(vout$ks)/{current_ua * 1e-6!r}",
+        "  let k = k + 1",
+        "end",
+        "setplot const",
+        "setscale copy",
+        "wrdata mirror_mismatch.dat ratio",
+        ".endc",
+        ".end",
+    ]
+    run_ngspice(folder, "mirror_mismatch", "\n".join(lines) + "\n")
+    return read_mirror(folder, copies)
+
+
+def read_mirror(folder, copies=MIRROR_COPIES):
+    """Mean ratio and its relative sigma over the mirror copies."""
+    ratios = table(folder, "mirror_mismatch.dat", ["ratio"])["ratio"]
+    if len(ratios) != copies or not np.all(ratios > 0):
+        raise SimulationError("mirror_mismatch.dat does not hold a positive ratio for every copy")
+    return float(np.mean(ratios)), float(np.std(ratios, ddof=1) / np.mean(ratios))

@@ -154,3 +154,28 @@ def linearity_yield(array, protection, unit_sigma, samples, seed):
     cells = draw_cells(array, unit_sigma, samples, seed)
     inl, dnl = endpoint_linearity(output_current(array, protection, cells))
     return Yield(inl_max=np.max(np.abs(inl), axis=1), dnl_max=np.max(np.abs(dnl), axis=1))
+
+
+# SOURCE POLARITY
+# The same array feeds both phases, so its mismatch cancels between them and the mirror's
+# ratio error is what is left. The row allows 1 % of the sunk current at full scale.
+SOURCE_MATCH_LIMIT_PCT = 1.0
+FULL_SCALE = CODES - 1
+
+
+@dataclass(frozen=True)
+class SourceMatch:
+    mismatch_pct: np.ndarray
+
+    @property
+    def yield_pct(self):
+        return 100.0 * np.mean(np.abs(self.mismatch_pct) <= SOURCE_MATCH_LIMIT_PCT)
+
+
+def source_match(array, sink, source, unit_sigma, mirror_sigma, samples, seed):
+    """(Isrc - Isnk)/Isnk at full scale in percent, arrays and mirrors drawn per sample."""
+    cells = draw_cells(array, unit_sigma, samples, seed)
+    mirror = 1.0 + np.random.default_rng([seed, 1]).standard_normal(samples) * mirror_sigma
+    sunk = output_current(array, sink, cells, codes=[FULL_SCALE])[:, 0]
+    sourced = mirror * output_current(array, source, cells, codes=[FULL_SCALE])[:, 0]
+    return SourceMatch(mismatch_pct=100.0 * (sourced - sunk) / sunk)

@@ -10,9 +10,9 @@ xscas smid VGR CORE_OUT VSS sg13_hv_nmos w=160u l=1u ng=16   $ cascode, twin of 
 * Both cascodes share one gate, and the mirror gates come from the diode cascode's drain, so the
 * two mirror devices see the same VSD at every code (review case P1). The kit gives each hv
 * PMOS an absolute 3 nm sigma on L besides its area terms, which sets the length.
-xmd dmid MIR VDDH VDDH sg13_hv_pmos w=220u l=2u ng=22        $ diode: L=2u for the 3 nm L sigma, W/L 110 for gm/ID near 5
+xmd dmid MIR VDDH VDDH sg13_hv_pmos w=242u l=2.2u ng=22      $ diode: L=2.2u for the 3 nm L sigma, which sets most of the 0.25 % budget
 xcd MIR cascode_gate dmid VDDH sg13_hv_pmos w=220u l=1u ng=22 $ diode cascode: wide, so its VSG leaves the diode VSD at slow
-xmo omid MIR VDDH VDDH sg13_hv_pmos w=220u l=2u ng=22        $ output, twin of the diode
+xmo omid MIR VDDH VDDH sg13_hv_pmos w=242u l=2.2u ng=22      $ output, twin of the diode
 xco IOUT cascode_gate omid VDDH sg13_hv_pmos w=220u l=1u ng=22 $ output cascode, twin of the diode cascode
 
 * GATE DIVIDER

@@ -18,6 +18,7 @@ from model.dac import (
     linearity_yield,
     output_current,
     selection,
+    source_match,
 )
 
 
@@ -297,3 +298,77 @@ def test_both_benches_fail_outside_signoff(monkeypatch, capsys):
     assert bench.main([]) == 1
     assert agreement.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+# SOURCE POLARITY
+def scaled_protection(scale):
+    array_ua = np.array([0.0, 300.0])
+    return Protection(array_ua=array_ua, core_v=np.array([0.5, 0.5]), iout_ua=array_ua * scale)
+
+
+def test_source_match_is_zero_for_equal_paths_without_mirror_spread():
+    result = source_match(ideal_array(), flat_protection(), flat_protection(), 0.003, 0.0, 200, seed=1)
+    assert np.allclose(result.mismatch_pct, 0.0, atol=1e-9)
+    assert result.yield_pct == 100.0
+
+
+def test_source_match_keeps_the_sign_of_a_ratio_error():
+    high = source_match(ideal_array(), flat_protection(), scaled_protection(1.02), 0.0, 0.0, 50, seed=1)
+    low = source_match(ideal_array(), flat_protection(), scaled_protection(0.995), 0.0, 0.0, 50, seed=1)
+    assert np.allclose(high.mismatch_pct, 2.0)
+    assert high.yield_pct == 0.0
+    assert np.allclose(low.mismatch_pct, -0.5)
+    assert low.yield_pct == 100.0
+
+
+def test_source_match_spread_follows_the_mirror_sigma():
+    # The array cancels between the phases, so the spread is the mirror's alone.
+    result = source_match(ideal_array(), flat_protection(), flat_protection(), 0.01, 0.005, 4000, seed=3)
+    assert np.std(result.mismatch_pct) == pytest.approx(0.5, rel=0.05)
+    assert 94.0 < result.yield_pct < 96.5
+
+
+def test_source_figures_name_the_ratio_and_the_yield():
+    from model.bench import source_figures
+
+    values = dict(source_figures(ideal_array(), flat_protection(), scaled_protection(1.004), 0.003, 0.001, 7))
+    assert values["mirror_ratio"] == pytest.approx(1.004)
+    assert values["mirror_sigma_pct"] == pytest.approx(0.1)
+    assert values["source_yield_pct"] == 100.0
+    assert 0.4 < values["source_p99_pct"] < 0.7
+
+
+def mirror_netlist(names=("xmd", "xcd", "xmo", "xco")):
+    lines = [".subckt source_mirror IOUT CORE_OUT VGR VDDH VSS"]
+    for name in names:
+        lines.append(f"{name} d g s VDDH sg13_hv_pmos w=220u l=2u ng=22")
+    lines.append(".ends source_mirror")
+    return "\n".join(lines) + "\n"
+
+
+def test_mirror_devices_come_in_diode_cascode_output_order():
+    devices = blocks.mirror_devices(mirror_netlist(("xco", "xmo", "xcd", "xmd")))
+    assert [device.name for device in devices] == ["xmd", "xcd", "xmo", "xco"]
+
+
+def test_mirror_devices_refuse_a_mirror_without_its_output_cascode():
+    with pytest.raises(blocks.SimulationError):
+        blocks.mirror_devices(mirror_netlist(("xmd", "xcd", "xmo")))
+
+
+def test_mirror_sigma_reads_its_table(tmp_path):
+    ratios = [0.99, 1.01, 1.0, 1.0]
+    rows = ["copy ratio"] + [f"{index} {ratio}" for index, ratio in enumerate(ratios)]
+    (tmp_path / "mirror_mismatch.dat").write_text("\n".join(rows) + "\n")
+    mean, sigma = blocks.read_mirror(tmp_path, copies=4)
+    assert mean == pytest.approx(1.0)
+    assert sigma == pytest.approx(np.std(ratios, ddof=1))
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_mirror(tmp_path, copies=5)
+
+
+def test_a_missing_mirror_table_stops_the_model(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_mirror(tmp_path)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_source(tmp_path)
