@@ -10,8 +10,8 @@ sink_logic_io smoke test with Icarus co-simulation
 vvdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xlogic rst_n clk pol code7 code6 code5 code4 code3 code2 code1 code0
-+ pol_q d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
+xlogic rst_n clk pol stby code7 code6 code5 code4 code3 code2 code1 code0
++ pol_q stby_q d18 d17 d16 d15 d14 d13 d12 d11 d10 d9
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 sink_logic_io
 
 * CLOCK AND RESET
@@ -28,6 +28,12 @@ crst_n rst_n 0 3f
 * Sink polarity throughout, with POL_Q left open.
 vpol pol_source 0 0
 rpol pol_source pol 1k
+
+* STANDBY
+* STBY low throughout. STBY_Q is read back.
+vstby stby_source 0 0
+rstby stby_source stby 1k
+cload_stby_q stby_q 0 5f
 
 * CODE SEQUENCE
 * One code per clock period, changing on the falling clock edge:
@@ -79,7 +85,7 @@ cload_d1 d1 0 5f
 cload_d0 d0 0 5f
 
 .control
-save v(vdd) v(clk) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11)
+save v(vdd) v(clk) v(stby_q) v(d18) v(d17) v(d16) v(d15) v(d14) v(d13) v(d12) v(d11)
 + v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 1n 6u
 
@@ -92,7 +98,7 @@ let clk_to_out_ns = clk_to_out_s * 1e9
 echo "clk_to_out_ns = $&clk_to_out_ns"
 
 * DECODED OUTPUTS
-linearize vdd d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+linearize vdd stby_q d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 let tclk = 500e-9
 let tstep = 1e-9
 let half = v(vdd) / 2
@@ -161,6 +167,18 @@ let index = floor(11.95 * tclk / tstep)
 let clear_high_count = high_count[index]
 echo "clear_high_count = $&clear_high_count"
 let logic_errors = logic_errors + (clear_high_count ne 0)
+
+* STANDBY OUTPUT
+* STBY_Q is high through reset, falls at the first loading edge with STBY low, and rises
+* again with the asynchronous clear.
+let stby_q_high = v(stby_q) gt half
+let reset_stby_q_min = vecmin(stby_q_high[floor(0.5 * tclk / tstep), last])
+let run_stby_q_max = vecmax(stby_q_high[floor(4.9 * tclk / tstep), floor(11.6 * tclk / tstep)])
+let clear_stby_q = stby_q_high[index]
+echo "reset_stby_q_min = $&reset_stby_q_min"
+echo "run_stby_q_max = $&run_stby_q_max"
+echo "clear_stby_q = $&clear_stby_q"
+let logic_errors = logic_errors + (reset_stby_q_min ne 1) + (run_stby_q_max ne 0) + (clear_stby_q ne 1)
 
 echo "logic_errors = $&logic_errors"
 .endc

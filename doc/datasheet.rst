@@ -196,7 +196,7 @@ Supply ripple by path
 Logic
 -----
 
-The figures below come from the ``logic`` and ``flow`` benches in the same whole run as the results table.
+The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its standby register (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table are still those of its whole run, before standby.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +204,12 @@ The figures below come from the ``logic`` and ``flow`` benches in the same whole
 
    * - check
      - result
-   * - decoder and register bench, every code in order and in two fixed-seed random orders, random resets
-     - no failure in 40415 checks, 9175 of them on the polarity sequence
+   * - decoder and register bench, every code in order and in three fixed-seed random orders, random resets and standby pulses
+     - no failure in 179859 checks, 49926 of them on the polarity sequence and 86253 on standby
    * - reset test, release at twelve offsets around the clock edge, each from power-up
-     - no unknown bit in 784560 sampled bits, POL_Q among them
+     - no unknown bit in 823788 sampled bits, POL_Q and STBY_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 6.29 ns worst setup slack (slow, from the POL port into the sequencer), 0.115 ns worst hold slack (fast, a sequencer register), no DRC or antenna violation, 195 cells besides the fillers
+     - 6.23 ns worst setup slack (slow, from the POL port into the output register), 0.099 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 209 cells besides the fillers
 
 Curves
 ------
@@ -260,7 +260,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit d5fd87f each failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit d5fd87f each of the first five failed its row, as the table says. ``stby_same_edge.patch`` came with the standby register, and its count is from the ``logic`` bench run alone on a patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,9 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
    * - ``pol_same_edge.patch``
      - the polarity register moves at the same edge as code 0 is loaded, in place of one edge later
      - ``logic_bench``, 268 failures
+   * - ``stby_same_edge.patch``
+     - the standby register rises at the same edge as code 0 is loaded, in place of one edge later
+     - ``logic_bench``, 3102 failures
 
 What was not run
 ----------------

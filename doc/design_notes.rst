@@ -160,6 +160,48 @@ Gates of the source path on a divider of their own
 IOUT during the 1 us supply ramps
    With the source path present, IOUT carries up to 4.66 uA at fast during the 1 us ramps with VDD down, against 0.4 uA before and the 5 uA row. The electrode ties IOUT to VDDH, so IOUT ramps with it, and the current is the charge of the source mirror's output side. A MIM from the mirror gate to VDDH raised the VDDH-first cases from 4.0 to 4.4 uA, so we left it out. The row holds at the three corners, and the margin is thin.
 
+Standby in the logic
+--------------------
+
+``sink_logic`` samples ``stby`` at each rising edge beside ``code`` and ``pol`` and drives the registered ``stby_q``, which becomes the DAC's STBY once cascode_bias has its standby switches. While a sampled ``stby`` is high the register holds code 0, and ``stby_q`` trails the code by one edge on entry only.
+
+=======================================  ================  ==========
+edge                                     code register     ``stby_q``
+=======================================  ================  ==========
+first edge that samples ``stby`` high    code 0            low
+each further edge with ``stby`` high     code 0            high
+first edge that samples ``stby`` low     the live code     low
+=======================================  ================  ==========
+
+So the bias never collapses under a live code, and the live code meets the bias at the edge where STBY falls, which is where the wake row starts its 1 us. A one-clock pulse of ``stby`` loads code 0 for one clock and leaves ``stby_q`` low.
+
+Standby also empties the polarity sequencer's history, so a code that waited behind a change of polarity before standby is never loaded after it. In standby ``pol_q`` follows ``pol`` at the next edge, because the register has already held code 0 for a clock, which is all that case P4 asks for. Two edges needed a choice.
+
+- When ``stby`` rises with a change of ``pol``, the entry edge loads code 0 with the old polarity and ``pol_q`` moves one edge later together with ``stby_q``, because the clock before the entry held a live code.
+- When ``stby`` falls with a change of ``pol``, ``pol_q`` moves at the exit edge as ``stby_q`` falls and the live code waits one clock, because P4 needs code 0 in the clock after a move of ``pol_q``. That phase is delayed by one clock and keeps all its clocks.
+
+``stby_q`` resets high. A DAC that powers up with IREF present and the register at code 0 would otherwise steer the whole array current into the dump path, about 0.9 mW, until the host is ready. The first edge out of reset counts as a standby exit, so a ``pol`` held high through reset moves ``pol_q`` at that edge, and the first source code follows one clock later instead of two. A reset asserted while running raises ``stby_q`` at the same moment as it clears the code, without the clock at code 0 between them.
+
+The logic bench checks in every clock that the code is 0 after each edge that sampled ``stby`` high, that ``stby_q`` matches its reference after the edge and before the next one, and that ``stby_q`` rises only with code 0 in the clock before and at its edge. It runs random ``stby`` pulses through a third shuffled order of the codes under the reference model, every standby window inside the gap of a biphasic pulse with both phases counted, directed entries and exits with and without a change of polarity and with codes waiting, and 600 random groups of ``pol``, ``stby`` and codes. The reset test counts unknown bits on ``stby_q`` too. ``signoff sim signoff/sustain_sink.toml logic --corner tt --out build/logic`` gave these figures.
+
+================================  ==========
+figure                            value
+================================  ==========
+bench checks                      179859
+of them on standby                86253
+of them on the polarity sequence  49926
+rises of ``stby_q``               688
+bench failures                    0
+reset test, sampled bits          823788
+reset test, unknown bits          0
+================================  ==========
+
+Codes missed under standby pulses
+   The first bench ran the random ``stby`` pulses through all three orders of the codes. Two codes were then never loaded outside reset and standby, and the bench counted them as failures. The pulses now run through a fourth order of their own, so the ascending order and the first two shuffles load every code as before.
+
+STBY without an input delay
+   The first flow run left ``stby`` out of the SDC's data inputs, so no path from that port was timed and ``stby_1``, which it feeds alone, had no setup or hold check. No flow figure showed it. ``flow/sink_logic.sdc`` now gives ``stby`` the 2 ns input delay of ``code`` and ``pol``, and the checked register inputs rose from 43 to 44 at both corners with the same slacks.
+
 Logic flow
 ----------
 
@@ -174,12 +216,12 @@ item                        value
 ==========================  ==========================================================
 clock                       ``clk``, 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
 on-chip variation           early 0.95 and late 1.05, on cell and net delays
-code, pol and outputs       2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
-synchronised reset          recovery and removal from ``reset_sync[1]`` to the 41 clears
+code, pol, stby, outputs    2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
+synchronised reset          recovery and removal from ``reset_sync[1]`` to the 43 clears
 ``rst_n``                   false path
 ==========================  ==========================================================
 
-``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 41 registers of the polarity sequencer and the output register, and OpenSTA times it with recovery and removal checks at both corners.
+``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 43 registers of the polarity sequencer, the standby registers and the output register, and OpenSTA times it with recovery and removal checks at both corners.
 
 The flow follows signoff's notes for this kit. It repairs both corners at once (``CORNERS = slow fast``, with a 0.1 ns hold and setup margin), builds the clock tree with clusters of at most 8 sinks, lays tracks at 0.48 um by 0.42 um, routes with a layer adjustment of 0.3 and fills with the filler cells alone. Timing repair after the tree runs from ``flow/post_cts.tcl``, which reads the SDC again with the clock propagated. The fillers go in before detailed routing, so that the router's last count covers them.
 
@@ -190,14 +232,14 @@ The last run of the ``flow`` bench gave these figures.
 =====================  ==========  ==========  =========
 figure                 slow        fast        reported
 =====================  ==========  ==========  =========
-setup slack            6.289 ns    7.176 ns    6.289 ns
-hold slack             0.344 ns    0.115 ns    0.115 ns
+setup slack            6.229 ns    7.155 ns    6.229 ns
+hold slack             0.308 ns    0.099 ns    0.099 ns
 derate                 5.000 %     5.000 %     5.000 %
 DRC violations                                 0
 antenna violations                             0
 =====================  ==========  ==========  =========
 
-The worst setup slack is the path from the ``pol`` port to the sequencer's ``lag`` register at slow, and the worst hold slack is the sequencer's ``hold`` register feeding itself at fast. The routed block is 139.9 um square with 195 standard cells besides the fillers (3837 um2 of cells, 36 % utilisation), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+The worst setup slack is the path from the ``pol`` port to the output register's ``therm[12]`` at slow, and the worst hold slack is the history's ``sample_1[3]`` feeding ``sample_2[3]`` at fast. Hold repair after the clock tree stops at its 0.1 ns margin on that path, and the routed parasitics leave 0.099 ns. The routed block is 144.3 um square with 209 standard cells besides the fillers (4039 um2 of cells, 35 % utilisation), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
 
 Yield model and agreement run
 -----------------------------

@@ -315,7 +315,7 @@ The plan of the sourcing polarity came with its own review. Each case below name
      - POL presented with the first source code shortens the source phase by one clock.
      - minor
      - The logic loads code 0 with the old polarity, changes polarity one clock later and delays the waiting codes, so a phase is never shortened.
-     - ``logic_bench`` checks equal phase lengths, and ``pol_same_edge.patch`` is a planted slip in the hold that the bench catches. ``biphasic`` runs a pulse with the logic in the loop.
+     - ``logic_bench`` checks equal phase lengths, also with standby in the gap and at a change of polarity, and ``pol_same_edge.patch`` is a planted slip in the hold that the bench catches. ``biphasic`` runs a pulse with the logic in the loop.
    * - P5
      - Standby with IREF left on sinks 16 uA at VDD.
      - minor

@@ -22,7 +22,7 @@ set sta_recovery_removal_checks_enabled 1
 
 # PORTS
 set io_delay [expr {0.2 * $clk_period}]
-set data_inputs [get_ports {code[*] pol}]
+set data_inputs [get_ports {code[*] pol stby}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

@@ -1,12 +1,14 @@
-// Switch code and polarity register of the DAC with its thermometer decoder.
+// Switch code, polarity and standby register of the DAC with its thermometer decoder.
 module sink_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pol,
+    input  logic        stby,
     input  logic [7:0]  code,
     output logic [14:0] therm,
     output logic [3:0]  bin,
-    output logic        pol_q
+    output logic        pol_q,
+    output logic        stby_q
 );
 
     // RESET SYNCHRONISER
@@ -34,6 +36,8 @@ module sink_logic (
     logic [7:0] head_code, behind_code;
     logic [1:0] lag, lag_next;
     logic       hold, hold_next;
+    logic       stby_1;
+    logic       cleared;
     logic       pol_next;
     logic [7:0] code_next;
 
@@ -50,17 +54,37 @@ module sink_logic (
     assign {head_pol, head_code}     = head;
     assign {behind_pol, behind_code} = behind;
 
+    // The register has held code 0 for a clock after a hold or after an edge that sampled
+    // stby high, and pol_q may then move at once.
+    assign cleared = hold || stby_1;
+
     // With two clocks already owed, a further wait drops the head sample. Only a host
     // that changes polarity again before four clocks at code 0 gets there.
+    //
+    // A sampled stby loads code 0 and empties the history, so pol_q follows the live pol.
+    // When stby and pol change at the same edge on entry, pol_q moves one edge later with
+    // stby_q, because the clock before held a live code. When they change at the same edge
+    // on exit, pol_q moves at that edge as stby_q falls and the new code waits one clock,
+    // because P4 needs code 0 in the clock after a pol_q move. That phase is delayed by one
+    // clock and keeps all its clocks.
     always_comb begin
         code_next = head_code;
         pol_next  = pol_q;
         hold_next = 1'b0;
         lag_next  = lag;
 
-        if (head_pol != pol_q) begin
+        if (stby) begin
             code_next = '0;
-            if (hold)
+            lag_next  = '0;
+            if (pol != pol_q) begin
+                if (cleared)
+                    pol_next = pol;
+                else
+                    hold_next = 1'b1;
+            end
+        end else if (head_pol != pol_q) begin
+            code_next = '0;
+            if (cleared)
                 pol_next = head_pol;
             else
                 hold_next = 1'b1;
@@ -71,19 +95,26 @@ module sink_logic (
         end
     end
 
+    // stby_q resets high, so a DAC powered up with IREF present waits in standby instead of
+    // steering the whole array current into the dump path at code 0 until the host wakes it.
+    // stby_1 resets high with it, so the first edge out of reset counts as an exit.
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) begin
             sample_1 <= '0;
             sample_2 <= '0;
             lag      <= '0;
             hold     <= 1'b0;
+            stby_1   <= 1'b1;
             pol_q    <= 1'b0;
+            stby_q   <= 1'b1;
         end else begin
             sample_1 <= sample;
             sample_2 <= sample_1;
             lag      <= lag_next;
             hold     <= hold_next;
+            stby_1   <= stby;
             pol_q    <= pol_next;
+            stby_q   <= stby && stby_1;
         end
     end
 

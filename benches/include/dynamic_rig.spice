@@ -43,9 +43,18 @@ crst rst_n 0 5f
 vpol pol_source 0 pwl(0 {vdd*pol} {pol_on} {vdd*pol} {pol_on+1n} {vdd} {pol_off} {vdd} {pol_off+1n} 0)
 rpol pol_source pol 1k
 
+* STANDBY
+* STBY starts at stby, rises at stby_on and falls at stby_off. The defaults hold it for the
+* whole run. The logic registers it as stby_q, the DAC's STBY.
+.param stby=0
+.param stby_on=1
+.param stby_off=2
+vstby stby_source 0 pwl(0 {vdd*stby} {stby_on} {vdd*stby} {stby_on+1n} {vdd} {stby_off} {vdd} {stby_off+1n} 0)
+rstby stby_source stby 1k
+
 * LOGIC
-xlogic rst_n clk pol code7 code6 code5 code4 code3 code2 code1 code0
-+ pol_q d18 d17 d16 d15 d14 d13 d12 d11 d10
+xlogic rst_n clk pol stby code7 code6 code5 code4 code3 code2 code1 code0
++ pol_q stby_q d18 d17 d16 d15 d14 d13 d12 d11 d10
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 sink_logic_io
 
 * DEVICE UNDER TEST

@@ -1,27 +1,27 @@
-.subckt sink_logic_io RST_N CLK POL CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ POL_Q D18 D17 D16 D15 D14 D13 D12 D11 D10 D9
+.subckt sink_logic_io RST_N CLK POL STBY CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ POL_Q STBY_Q D18 D17 D16 D15 D14 D13 D12 D11 D10 D9
 + D8 D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS
 
 * INPUT BRIDGES
 * A single threshold at mid-supply keeps the bridge from passing an unknown state,
 * which the Verilog register would take as an extra clock edge.
-ainputs [%vd(RST_N VSS) %vd(CLK VSS) %vd(POL VSS) %vd(CODE7 VSS) %vd(CODE6 VSS)
+ainputs [%vd(RST_N VSS) %vd(CLK VSS) %vd(POL VSS) %vd(STBY VSS) %vd(CODE7 VSS) %vd(CODE6 VSS)
 + %vd(CODE5 VSS) %vd(CODE4 VSS) %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)]
-+ [rst_n_d clk_d pol_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_input
++ [rst_n_d clk_d pol_d stby_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * REGISTER AND DECODER
 .include $ROOT/build/rtl/cosim_model.spice
-aregister [rst_n_d clk_d pol_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [pol_q_d d18_d d17_d d16_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d
+aregister [rst_n_d clk_d pol_d stby_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [pol_q_d stby_q_d d18_d d17_d d16_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d
 + d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] sink_cosim_model
 
 * OUTPUT BRIDGES
 * The high level is the bench's .param vdd, because a dac_bridge cannot follow
 * the VDD pin. The bench must set both from the same parameter.
-aoutputs [pol_q_d d18_d d17_d d16_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d
+aoutputs [pol_q_d stby_q_d d18_d d17_d d16_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d
 + d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+ [%vd(pol_q_a VSS) %vd(d18_a VSS) %vd(d17_a VSS) %vd(d16_a VSS) %vd(d15_a VSS)
++ [%vd(pol_q_a VSS) %vd(stby_q_a VSS) %vd(d18_a VSS) %vd(d17_a VSS) %vd(d16_a VSS) %vd(d15_a VSS)
 + %vd(d14_a VSS) %vd(d13_a VSS) %vd(d12_a VSS) %vd(d11_a VSS) %vd(d10_a VSS) %vd(d9_a VSS)
 + %vd(d8_a VSS) %vd(d7_a VSS) %vd(d6_a VSS) %vd(d5_a VSS) %vd(d4_a VSS)
 + %vd(d3_a VSS) %vd(d2_a VSS) %vd(d1_a VSS) %vd(d0_a VSS)] logic_output
@@ -31,6 +31,8 @@ aoutputs [pol_q_d d18_d d17_d d16_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d
 * OUTPUT BUFFERS
 rpol_q pol_q_a pol_q_b 1k
 xbuffer_pol_q POL_Q pol_q_b VDD VSS sg13g2_buf_2
+rstby_q stby_q_a stby_q_b 1k
+xbuffer_stby_q STBY_Q stby_q_b VDD VSS sg13g2_buf_2
 rd18 d18_a d18_b 1k
 xbuffer18 D18 d18_b VDD VSS sg13g2_buf_2
 rd17 d17_a d17_b 1k

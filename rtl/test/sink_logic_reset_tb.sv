@@ -39,9 +39,10 @@ module sink_logic_reset_tb;
         return index == 6;
     endfunction
 
-    // CLOCK, CODES AND POLARITY
+    // CLOCK, CODES, POLARITY AND STANDBY
     logic       clk = 1'b0;
     logic       pol;              // unknown, like the code, until the first falling edge after assertion
+    logic       stby;             // unknown in the same way
     logic [7:0] code;
     logic       finished = 1'b0;
 
@@ -52,7 +53,7 @@ module sink_logic_reset_tb;
         seed = CODE_SEED;
         #(CODES_FROM);
         forever begin
-            {pol, code} = 9'($random(seed));
+            {stby, pol, code} = 10'($random(seed));
             @(negedge clk);
         end
     end
@@ -69,15 +70,18 @@ module sink_logic_reset_tb;
         wire  [14:0] therm;
         wire  [3:0]  bin;
         wire         pol_q;
+        wire         stby_q;
 
         sink_logic dut (
-            .clk   (clk),
-            .rst_n (rst_n),
-            .pol   (pol),
-            .code  (code),
-            .therm (therm),
-            .bin   (bin),
-            .pol_q (pol_q)
+            .clk    (clk),
+            .rst_n  (rst_n),
+            .pol    (pol),
+            .stby   (stby),
+            .code   (code),
+            .therm  (therm),
+            .bin    (bin),
+            .pol_q  (pol_q),
+            .stby_q (stby_q)
         );
 
         task automatic release_at(input real edge_time);
@@ -102,13 +106,13 @@ module sink_logic_reset_tb;
         end
 
         initial begin : sampling
-            logic [19:0] outputs;
+            logic [20:0] outputs;
             unknowns[i] = 0;
             samples[i]  = 0;
             #(ASSERT_AT + SAMPLE_STEP);
             while (!finished) begin
-                outputs = {pol_q, therm, bin};
-                for (int b = 0; b < 20; b++) begin
+                outputs = {stby_q, pol_q, therm, bin};
+                for (int b = 0; b < 21; b++) begin
                     samples[i]++;
                     if ($isunknown(outputs[b]))
                         unknowns[i]++;

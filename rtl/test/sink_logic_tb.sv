@@ -9,36 +9,46 @@ module sink_logic_tb;
     localparam int  CODE_SEED  = 7321;
     localparam int  RESET_SEED = 4099;
     localparam int  POL_SEED   = 2713;
+    localparam int  STBY_SEED  = 6151;
     localparam int  IDLE       = 6;        // zero clocks after a pulse, enough to drop two owed clocks
-    localparam real TIMEOUT    = 200000.0; // ns, far beyond the 50 us that the sequences take
+    localparam real TIMEOUT    = 2.0e6;    // ns, far beyond the 412 us that the sequences take
 
     logic        clk = 1'b0;
     logic        rst_n;
     logic        pol  = 1'b0;
+    logic        stby = 1'b0;
     logic [7:0]  code = '0;
     logic [14:0] therm;
     logic [3:0]  bin;
     logic        pol_q;
+    logic        stby_q;
 
     sink_logic dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .pol   (pol),
-        .code  (code),
-        .therm (therm),
-        .bin   (bin),
-        .pol_q (pol_q)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .pol    (pol),
+        .stby   (stby),
+        .code   (code),
+        .therm  (therm),
+        .bin    (bin),
+        .pol_q  (pol_q),
+        .stby_q (stby_q)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // REFERENCE MODEL
     // The register loads on the third rising edge after rst_n is released, because
-    // the first two edges shift the release through the synchroniser.
+    // the first two edges shift the release through the synchroniser. A sampled stby
+    // loads code 0, and stby_q rises at the second edge of a run of sampled stby and
+    // falls at the first edge that samples it low. Reset holds stby_q high and counts
+    // as a sampled stby.
     int          released_edges = 0;
     logic [14:0] model_therm    = '0;
     logic [3:0]  model_bin      = '0;
     logic [7:0]  model_code     = '0;
+    logic        model_stby_1   = 1'b1;
+    logic        model_stby_q   = 1'b1;
     int          loaded [CODES];
 
     function automatic logic [14:0] unary(input logic [3:0] level);
@@ -50,15 +60,20 @@ module sink_logic_tb;
         model_therm    = '0;
         model_bin      = '0;
         model_code     = '0;
+        model_stby_1   = 1'b1;
+        model_stby_q   = 1'b1;
     end
 
     always @(posedge clk) begin
         if (rst_n === 1'b1) begin
             if (released_edges >= 2) begin
-                model_therm = unary(code[7:4]);
-                model_bin   = code[3:0];
-                model_code  = code;
-                loaded[code]++;
+                model_stby_q = stby && model_stby_1;
+                model_stby_1 = stby;
+                model_code   = stby ? 8'd0 : code;
+                model_therm  = unary(model_code[7:4]);
+                model_bin    = model_code[3:0];
+                if (!stby)
+                    loaded[code]++;
             end else begin
                 released_edges++;
             end
@@ -72,20 +87,20 @@ module sink_logic_tb;
     logic model_on = 1'b1;
 
     task automatic compare(input string where);
-        logic [19:0] seen, expected;
+        logic [20:0] seen, expected;
         if (!model_on)
             return;
-        seen     = {pol_q, therm, bin};
-        expected = {1'b0, model_therm, model_bin};
-        for (int b = 0; b < 20; b++) begin
+        seen     = {stby_q, pol_q, therm, bin};
+        expected = {model_stby_q, 1'b0, model_therm, model_bin};
+        for (int b = 0; b < 21; b++) begin
             checks++;
             if (seen[b] !== expected[b])
                 failures++;
         end
         if (seen !== expected) begin
             if (failures <= SHOWN)
-                $display("mismatch at %0.3f ns %s: rst_n %b, pol_q %b therm %b bin %b, expected pol_q 0 therm %b bin %b from code %0d",
-                         $realtime, where, rst_n, pol_q, therm, bin, model_therm, model_bin, model_code);
+                $display("mismatch at %0.3f ns %s: rst_n %b, stby_q %b pol_q %b therm %b bin %b, expected stby_q %b pol_q 0 therm %b bin %b from code %0d",
+                         $realtime, where, rst_n, stby_q, pol_q, therm, bin, model_stby_q, model_therm, model_bin, model_code);
         end
     endtask
 
@@ -147,6 +162,51 @@ module sink_logic_tb;
         reset_since = 1'b0;
     end
 
+    // STANDBY MONITOR
+    // Every clock whose edge sampled stby high holds code 0, stby_q follows the model after
+    // the edge and before the next one, and stby_q rises only with code 0 in the clock before
+    // and code 0 loaded at that edge. A reset sets stby_q without an edge and is left out.
+    int   standby_checks      = 0;
+    int   standby_rises       = 0;
+    int   last_standby_code   = 0;
+    logic last_stby_q         = 1'b1;
+    logic standby_reset_since = 1'b0;
+
+    task automatic check_standby(input bit good, input string what);
+        checks++;
+        standby_checks++;
+        if (!good) begin
+            failures++;
+            if (failures <= SHOWN)
+                $display("standby failure at %0.3f ns: %s (stby_q %b, pol_q %b, therm %b, bin %b)",
+                         $realtime, what, stby_q, pol_q, therm, bin);
+        end
+    endtask
+
+    always @(negedge rst_n)
+        standby_reset_since = 1'b1;
+
+    always @(posedge clk) begin
+        int   now;
+        logic sampled;
+        sampled = stby;
+        #1.0;
+        now = output_code();
+        if (sampled)
+            check_standby(now == 0, "code 0 in a clock whose edge sampled stby high");
+        check_standby(stby_q === model_stby_q, $sformatf("stby_q %b after the edge, expected %b", stby_q, model_stby_q));
+        if (stby_q === 1'b1 && last_stby_q === 1'b0 && !standby_reset_since) begin
+            standby_rises++;
+            check_standby(last_standby_code == 0, "code 0 in the clock before stby_q rises");
+            check_standby(now == 0, "code 0 loaded at the edge that raises stby_q");
+        end
+        last_standby_code   = now;
+        last_stby_q         = stby_q;
+        standby_reset_since = 1'b0;
+        #(PERIOD - 2.0);
+        check_standby(stby_q === model_stby_q, $sformatf("stby_q %b before the next edge, expected %b", stby_q, model_stby_q));
+    end
+
     // RANDOM RESETS
     // rst_n is asserted and released between 2.0 and 8.5 ns after a rising edge, clear of the
     // sample points. Releases near the edge are the reset test's job.
@@ -173,6 +233,32 @@ module sink_logic_tb;
             rst_n = 1'b1;
         end
         resets_done = 1'b1;
+    end
+
+    // RANDOM STANDBY
+    // stby pulses of one to six clocks, a third of them one clock long, with 2 to 20 clocks
+    // between them, through a third shuffled order. stby changes at the falling edge, with
+    // the code.
+    logic standby_order  = 1'b0;
+    logic standby_done   = 1'b0;
+    int   standby_pulses = 0;
+
+    initial begin : random_standby
+        int seed, gap, width;
+        seed = STBY_SEED;
+        wait (standby_order);
+        while (running) begin
+            gap   = 2 + $unsigned($random(seed)) % 19;
+            width = ($unsigned($random(seed)) % 3 == 0) ? 1 : 1 + $unsigned($random(seed)) % 6;
+            repeat (gap) @(negedge clk);
+            if (!running)
+                break;
+            stby = 1'b1;
+            standby_pulses++;
+            repeat (width) @(negedge clk);
+            stby = 1'b0;
+        end
+        standby_done = 1'b1;
     end
 
     // SEQUENCES
@@ -225,10 +311,11 @@ module sink_logic_tb;
     // POLARITY SEQUENCES
     // Each sample is presented at the falling edge and the outputs are read 1 ns after
     // the rising edge that takes it.
-    task automatic present(input logic new_pol, input logic [7:0] new_code);
+    task automatic present(input logic new_pol, input logic [7:0] new_code, input logic new_stby = 1'b0);
         @(negedge clk);
         pol  = new_pol;
         code = new_code;
+        stby = new_stby;
     endtask
 
     task automatic expect_after_edge(input logic want_pol, input int want_code, input string what);
@@ -244,6 +331,16 @@ module sink_logic_tb;
         expect_after_edge(want_pol, want_code, what);
     endtask
 
+    task automatic standby_step(input logic new_stby, input logic new_pol, input logic [7:0] new_code,
+                                input logic want_stby, input logic want_pol, input int want_code, input string what);
+        present(new_pol, new_code, new_stby);
+        @(posedge clk);
+        #1.0;
+        check_standby(stby_q === want_stby && pol_q === want_pol && output_code() == want_code,
+                      $sformatf("%s: expected stby_q %b, pol_q %b and code %0d, read code %0d",
+                                what, want_stby, want_pol, want_code, output_code()));
+    endtask
+
     task automatic settle(input logic new_pol, input int clocks);
         repeat (clocks)
             present(new_pol, 8'd0);
@@ -253,7 +350,8 @@ module sink_logic_tb;
 
     // One biphasic pulse: a phase of `clocks` clocks at `level`, `gap` clocks at code 0 with
     // pol changing at the gap's sample `pol_at` (the first code of the second phase when it
-    // equals `gap`), the second phase, then IDLE clocks at code 0.
+    // equals `gap`), the second phase, then IDLE clocks at code 0. stby is high at the gap's
+    // samples from `stby_from` up to but not including `stby_to`.
     logic [7:0] pulse_code;
     logic       pulse_first;
     logic       counting = 1'b0;
@@ -276,10 +374,12 @@ module sink_logic_tb;
     end
 
     task automatic pulse(input logic first, input logic [7:0] level, input int clocks,
-                         input int gap, input int pol_at);
+                         input int gap, input int pol_at, input int stby_from = 0, input int stby_to = 0);
         string name;
         name = $sformatf("pulse from pol %b, code %0d, %0d clocks, gap %0d, pol at %0d",
                          first, level, clocks, gap, pol_at);
+        if (stby_to > stby_from)
+            name = $sformatf("%s, stby from %0d to %0d", name, stby_from, stby_to);
         settle(first, 4);
 
         pulse_first   = first;
@@ -293,7 +393,7 @@ module sink_logic_tb;
         repeat (clocks)
             present(first, level);
         for (int n = 0; n < gap; n++)
-            present(n >= pol_at ? !first : first, 8'd0);
+            present(n >= pol_at ? !first : first, 8'd0, n >= stby_from && n < stby_to);
         repeat (clocks)
             present(!first, level);
         settle(!first, IDLE);
@@ -313,10 +413,9 @@ module sink_logic_tb;
         #2.0 rst_n = 1'b1;
         expect_after_edge(1'b0, 0, "first edge after the release");
         step(1'b1, 8'd91, 1'b0, 0, "second edge after the release");
-        step(1'b1, 8'd92, 1'b0, 0, "code 0 with sink polarity after reset");
-        step(1'b1, 8'd93, 1'b1, 0, "pol_q moves with code 0 after reset");
-        step(1'b1, 8'd94, 1'b1, 92, "first source code after reset");
-        step(1'b1, 8'd95, 1'b1, 93, "source codes follow two clocks late");
+        step(1'b1, 8'd92, 1'b1, 0, "pol_q moves with code 0 at the first edge out of reset");
+        step(1'b1, 8'd93, 1'b1, 92, "first source code after reset");
+        step(1'b1, 8'd94, 1'b1, 93, "source codes follow one clock late");
     endtask
 
     initial begin : watchdog
@@ -333,7 +432,7 @@ module sink_logic_tb;
         #(2 * PERIOD + 1.0) rst_n = 1'b1;
         running = 1'b1;
 
-        // Exhaustive ascending, then two fixed-seed shuffles
+        // Exhaustive ascending, then two fixed-seed shuffles, then a third with standby pulses
         for (int n = 0; n < CODES; n++)
             order[n] = 8'(n);
         apply_order();
@@ -342,6 +441,10 @@ module sink_logic_tb;
         apply_order();
 
         shuffle(seed);
+        apply_order();
+
+        shuffle(seed);
+        standby_order = 1'b1;
         apply_order();
 
         running = 1'b0;
@@ -361,7 +464,7 @@ module sink_logic_tb;
         // P4 sequence from a sink code, and the return to no delay
         model_on = 1'b0;
         seed     = POL_SEED;
-        wait (resets_done);
+        wait (resets_done && standby_done);
         settle(1'b0, 4);
         step(1'b0, 8'd200, 1'b0, 200, "sink code");
         step(1'b1, 8'd77,  1'b0, 0,   "code 0 with the old polarity at the change");
@@ -396,6 +499,16 @@ module sink_logic_tb;
                         for (int first = 0; first < 2; first++)
                             pulse(1'(first), shape_level(l), shape_clocks(c), shape_gap(g), at);
 
+        // Standby inside the gap, at every place of pol and of the standby window
+        for (int l = 0; l < 3; l++)
+            for (int c = 0; c < 3; c++)
+                for (int g = 1; g < 4; g++)
+                    for (int at = 0; at <= shape_gap(g); at++)
+                        for (int from = 0; from < shape_gap(g); from++)
+                            for (int to = from + 1; to <= shape_gap(g); to++)
+                                for (int first = 0; first < 2; first++)
+                                    pulse(1'(first), shape_level(l), shape_clocks(c), shape_gap(g), at, from, to);
+
         // pol toggling every clock, at code 0, at full scale and at random codes
         for (int kind = 0; kind < 3; kind++) begin
             settle(1'b0, IDLE);
@@ -416,6 +529,68 @@ module sink_logic_tb;
                 present(random_pol, random_code);
         end
 
+        // Standby entry and exit at a sink code, then pulses of one and two clocks
+        settle(1'b0, IDLE);
+        step(1'b0, 8'd200, 1'b0, 200, "sink code before standby");
+        standby_step(1'b1, 1'b0, 8'd201, 1'b0, 1'b0, 0,   "code 0 at the edge that samples stby");
+        standby_step(1'b1, 1'b0, 8'd202, 1'b1, 1'b0, 0,   "stby_q rises one edge later");
+        standby_step(1'b1, 1'b0, 8'd203, 1'b1, 1'b0, 0,   "standby holds code 0");
+        standby_step(1'b0, 1'b0, 8'd204, 1'b0, 1'b0, 204, "live code as stby_q falls");
+        standby_step(1'b0, 1'b0, 8'd205, 1'b0, 1'b0, 205, "sink code without delay after standby");
+        standby_step(1'b1, 1'b0, 8'd206, 1'b0, 1'b0, 0,   "one-clock standby loads code 0");
+        standby_step(1'b0, 1'b0, 8'd207, 1'b0, 1'b0, 207, "one-clock standby leaves stby_q low");
+        standby_step(1'b1, 1'b0, 8'd208, 1'b0, 1'b0, 0,   "two-clock standby loads code 0");
+        standby_step(1'b1, 1'b0, 8'd209, 1'b1, 1'b0, 0,   "two-clock standby raises stby_q");
+        standby_step(1'b0, 1'b0, 8'd210, 1'b0, 1'b0, 210, "two-clock standby ends");
+
+        // Standby during the hold clock of a polarity change drops the samples that wait
+        step(1'b0, 8'd70, 1'b0, 70, "sink code");
+        step(1'b1, 8'd71, 1'b0, 0,  "code 0 with the old polarity");
+        standby_step(1'b1, 1'b1, 8'd72, 1'b0, 1'b1, 0,  "pol_q moves at a standby entry in the hold clock");
+        standby_step(1'b1, 1'b1, 8'd73, 1'b1, 1'b1, 0,  "stby_q rises after the hold clock");
+        standby_step(1'b0, 1'b1, 8'd74, 1'b0, 1'b1, 74, "live source code at the exit, none of the waiting ones");
+        step(1'b1, 8'd75, 1'b1, 75, "source code without delay after standby");
+
+        // Standby while two sink codes wait, released with a nonzero live code
+        step(1'b0, 8'd80, 1'b1, 0,  "code 0 with the old polarity");
+        step(1'b0, 8'd81, 1'b0, 0,  "pol_q moves, two sink codes wait");
+        step(1'b0, 8'd82, 1'b0, 80, "sink code two clocks late");
+        step(1'b0, 8'd83, 1'b0, 81, "sink code two clocks late");
+        standby_step(1'b1, 1'b0, 8'd84, 1'b0, 1'b0, 0,  "standby with two codes waiting loads code 0");
+        standby_step(1'b1, 1'b0, 8'd85, 1'b1, 1'b0, 0,  "stby_q rises with the history cleared");
+        standby_step(1'b0, 1'b0, 8'd86, 1'b0, 1'b0, 86, "live sink code at the exit, codes 82 and 83 dropped");
+        step(1'b0, 8'd87, 1'b0, 87, "sink code without delay after standby");
+
+        // stby and pol changing at the same edge, on entry and on exit
+        standby_step(1'b1, 1'b1, 8'd120, 1'b0, 1'b0, 0,   "entry with a change: code 0 with the old polarity");
+        standby_step(1'b1, 1'b1, 8'd121, 1'b1, 1'b1, 0,   "entry with a change: pol_q moves with stby_q");
+        standby_step(1'b1, 1'b0, 8'd122, 1'b1, 1'b0, 0,   "pol_q follows pol at the next edge in standby");
+        standby_step(1'b1, 1'b1, 8'd123, 1'b1, 1'b1, 0,   "pol_q follows pol back in standby");
+        standby_step(1'b0, 1'b0, 8'd124, 1'b0, 1'b0, 0,   "exit with a change: pol_q moves as stby_q falls");
+        standby_step(1'b0, 1'b0, 8'd125, 1'b0, 1'b0, 124, "exit with a change: live code one clock late");
+        standby_step(1'b0, 1'b0, 8'd0,   1'b0, 1'b0, 125, "sink code one clock late");
+        standby_step(1'b0, 1'b0, 8'd0,   1'b0, 1'b0, 0,   "code 0, owed clock dropped");
+        standby_step(1'b0, 1'b0, 8'd126, 1'b0, 1'b0, 126, "sink code without delay");
+
+        // One-clock standby with a change at the same edge
+        standby_step(1'b1, 1'b1, 8'd130, 1'b0, 1'b0, 0,   "one-clock standby with a change loads code 0");
+        standby_step(1'b0, 1'b1, 8'd131, 1'b0, 1'b1, 0,   "pol_q moves after the hold clock");
+        standby_step(1'b0, 1'b1, 8'd132, 1'b0, 1'b1, 131, "source code one clock late");
+        standby_step(1'b0, 1'b1, 8'd0,   1'b0, 1'b1, 132, "source code one clock late");
+        standby_step(1'b0, 1'b1, 8'd0,   1'b0, 1'b1, 0,   "code 0, owed clock dropped");
+        standby_step(1'b0, 1'b1, 8'd133, 1'b0, 1'b1, 133, "source code without delay");
+
+        // Random pol, stby and codes, held for one to four clocks, with the monitors alone
+        for (int n = 0; n < 600; n++) begin
+            logic       random_pol, random_stby;
+            logic [7:0] random_code;
+            random_pol  = 1'($random(seed));
+            random_stby = ($unsigned($random(seed)) % 4 == 0);
+            random_code = ($unsigned($random(seed)) % 3 == 0) ? 8'd0 : 8'($random(seed));
+            repeat (1 + $unsigned($random(seed)) % 4)
+                present(random_pol, random_code, random_stby);
+        end
+
         // pol with reset, from the middle of a source phase and from the clock before a change
         settle(1'b1, IDLE);
         step(1'b1, 8'd60, 1'b1, 60, "source code");
@@ -434,6 +609,9 @@ module sink_logic_tb;
 
         $display("polarity_moves = %0d", pol_moves);
         $display("polarity_checks = %0d", polarity_checks);
+        $display("standby_pulses = %0d", standby_pulses);
+        $display("standby_rises = %0d", standby_rises);
+        $display("standby_checks = %0d", standby_checks);
         $display("bench_resets = %0d", resets);
         $display("bench_checks = %0d", checks);
         $display("bench_failures = %0d", failures);

@@ -28,7 +28,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
 | source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT, with a compensated rhigh divider for its gates (schematic) |
 | dac_core | spice/dac_core.spice | wiring only |
-| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, and the polarity register POL_Q, which changes only while code 0 is loaded |
+| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, the polarity register POL_Q, which changes only while code 0 is loaded, and the standby register STBY_Q, which rises one clock after STBY has loaded code 0 and falls with the first live code (the DAC's STBY input is not connected yet) |
 
 ## Results
 
@@ -56,7 +56,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met in both polarities. `signoff/pending` lists what is left of the sourcing polarity: the hv ratings of its new devices, the model's source-to-sink yield, the mirror's pole and sigma against their budgets, the crossing runs and the biphasic plot. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Five planted faults, two in the circuits, one in the layout and two in the logic, each fail their row in `signoff run`.
+Every row is met in both polarities. `signoff/pending` lists what is left of the sourcing polarity: the hv ratings of its new devices, the model's source-to-sink yield, the mirror's pole and sigma against their budgets, the crossing runs and the biphasic plot. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Six planted faults, two in the circuits, one in the layout and three in the logic, each fail their row in `signoff run`.
 
 A whole `make test` took 891 s (15 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes, so a 2-core machine needs about 48 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
