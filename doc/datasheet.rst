@@ -209,7 +209,7 @@ The figures below come from the ``logic`` and ``flow`` benches run alone on the 
    * - reset test, release at twelve offsets around the clock edge, each from power-up
      - no unknown bit in 823788 sampled bits, POL_Q and STBY_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 6.23 ns worst setup slack (slow, from the POL port into the output register), 0.099 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 209 cells besides the fillers
+     - 6.18 ns worst setup slack (slow, from a code port into the polarity sequencer), 0.102 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 213 cells besides the fillers
 
 Curves
 ------

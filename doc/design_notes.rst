@@ -247,14 +247,14 @@ The last run of the ``flow`` bench gave these figures.
 =====================  ==========  ==========  =========
 figure                 slow        fast        reported
 =====================  ==========  ==========  =========
-setup slack            6.229 ns    7.155 ns    6.229 ns
-hold slack             0.308 ns    0.099 ns    0.099 ns
+setup slack            6.182 ns    7.142 ns    6.182 ns
+hold slack             0.316 ns    0.102 ns    0.102 ns
 derate                 5.000 %     5.000 %     5.000 %
 DRC violations                                 0
 antenna violations                             0
 =====================  ==========  ==========  =========
 
-The worst setup slack is the path from the ``pol`` port to the output register's ``therm[12]`` at slow, and the worst hold slack is the history's ``sample_1[3]`` feeding ``sample_2[3]`` at fast. Hold repair after the clock tree stops at its 0.1 ns margin on that path, and the routed parasitics leave 0.099 ns. The routed block is 144.3 um square with 209 standard cells besides the fillers (4039 um2 of cells, 35 % utilisation), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+The worst setup slack is the path from the ``code[5]`` port to the sequencer's ``lag[1]`` at slow, and the worst hold slack is the history's ``sample_1[8]`` feeding ``sample_2[8]`` at fast. Hold repair after the clock tree stops at its 0.1 ns margin on that path, and the routed parasitics leave 0.102 ns. The routed block is 144.3 um square with 213 standard cells besides the fillers (4044 um2 of cells), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
 
 Yield model and agreement run
 -----------------------------
