@@ -8,11 +8,17 @@ from analysis import AnalysisError
 from analysis.cli import resolve_path, run
 from analysis.table import read_table
 
-NODES = [
+PROTECTION_NODES = [
     "iout", "vddh", "vdd", "vddf", "core_out", "core_dump", "mid", "dmid",
-    "vgh", "vsh", "vpm", "vpc", "pc", "ibm", "ibg", "hr", "vbn", "vbc",
+    "vgh", "vgo", "vsh", "vpm", "vpc", "pc", "ibm", "ibg", "hr", "vbn", "vbc",
 ]
-LV_NODES = ["vdd", "vddf", "core_out", "core_dump", "ibg", "hr", "vbn", "vbc"]
+SOURCE_NODES = [
+    "vgr", "source_mir", "source_smid", "source_dmid", "source_omid",
+    "source_shield_gate", "source_cascode_gate", "pol_n", "pol_b",
+]
+NODES = PROTECTION_NODES + SOURCE_NODES
+PROTECTION_LV_NODES = ["vdd", "vddf", "core_out", "core_dump", "ibg", "hr", "vbn", "vbc"]
+LV_NODES = PROTECTION_LV_NODES + ["pol_n", "pol_b"]
 CORE_NODES = ["core_out", "core_dump"]
 VSS = "vss"
 PAIRS = ["VGS", "VGD", "VDS", "VGB"]
@@ -33,9 +39,9 @@ class Device:
 
 
 # HV DEVICES
-HV_DEVICES = [
+PROTECTION_DEVICES = [
     Device("output shield", "xsh", "iout", "vsh", "mid", VSS),
-    Device("output cascode", "xcas", "mid", "vgh", "core_out", VSS),
+    Device("output cascode", "xcas", "mid", "vgo", "core_out", VSS),
     Device("dump shield", "xdsh", "vddh", "vsh", "dmid", VSS),
     Device("dump cascode", "xdump", "dmid", "vgh", "core_dump", VSS),
     Device("IBG shield", "xibs", "vpm", "vsh", "ibm", VSS),
@@ -45,6 +51,40 @@ HV_DEVICES = [
     Device("VGH mirror cascode", "xpc", "vgh", "vpc", "pc", "vddh"),
     Device("VGH replica", "xrep", "vgh", "vgh", "hr", VSS),
 ]
+
+# The pass PMOS of each cascode gate sits in its own n-well on VGH, not on VDDH.
+SOURCE_DEVICES = [
+    Device("source shield", "xssh", "source_mir", "source_shield_gate", "source_smid", VSS),
+    Device("source cascode", "xscas", "source_smid", "vgr", "core_out", VSS),
+    Device("source mirror diode", "xmd", "source_dmid", "source_mir", "vddh", "vddh"),
+    Device("source diode cascode", "xcd", "source_mir", "source_cascode_gate", "source_dmid", "vddh"),
+    Device("source mirror output", "xmo", "source_omid", "source_mir", "vddh", "vddh"),
+    Device("source output cascode", "xco", "iout", "source_cascode_gate", "source_omid", "vddh"),
+    Device("VGO pass", "xpo", "vgo", "pol_b", "vgh", "vgh"),
+    Device("VGO hold", "xno", "vgo", "pol_b", VSS, VSS),
+    Device("VGR pass", "xpr", "vgr", "pol_n", "vgh", "vgh"),
+    Device("VGR hold", "xnr", "vgr", "pol_n", VSS, VSS),
+]
+
+# The protection block's devices come first, so a device index means the same device
+# whichever block a table covers.
+HV_DEVICES = PROTECTION_DEVICES + SOURCE_DEVICES
+
+
+# BLOCKS
+# The whole DAC is the default. The protection block's own bench has neither the source
+# mirror nor the polarity block, and ties VGO to VGH.
+@dataclass(frozen=True)
+class Block:
+    nodes: list
+    lv_nodes: list
+    devices: list
+
+
+BLOCKS = {
+    "dac_core": Block(NODES, LV_NODES, HV_DEVICES),
+    "protection": Block(PROTECTION_NODES, PROTECTION_LV_NODES, PROTECTION_DEVICES),
+}
 
 
 @dataclass
@@ -85,33 +125,35 @@ def pair_voltages(table, device, rows):
         voltage(node) for node in (device.drain, device.gate, device.source, device.body)
     )
 
-    # Drain to body and source to body are not checked. The kit's model card for
-    # sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a
-    # bulk NMOS whose drain is the electrode pin sees VDDH to its body by
-    # construction, so the output and dump stacks cannot meet those two figures.
+    # Drain to body and source to body are not checked. The kit's model cards for
+    # sg13_hv_nmos and sg13_hv_pmos give VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX
+    # of 3.0 V. A bulk NMOS whose drain is the electrode pin sees VDDH to its body by
+    # construction, and so does the source output cascode in its VDDH well, so the
+    # output, dump and source stacks cannot meet those two figures.
     return np.stack([gate - source, gate - drain, drain - source, gate - body])
 
 
-def device_ratings(table):
-    missing = [node for node in NODES if node not in table]
+def device_ratings(table, block="dac_core"):
+    block = BLOCKS[block]
+    missing = [node for node in block.nodes if node not in table]
     if missing:
         raise RatingsError(f"node column {', '.join(missing)} missing from the table")
-    rows = len(table[NODES[0]])
+    rows = len(table[block.nodes[0]])
 
     # THICK OXIDE
-    stress = np.abs(np.stack([pair_voltages(table, device, rows) for device in HV_DEVICES]))
+    stress = np.abs(np.stack([pair_voltages(table, device, rows) for device in block.devices]))
     device, pair, row = np.unravel_index(np.argmax(stress), stress.shape)
 
     # THIN OXIDE
     # Every lv NMOS body is at VSS and every lv node stays between VSS and its
     # supply, so the highest lv node to VSS bounds every lv terminal pair.
-    lv = np.stack([table[node] for node in LV_NODES])
+    lv = np.stack([table[node] for node in block.lv_nodes])
     node, _ = np.unravel_index(np.argmax(lv), lv.shape)
     core = np.stack([table[node] for node in CORE_NODES])
 
     return Ratings(
         lv_max_v=float(lv.max()),
-        lv_max_node=LV_NODES[node],
+        lv_max_node=block.lv_nodes[node],
         lv_core_max_v=float(core.max()),
         ibg_max_v=float(table["ibg"].max()),
         hv_max_v=float(stress.max()),
@@ -122,8 +164,8 @@ def device_ratings(table):
     )
 
 
-def read_bench(path):
-    return read_table(path, NODES)
+def read_bench(path, block="dac_core"):
+    return read_table(path, BLOCKS[block].nodes)
 
 
 def main(argv=None):
@@ -133,11 +175,13 @@ def main(argv=None):
     )
     parser.add_argument("--table", required=True)
     parser.add_argument("--prefix", help="name put in front of every figure")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="dac_core",
+                        help="devices to judge, the whole DAC unless the table is of one block")
     args = parser.parse_args(argv)
     found = []
 
     def compute():
-        found.append(device_ratings(read_bench(resolve_path(args.table))))
+        found.append(device_ratings(read_bench(resolve_path(args.table), args.block), args.block))
         return found[0].figures(args.prefix)
 
     status = run(parser.prog, compute)

@@ -28,6 +28,8 @@ vsense out iout 0
 .save v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm)
 .save v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr)
 .save v(xdut.vbn) v(xdut.vbc)
+.save v(xdut.vgo) v(xdut.vgr) v(xdut.xsrc.mir) v(xdut.xsrc.smid) v(xdut.xsrc.dmid) v(xdut.xsrc.omid)
+.save v(xdut.xsrc.shield_gate) v(xdut.xsrc.cascode_gate) v(xdut.xpol.pol_n) v(xdut.xpol.pol_b)
 
 * The operating point at code 0 needs gmin stepping, so the plain Newton attempt is skipped.
 .option noopiter
@@ -56,7 +58,7 @@ echo "staircase_end_s = $&end_s"
 let complete = floor(end_s/hold*(1 + 1e-9))
 let rows = complete*(complete lt steps) + steps*(complete ge steps)
 set rows = "$&rows"
-linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump) v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc)
+linearize i(vsense) v(iout) v(vddh) v(vdd) v(xdut.vddf) v(xdut.core_out) v(xdut.core_dump) v(xdut.xprot.mid) v(xdut.xprot.dmid) v(xdut.vgh) v(xdut.xprot.vsh) v(xdut.xprot.vpm) v(xdut.xprot.vpc) v(xdut.xprot.pc) v(xdut.xprot.ibm) v(xdut.ibg) v(xdut.xprot.hr) v(xdut.vbn) v(xdut.vbc) v(xdut.vgo) v(xdut.vgr) v(xdut.xsrc.mir) v(xdut.xsrc.smid) v(xdut.xsrc.dmid) v(xdut.xsrc.omid) v(xdut.xsrc.shield_gate) v(xdut.xsrc.cascode_gate) v(xdut.xpol.pol_n) v(xdut.xpol.pol_b)
 let step = vector($rows)
 let code = vector($rows)
 let sample_s = time[1,$rows]
@@ -80,12 +82,22 @@ let ibg = v(xdut.ibg)[1,$rows]
 let hr = v(xdut.xprot.hr)[1,$rows]
 let vbn = v(xdut.vbn)[1,$rows]
 let vbc = v(xdut.vbc)[1,$rows]
+let vgo = v(xdut.vgo)[1,$rows]
+let vgr = v(xdut.vgr)[1,$rows]
+let source_mir = v(xdut.xsrc.mir)[1,$rows]
+let source_smid = v(xdut.xsrc.smid)[1,$rows]
+let source_dmid = v(xdut.xsrc.dmid)[1,$rows]
+let source_omid = v(xdut.xsrc.omid)[1,$rows]
+let source_shield_gate = v(xdut.xsrc.shield_gate)[1,$rows]
+let source_cascode_gate = v(xdut.xsrc.cascode_gate)[1,$rows]
+let pol_n = v(xdut.xpol.pol_n)[1,$rows]
+let pol_b = v(xdut.xpol.pol_b)[1,$rows]
 let core_v = core_out
 
 setscale step
 wrdata core_node_steps.dat sample_s iout_ua core_v
 setscale code
-wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc vgo vgr source_mir source_smid source_dmid source_omid source_shield_gate source_cascode_gate pol_n pol_b
 
 * FIGURES
 * A staircase cut short prints none, and the post script's table check fails the run.

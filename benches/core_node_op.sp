@@ -40,6 +40,16 @@ let ibg = vector(codes)
 let hr = vector(codes)
 let vbn = vector(codes)
 let vbc = vector(codes)
+let vgo = vector(codes)
+let vgr = vector(codes)
+let source_mir = vector(codes)
+let source_smid = vector(codes)
+let source_dmid = vector(codes)
+let source_omid = vector(codes)
+let source_shield_gate = vector(codes)
+let source_cascode_gate = vector(codes)
+let pol_n = vector(codes)
+let pol_b = vector(codes)
 
 * LOGIC LEVEL
 let vlogic = 0
@@ -111,6 +121,16 @@ while c < codes
   let const.hr[c] = v(xdut.xprot.hr)
   let const.vbn[c] = v(xdut.vbn)
   let const.vbc[c] = v(xdut.vbc)
+  let const.vgo[c] = v(xdut.vgo)
+  let const.vgr[c] = v(xdut.vgr)
+  let const.source_mir[c] = v(xdut.xsrc.mir)
+  let const.source_smid[c] = v(xdut.xsrc.smid)
+  let const.source_dmid[c] = v(xdut.xsrc.dmid)
+  let const.source_omid[c] = v(xdut.xsrc.omid)
+  let const.source_shield_gate[c] = v(xdut.xsrc.shield_gate)
+  let const.source_cascode_gate[c] = v(xdut.xsrc.cascode_gate)
+  let const.pol_n[c] = v(xdut.xpol.pol_n)
+  let const.pol_b[c] = v(xdut.xpol.pol_b)
   setplot const
   destroy all
   let c = c + 1
@@ -129,6 +149,6 @@ let vout_fs = core_out[255]
 echo "vcore_fs_v = $&vout_fs"
 let vgh_op = vgh[0]
 echo "vgh_v = $&vgh_op"
-wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+wrdata core_node.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc vgo vgr source_mir source_smid source_dmid source_omid source_shield_gate source_cascode_gate pol_n pol_b
 .endc
 .end

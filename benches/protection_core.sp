@@ -43,6 +43,7 @@ let core_dump = vector(steps)
 let mid = vector(steps)
 let dmid = vector(steps)
 let vgh = vector(steps)
+let vgo = vector(steps)
 let vsh = vector(steps)
 let vpm = vector(steps)
 let vpc = vector(steps)
@@ -73,6 +74,7 @@ while n < steps
   let const.mid[n] = v(xprot.mid)
   let const.dmid[n] = v(xprot.dmid)
   let const.vgh[n] = v(vgh)
+  let const.vgo[n] = v(vgh)
   let const.vsh[n] = v(xprot.vsh)
   let const.vpm[n] = v(xprot.vpm)
   let const.vpc[n] = v(xprot.vpc)
@@ -100,7 +102,7 @@ let out_full = core_out[255]
 echo "vcore_out_fs_v = $&out_full"
 let vgh_bias = vgh[0]
 echo "vgh_v = $&vgh_bias"
-wrdata protection_core.dat iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+wrdata protection_core.dat iout vddh vdd vddf core_out core_dump mid dmid vgh vgo vsh vpm vpc pc ibm ibg hr vbn vbc
 
 * STACK IONISATION
 * With the full-scale load fixed, any IOUT current that grows as IOUT rises from 1.2 V to VDDH

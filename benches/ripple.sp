@@ -71,7 +71,17 @@ let ibg = v(xdut.ibg)
 let hr = v(xdut.xprot.hr)
 let vbn = v(xdut.vbn)
 let vbc = v(xdut.vbc)
-wrdata ripple.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+let vgo = v(xdut.vgo)
+let vgr = v(xdut.vgr)
+let source_mir = v(xdut.xsrc.mir)
+let source_smid = v(xdut.xsrc.smid)
+let source_dmid = v(xdut.xsrc.dmid)
+let source_omid = v(xdut.xsrc.omid)
+let source_shield_gate = v(xdut.xsrc.shield_gate)
+let source_cascode_gate = v(xdut.xsrc.cascode_gate)
+let pol_n = v(xdut.xpol.pol_n)
+let pol_b = v(xdut.xpol.pol_b)
+wrdata ripple.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc vgo vgr source_mir source_smid source_dmid source_omid source_shield_gate source_cascode_gate pol_n pol_b
 quit
 .endc
 .end

@@ -31,6 +31,42 @@ let excess_ua = vector(4)
 let error_percent = vector(4)
 let core_max = 0
 let reading = 0
+
+* NODE TABLE
+* One row for each operating point, the sink and then the source run of each code.
+let points = 8
+let point = vector(points)
+let iout_ua = vector(points)
+let iout = vector(points)
+let vddh = vector(points)
+let vdd = vector(points)
+let vddf = vector(points)
+let core_out = vector(points)
+let core_dump = vector(points)
+let mid = vector(points)
+let dmid = vector(points)
+let vgh = vector(points)
+let vsh = vector(points)
+let vpm = vector(points)
+let vpc = vector(points)
+let pc = vector(points)
+let ibm = vector(points)
+let ibg = vector(points)
+let hr = vector(points)
+let vbn = vector(points)
+let vbc = vector(points)
+let vgo = vector(points)
+let vgr = vector(points)
+let source_mir = vector(points)
+let source_smid = vector(points)
+let source_dmid = vector(points)
+let source_omid = vector(points)
+let source_shield_gate = vector(points)
+let source_cascode_gate = vector(points)
+let pol_n = vector(points)
+let pol_b = vector(points)
+let row = 0
+
 let c = 0
 while c < 4
   let code = codes[c]
@@ -51,6 +87,37 @@ while c < 4
   alter vpol dc = 0
   op
   let const.reading[0] = i(vsense)*1e6
+  let const.point[const.row] = const.row
+  let const.iout_ua[const.row] = i(vsense)*1e6
+  let const.iout[const.row] = v(iout)
+  let const.vddh[const.row] = v(vddh)
+  let const.vdd[const.row] = v(vdd)
+  let const.vddf[const.row] = v(xdut.vddf)
+  let const.core_out[const.row] = v(xdut.core_out)
+  let const.core_dump[const.row] = v(xdut.core_dump)
+  let const.mid[const.row] = v(xdut.xprot.mid)
+  let const.dmid[const.row] = v(xdut.xprot.dmid)
+  let const.vgh[const.row] = v(xdut.vgh)
+  let const.vsh[const.row] = v(xdut.xprot.vsh)
+  let const.vpm[const.row] = v(xdut.xprot.vpm)
+  let const.vpc[const.row] = v(xdut.xprot.vpc)
+  let const.pc[const.row] = v(xdut.xprot.pc)
+  let const.ibm[const.row] = v(xdut.xprot.ibm)
+  let const.ibg[const.row] = v(xdut.ibg)
+  let const.hr[const.row] = v(xdut.xprot.hr)
+  let const.vbn[const.row] = v(xdut.vbn)
+  let const.vbc[const.row] = v(xdut.vbc)
+  let const.vgo[const.row] = v(xdut.vgo)
+  let const.vgr[const.row] = v(xdut.vgr)
+  let const.source_mir[const.row] = v(xdut.xsrc.mir)
+  let const.source_smid[const.row] = v(xdut.xsrc.smid)
+  let const.source_dmid[const.row] = v(xdut.xsrc.dmid)
+  let const.source_omid[const.row] = v(xdut.xsrc.omid)
+  let const.source_shield_gate[const.row] = v(xdut.xsrc.shield_gate)
+  let const.source_cascode_gate[const.row] = v(xdut.xsrc.cascode_gate)
+  let const.pol_n[const.row] = v(xdut.xpol.pol_n)
+  let const.pol_b[const.row] = v(xdut.xpol.pol_b)
+  let const.row = const.row + 1
   let core = v(xdut.core_out)
   let const.core_max[0] = const.core_max*(const.core_max ge core) + core*(core gt const.core_max)
   setplot const
@@ -60,6 +127,37 @@ while c < 4
   alter vpol dc = $&vlogic
   op
   let const.reading[0] = -i(vsense)*1e6
+  let const.point[const.row] = const.row
+  let const.iout_ua[const.row] = i(vsense)*1e6
+  let const.iout[const.row] = v(iout)
+  let const.vddh[const.row] = v(vddh)
+  let const.vdd[const.row] = v(vdd)
+  let const.vddf[const.row] = v(xdut.vddf)
+  let const.core_out[const.row] = v(xdut.core_out)
+  let const.core_dump[const.row] = v(xdut.core_dump)
+  let const.mid[const.row] = v(xdut.xprot.mid)
+  let const.dmid[const.row] = v(xdut.xprot.dmid)
+  let const.vgh[const.row] = v(xdut.vgh)
+  let const.vsh[const.row] = v(xdut.xprot.vsh)
+  let const.vpm[const.row] = v(xdut.xprot.vpm)
+  let const.vpc[const.row] = v(xdut.xprot.vpc)
+  let const.pc[const.row] = v(xdut.xprot.pc)
+  let const.ibm[const.row] = v(xdut.xprot.ibm)
+  let const.ibg[const.row] = v(xdut.ibg)
+  let const.hr[const.row] = v(xdut.xprot.hr)
+  let const.vbn[const.row] = v(xdut.vbn)
+  let const.vbc[const.row] = v(xdut.vbc)
+  let const.vgo[const.row] = v(xdut.vgo)
+  let const.vgr[const.row] = v(xdut.vgr)
+  let const.source_mir[const.row] = v(xdut.xsrc.mir)
+  let const.source_smid[const.row] = v(xdut.xsrc.smid)
+  let const.source_dmid[const.row] = v(xdut.xsrc.dmid)
+  let const.source_omid[const.row] = v(xdut.xsrc.omid)
+  let const.source_shield_gate[const.row] = v(xdut.xsrc.shield_gate)
+  let const.source_cascode_gate[const.row] = v(xdut.xsrc.cascode_gate)
+  let const.pol_n[const.row] = v(xdut.xpol.pol_n)
+  let const.pol_b[const.row] = v(xdut.xpol.pol_b)
+  let const.row = const.row + 1
   let core = v(xdut.core_out)
   let const.core_max[0] = const.core_max*(const.core_max ge core) + core*(core gt const.core_max)
   setplot const
@@ -85,5 +183,7 @@ echo "match_excess_ua = $&worst_excess"
 echo "match_error_max_percent = $&worst_error"
 echo "source_fs_ua = $&full_scale_source"
 echo "match_core_max_v = $&core_max"
+setscale point
+wrdata source_match.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc vgo vgr source_mir source_smid source_dmid source_omid source_shield_gate source_cascode_gate pol_n pol_b
 .endc
 .end

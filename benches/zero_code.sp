@@ -38,6 +38,16 @@ let ibg = vector(points)
 let hr = vector(points)
 let vbn = vector(points)
 let vbc = vector(points)
+let vgo = vector(points)
+let vgr = vector(points)
+let source_mir = vector(points)
+let source_smid = vector(points)
+let source_dmid = vector(points)
+let source_omid = vector(points)
+let source_shield_gate = vector(points)
+let source_cascode_gate = vector(points)
+let pol_n = vector(points)
+let pol_b = vector(points)
 
 let p = 0
 while p < points
@@ -66,6 +76,16 @@ while p < points
   let const.hr[p] = v(xdut.xprot.hr)
   let const.vbn[p] = v(xdut.vbn)
   let const.vbc[p] = v(xdut.vbc)
+  let const.vgo[p] = v(xdut.vgo)
+  let const.vgr[p] = v(xdut.vgr)
+  let const.source_mir[p] = v(xdut.xsrc.mir)
+  let const.source_smid[p] = v(xdut.xsrc.smid)
+  let const.source_dmid[p] = v(xdut.xsrc.dmid)
+  let const.source_omid[p] = v(xdut.xsrc.omid)
+  let const.source_shield_gate[p] = v(xdut.xsrc.shield_gate)
+  let const.source_cascode_gate[p] = v(xdut.xsrc.cascode_gate)
+  let const.pol_n[p] = v(xdut.xpol.pol_n)
+  let const.pol_b[p] = v(xdut.xpol.pol_b)
   setplot const
   destroy all
   let p = p + 1
@@ -82,6 +102,6 @@ let magnitude = abs(at_vddh)*(abs(at_vddh) ge abs(at_low)) + abs(at_low)*(abs(at
 echo "iout_low_ua = $&at_low"
 echo "iout_magnitude_ua = $&magnitude"
 echo "vcore_zero_v = $&core_zero"
-wrdata zero_code.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc
+wrdata zero_code.dat iout_ua iout vddh vdd vddf core_out core_dump mid dmid vgh vsh vpm vpc pc ibm ibg hr vbn vbc vgo vgr source_mir source_smid source_dmid source_omid source_shield_gate source_cascode_gate pol_n pol_b
 .endc
 .end

@@ -62,7 +62,7 @@ A whole `make test` took 891 s (15 minutes) of wall time in that run, on this ma
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 2b9b760): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). Every row held there, on the extracted core as in CI. The tightest figures were the core node during the power-up bench at 0.92 V, when VGH overshoots after a VDDH edge with VDD up, the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, all at ss and 85 C with 1.08 V. The largest hv figure of any VDDH edge was 2.76 V and the IOUT current from 100 ns after an edge 3.5 uA. `corners/crossings.md` has every figure.
 
-The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, so the output and dump stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
+The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They cover the ten devices of the protection block, the six of the source mirror and the four of the polarity block, whose pass PMOS sit in wells on VGH. The POL_N and POL_B inverter outputs of the polarity block count among the lv nodes. The rows leave out drain to body and source to body. The kit's model cards for sg13_hv_nmos and sg13_hv_pmos give VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, as does the source output cascode in its VDDH well, so the output, dump and source stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
 VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most in the run of commit d5fd87f on the extracted core. Edges faster than 10 ns were not simulated.
 
