@@ -292,6 +292,6 @@ What was not run
 - The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The polarity block and the source mirror are schematics in every whole-DAC bench, and the rating rows do not cover their devices yet (``signoff/pending``).
-- The rating rows leave out drain to body and source to body of the hv NMOS devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction.
+- The rating rows leave out drain to body and source to body of the hv devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction, on the sink stacks' NMOS and on the source output cascode's PMOS alike.
 - VDDH edges faster than 10 ns were not simulated.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.

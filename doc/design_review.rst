@@ -167,7 +167,7 @@ The first cut was read again in its netlists, benches and CI tables. Each case b
 Junction ratings that are not checked
 -------------------------------------
 
-The rating figures leave out drain to body and source to body of the hv NMOS devices. The kit's model card for sg13_hv_nmos gives VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V. A bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, and the shields' sources sit near 2 V, so the output and dump stacks cannot meet those two figures. We state the exclusion here and in the README, and check VGS, VGD, VDS and VGB of every hv device.
+The rating figures leave out drain to body and source to body of the hv devices. The kit's model cards for sg13_hv_nmos and sg13_hv_pmos give VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V. A bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, and the shields' sources sit near 2 V, so the output and dump stacks cannot meet those two figures. The source output cascode's drain is the same pin in a VDDH well, so it cannot meet them either. We state the exclusion here and in the README, and check VGS, VGD, VDS and VGB of every hv device.
 
 Review of the changed protection block
 --------------------------------------
