@@ -491,7 +491,7 @@ array current in operation                  254.27 uA    253.67 uA    255.56 uA
 VDD ripple in the array current             0.0013 LSB   0.0024 LSB   0.0009 LSB
 ==========================================  ===========  ===========  ===========
 
-What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, 0.1 to 0.3 V near the end, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for. The whole-DAC wake row, with VGH, the protection block and ``xpc`` among the hv figures, is not run.
+What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, up to 0.3 V in the last half microsecond, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for. The whole-DAC wake row, with VGH, the protection block and ``xpc`` among the hv figures, is not run.
 
 The boost is a loop: the replica current sets the sense current, which sets the boost, which moves VBN. The row it adds must show, at every corner and with mismatch samples, the wake without ringing and with VBN above its final value by no more than a few mV, and the start-up with VDD rising while STBY is low, where the latch may come up armed and run one wake.
 
@@ -499,13 +499,13 @@ Plain switches too slow
    With only the standby switches, VBN charges from IREF alone, and the array current took 1953 to 2508 ns to settle within 0.5 uA. Near its end VBN settles with the 45 to 62 pF of unit gates over the replica's gm, about 300 ns, so charging faster and then handing over does not help unless the handover is already within a few tenths of a percent. We separated the replica's drain from VBN during the wake and put a diode (``xsense``) between them, which carries IREF less the replica current into VBN. A mirror of it seven times as wide draws that shortfall again from VDD, so VBN charges eight times faster and settles with an eighth of the time constant. The boost ends at zero error without any reference of its own, and a latch closes the replica diode once the boost current has nearly vanished.
 
 Boost overshoot from the stack's lag
-   The first boost overshot VBN by 4.3 to 6.1 mV and settled in 1306 to 1442 ns. The replica's drain carries the resistor stack and, behind it, the VBC capacitor and the array's cascode gates, about 1 pF in all, so it fell well behind VBN and the boost ran on after VBN had arrived. A 100 kOhm resistor between the replica's drain and VBN lets the drain relax in about 100 ns, and the overshoot fell below 0.5 mV.
+   The first boost overshot VBN by 4.3 to 6.1 mV and settled in 1306 to 1442 ns. The replica's drain carries the resistor stack and, behind it, the VBC capacitor and the array's cascode gates, about 1 pF in all, so it fell well behind VBN and the boost ran on after VBN had arrived. A 100 kOhm resistor between the replica's drain and VBN lets the drain relax in about 100 ns. The overshoot fell to 1.3 mV at slow in the second design and to 0.48 mV in the third.
 
 Boost feed leaking into VBN
-   The first boost drew its current through a PMOS from VDD, off outside the wake. At fast and 85 C that PMOS leaked into the boost's drain, the boost device passed it into VBN, and the full-scale current rose by 0.39 uA, while the n-well under the PMOS drain carried VDD ripple to the same node and the array current saw 0.2 LSB of it (0.056 LSB with a 1 um long PMOS). An NMOS feed gated by the wake signal has no junction on VDD facing the boost's drain. Its leakage is negligible, and the array ripple fell to under 0.0025 LSB at every corner.
+   The first boost drew its current through a 10 um by 0.13 um PMOS from VDD, off outside the wake. At fast and 85 C that PMOS leaked into the boost's drain, the boost device passed it into VBN, and the full-scale current rose by 0.72 uA, while the n-well under the PMOS drain carried VDD ripple to the same node and the array current saw 0.2 LSB of it. A 1 um long PMOS still gave 0.056 LSB. An NMOS feed gated by the wake signal has no junction on VDD facing the boost's drain, and the array ripple fell to under 0.0025 LSB at every corner.
 
 End detector on the bias lines
-   The copy of the sense current that ends the boost first fed a PMOS mirror on VDD directly. Outside the wake the mirror's gate followed VDD, and the copy's overlap brought 2 to 3 uV of VBN ripple. An NMOS switch gated by the wake signal now sits between the copy and the mirror, and the copy is a quarter of the sense diode's width, with the mirror's output four times its input to keep the threshold.
+   The copy of the sense current that ends the boost was first as wide as the sense diode and fed a PMOS mirror on VDD directly. Outside the wake it leaked 0.3 uA of full-scale current into VBN at fast, and its overlap carried the mirror gate's VDD ripple. An NMOS switch gated by the wake signal now sits between the copy and the mirror, and the copy is a quarter of the sense diode's width, with the mirror's output four times its input to keep the threshold.
 
 Standby switch leakage at fast
    A single 2 um by 1 um NMOS on VBN and a 1 um one on VBC, gated at VSS, leaked about 14 nA and 8 nA at fast and 85 C, which the replica takes out of IREF. The full-scale current fell by 0.34 uA against the same bench with the old block. Stacks of two devices, minimum width on VBC, leave 0.12 uA. The VBN stack must still take IREF to VSS in standby, which holds VBN at 35 to 44 mV with IREF left on.
