@@ -502,7 +502,7 @@ Boost overshoot from the stack's lag
    The first boost overshot VBN by 4.3 to 6.1 mV and settled in 1306 to 1442 ns. The replica's drain carries the resistor stack and, behind it, the VBC capacitor and the array's cascode gates, about 1 pF in all, so it fell well behind VBN and the boost ran on after VBN had arrived. A 100 kOhm resistor between the replica's drain and VBN lets the drain relax in about 100 ns. The overshoot fell to 1.3 mV at slow in the second design and to 0.48 mV in the third.
 
 Boost feed leaking into VBN
-   The first boost drew its current through a 10 um by 0.13 um PMOS from VDD, off outside the wake. At fast and 85 C that PMOS leaked into the boost's drain, the boost device passed it into VBN, and the full-scale current rose by 0.72 uA, while the n-well under the PMOS drain carried VDD ripple to the same node and the array current saw 0.2 LSB of it. A 1 um long PMOS still gave 0.056 LSB. An NMOS feed gated by the wake signal has no junction on VDD facing the boost's drain, and the array ripple fell to under 0.0025 LSB at every corner.
+   The first boost drew its current through a 10 um by 0.13 um PMOS from VDD, off outside the wake. At fast and 85 C that PMOS leaked into the boost's drain, the boost device passed it into VBN, and with the end detector's leakage (next note) the full-scale current rose by 0.72 uA, while the n-well under the PMOS drain carried VDD ripple to the same node and the array current saw 0.2 LSB of it. A 1 um long PMOS still gave 0.056 LSB. An NMOS feed gated by the wake signal has no junction on VDD facing the boost's drain, and the array ripple fell to under 0.0025 LSB at every corner.
 
 End detector on the bias lines
    The copy of the sense current that ends the boost was first as wide as the sense diode and fed a PMOS mirror on VDD directly. Outside the wake it leaked 0.3 uA of full-scale current into VBN at fast, and its overlap carried the mirror gate's VDD ripple. An NMOS switch gated by the wake signal now sits between the copy and the mirror, and the copy is a quarter of the sense diode's width, with the mirror's output four times its input to keep the threshold.

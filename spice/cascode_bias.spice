@@ -18,31 +18,31 @@ xcvbn VBN VSS cap_cmim w=40u l=40u                  $ about 2.4 pF, holds VBN ag
 xrb tap VBC VSS rppd w=1u l=2u b=0                  $ about 0.5 kOhm, keeps the pad's noise off the cascode gates
 * The VBC capacitor sits behind xrb, so the replica's drain drags less charge while it settles.
 xcvbc VBC VSS cap_cmim w=20u l=20u                  $ about 0.6 pF
-xhold replica hold VBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.5 kOhm at slow, small beside the replica's 6 kOhm
+xhold replica hold VBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.2 to 1.2 kOhm, small beside the replica's 6 kOhm
 
 * WAKE BOOST
 * While the boost runs, the replica's drain sits above VBN by the gate voltage of xsense, which
 * carries IREF less the replica current into VBN. xboost copies that current seven times from
 * VDD, so VBN charges eight times faster and settles with an eighth of the replica's time
 * constant, and the boost fades to nothing as the replica current reaches IREF.
-xsense replica replica VBN VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ diode, under 0.45 V at 16 uA
+xsense replica replica VBN VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ diode, 0.33 to 0.48 V at 16 uA
 xboost boost replica VBN VSS sg13_lv_nmos w=28u l=0.5u ng=4   $ seven times xsense
-* An NMOS feeds the boost so that no n-well on VDD faces its drain. A PMOS here leaked 24 nA
+* An NMOS feeds the boost so that no n-well on VDD faces its drain. A PMOS here leaked 25 nA
 * into VBN at fast and carried 0.2 LSB of VDD ripple.
-xfeed VDD wake boost VSS sg13_lv_nmos w=40u l=0.13u ng=4      $ 112 uA with the boost drain 0.2 V above VBN at slow
+xfeed VDD wake boost VSS sg13_lv_nmos w=40u l=0.13u ng=4      $ 112 uA at slow with the boost drain at 0.53 V, 0.15 V above VBN
 * Damping: without it the replica's drain, loaded by the stack's 1 pF, lags VBN and the boost
 * overshoots VBN by 4 to 6 mV.
 xdamp replica VBN VSS rhigh w=0.5u l=36.76u b=0     $ about 100 kOhm, with the stack's 1 pF a 100 ns relaxation
 
 * BOOST END
 * A quarter-size copy of the sense current, mirrored four times, against the current of a
-* long device on VBN. Once the copy falls below it (about 50 nA at the final VBN), done rises
+* long device on VBN. Once the copy falls below it (25 to 60 nA at the final VBN), done rises
 * and clears the latch, and xhold closes the replica diode again.
 xcopy copy replica VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1      $ a quarter of xsense, little overlap on the bias lines
 xcopyon mirror wake copy VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ cuts the VDD mirror off the bias lines outside the wake
 xmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xmirrorout detect mirror VDD VDD sg13_lv_pmos w=4u l=1u ng=1  $ four times, undoes the quarter copy
-xfloor detect VBN VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1     $ ends the boost near 0.3 % of IREF
+xfloor detect VBN VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1     $ ends the boost at 0.2 to 0.4 % of IREF
 xpreset detect active VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds detect high in standby
 
 * WAKE LATCH
