@@ -469,8 +469,9 @@ design                                                     tt           slow    
 switches alone, no boost                                   2175 ns      1953 ns      2508 ns
 1. boost copying the replica's shortfall seven times       1306 ns      1417 ns      1442 ns
 2. as 1, with 100 kOhm damping on the replica's drain      954 ns       1084 ns      487 ns
-3. as 2, with the boost fed by an NMOS and the end         1127 ns      1135 ns      630 ns
-   detector cut off the bias lines outside the wake
+3. as 2, with an NMOS boost feed, the end detector         1127 ns      1135 ns      630 ns
+   switched off outside the wake and the VBC capacitor
+   behind xrb
 =========================================================  ===========  ===========  ===========
 
 The second design is faster, but it leaks into VBN and carries VDD ripple at fast (the second and third notes below), so it does not count. The third design gives these figures in the runs above.
@@ -492,6 +493,8 @@ VDD ripple in the array current             0.0013 LSB   0.0024 LSB   0.0009 LSB
 ==========================================  ===========  ===========  ===========
 
 What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, up to 0.3 V in the last half microsecond, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for. The whole-DAC wake row, with VGH, the protection block and ``xpc`` among the hv figures, is not run.
+
+Three fixed-seed mismatch samples at each corner (``--samples 3``) gave wake times of 1106 to 1163 ns at tt, 1128 to 1144 ns at slow and 603 to 679 ns at fast, with VBN at most 0.47 mV above its final value. A one-off run of the same deck with VDD and the switch gates ramped from 0 V in 1 us, STBY held low and IREF on, brought the array current to its operating value at every corner. The latch came up disarmed there, so the plain replica charged VBN.
 
 The boost is a loop: the replica current sets the sense current, which sets the boost, which moves VBN. The row it adds must show, at every corner and with mismatch samples, the wake without ringing and with VBN above its final value by no more than a few mV, and the start-up with VDD rising while STBY is low, where the latch may come up armed and run one wake.
 

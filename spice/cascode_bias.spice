@@ -53,17 +53,17 @@ xdonen done detect VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdonep done detect VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xarmn1 armed done VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xarmn2 armed disarmed VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xarmp1 armstack done VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xarmp2 armed disarmed armstack VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xarmp1 armed_stack done VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xarmp2 armed disarmed armed_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xdisn1 disarmed STBY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdisn2 disarmed armed VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdisp1 disstack STBY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xdisp2 disarmed armed disstack VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xdisp1 disarmed_stack STBY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xdisp2 disarmed armed disarmed_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xwaken1 wake disarmed VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xwaken2 wake STBY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xwakep1 wakestack disarmed VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xwakep2 wake STBY wakestack VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* The xhold gate rides on VDDF, fifteen times quieter than VDD at 1 MHz, since its channel
+xwakep1 wake_stack disarmed VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xwakep2 wake STBY wake_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* The xhold gate rides on VDDF, ten times quieter than VDD at 1 MHz, since its channel
 * faces VBN whenever the boost is off.
 xholdn hold wake VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xholdp hold wake VDDF VDDF sg13_lv_pmos w=1u l=0.13u ng=1
@@ -73,10 +73,10 @@ xholdp hold wake VDDF VDDF sg13_lv_pmos w=1u l=0.13u ng=1
 * their overlap with the bias lines. Each is a stack of two, whose middle node rises a little
 * and turns the upper device further off. A single 2 um switch leaked 14 nA at fast and 85 C,
 * which took 0.2 uA off the full-scale current.
-xsn VBN STBY standby VSS sg13_lv_nmos w=2u l=1u ng=1  $ with xsn2 takes IREF to VSS with VBN near 40 mV
-xsn2 standby STBY VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-xsc VBC STBY standbyc VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ VBC carries no DC current, so minimum width
-xsc2 standbyc STBY VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+xsn VBN STBY standby_vbn VSS sg13_lv_nmos w=2u l=1u ng=1  $ with xsn2 takes IREF to VSS with VBN near 40 mV
+xsn2 standby_vbn STBY VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+xsc VBC STBY standby_vbc VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ VBC carries no DC current, so minimum width
+xsc2 standby_vbc STBY VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 
 * IBG SINK
 * Four units to the protection block. The hv cascode there holds this drain at 0.5 V or less.
