@@ -469,7 +469,7 @@ design                                                     tt           slow    
 switches alone, no boost                                   2175 ns      1953 ns      2508 ns
 1. boost copying the replica's shortfall seven times       1306 ns      1417 ns      1442 ns
 2. as 1, with 100 kOhm damping on the replica's drain      954 ns       1084 ns      487 ns
-3. as 2, with an NMOS boost feed, the end detector         1127 ns      1135 ns      630 ns
+3. as 2, with an NMOS boost feed, the end detector         1128 ns      1134 ns      608 ns
    switched off outside the wake and the VBC capacitor
    behind xrb
 =========================================================  ===========  ===========  ===========
@@ -479,22 +479,22 @@ The second design is faster, but it leaks into VBN and carries VDD ripple at fas
 ==========================================  ===========  ===========  ===========
 figure                                      tt           slow         fast
 ==========================================  ===========  ===========  ===========
-wake time                                   1127 ns      1135 ns      630 ns
-VBN above its final value during the wake   0.001 mV     0.48 mV      0 mV
-IBG peak during the wake (final value)      16.61 uA     16.77 uA     16.77 uA
+wake time                                   1128 ns      1134 ns      608 ns
+VBN above its final value during the wake   0 mV         0.47 mV      0 mV
+IBG peak during the wake (final value)      16.61 uA     16.77 uA     16.62 uA
                                             (16.61 uA)   (16.68 uA)   (16.59 uA)
 IREF pin peak during the wake               0.81 V       0.95 V       0.66 V
 standby current from VDD, IREF off          0.014 uA     0.011 uA     0.125 uA
-standby current from VDD, IREF on           16.01 uA     16.01 uA     16.07 uA
+standby current from VDD, IREF on           16.01 uA     16.01 uA     16.06 uA
 standby power, IREF on, IREF counted        19.2 uW      17.3 uW      21.2 uW
 VBN in standby, IREF on                     37 mV        35 mV        44 mV
-array current in operation                  254.27 uA    253.67 uA    255.56 uA
-VDD ripple in the array current             0.0013 LSB   0.0024 LSB   0.0009 LSB
+array current in operation                  254.27 uA    253.67 uA    255.54 uA
+VDD ripple in the array current             0.0012 LSB   0.0023 LSB   0.0009 LSB
 ==========================================  ===========  ===========  ===========
 
 What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, up to 0.3 V in the last half microsecond, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for. The whole-DAC wake row, with VGH, the protection block and ``xpc`` among the hv figures, is not run.
 
-Three fixed-seed mismatch samples at each corner (``--samples 3``) gave wake times of 1106 to 1163 ns at tt, 1128 to 1144 ns at slow and 603 to 679 ns at fast, with VBN at most 0.47 mV above its final value. A one-off run of the same deck with VDD and the switch gates ramped from 0 V in 1 us, STBY held low and IREF on, brought the array current to its operating value at every corner. The latch came up disarmed there, so the plain replica charged VBN.
+Three fixed-seed mismatch samples at each corner (``--samples 3``) gave wake times of 1106 to 1156 ns at tt, 1132 to 1144 ns at slow and 637 to 945 ns at fast, with VBN at most 0.45 mV above its final value. A one-off run of the same deck with VDD and the switch gates ramped from 0 V in 1 us, STBY held low and IREF on, brought the array current to its operating value at every corner. The latch came up disarmed there, so the plain replica charged VBN.
 
 The boost is a loop: the replica current sets the sense current, which sets the boost, which moves VBN. The row it adds must show, at every corner and with mismatch samples, the wake without ringing and with VBN above its final value by no more than a few mV, and the start-up with VDD rising while STBY is low, where the latch may come up armed and run one wake.
 
@@ -512,3 +512,21 @@ End detector on the bias lines
 
 Standby switch leakage at fast
    A single 2 um by 1 um NMOS on VBN and a 1 um one on VBC, gated at VSS, leaked about 14 nA and 8 nA at fast and 85 C, which the replica takes out of IREF. The full-scale current fell by 0.34 uA against the same bench with the old block. Stacks of two devices, minimum width on VBC, leave 0.12 uA. The VBN stack must still take IREF to VSS in standby, which holds VBN at 35 to 44 mV with IREF left on.
+
+Drawn block
+   The wake devices, the latch and the standby switches stand in one row above the unit row, each terminal on a Metal2 stub up to a Metal3 track of its net, and the bias trunks cross the row on Metal4. ``signoff run signoff/cascode_bias.toml`` finds no DRC error and matches LVS. Its two bias rows do not run, because ``benches/bias_point.sp`` still places the block with seven ports. The bench on the extracted block, ``signoff sim signoff/cascode_bias.toml bias_wake --corner CORNER --out build/wake/extCORNER``, gives these figures against the schematic's.
+
+   ===============================  ===========  ===========  ===========
+   figure                           tt           slow         fast
+   ===============================  ===========  ===========  ===========
+   wake time, extracted             1303 ns      1808 ns      1565 ns
+   wake time, schematic             1128 ns      1134 ns      608 ns
+   VDD ripple, extracted            0.0105 LSB   0.0132 LSB   0.0089 LSB
+   VBN overshoot, extracted         0 mV         0.23 mV      0.95 mV
+   ===============================  ===========  ===========  ===========
+
+   The detect line of the drawn block carries some 35 fF against a few fF in the schematic, so with the same 25 to 60 nA from xfloor the latch follows later, and the boost's end moves. A four times shorter xfloor with a four times wider mirror output made the schematic itself slower (1692 ns at slow), since the replica diode then closed while the stack still sat high, so we kept the first sizes.
+
+Boost drain tied to VBN by an off channel
+   The first drawn block gave 0.023 to 0.028 LSB of VDD ripple at fast against 0.0009 LSB in the schematic. The four fingers of xfeed couple about 7 fF of VDD onto the boost drain, and with its gate on VBN the xboost channel at VGS = 0 ties that drain to VBN through some 100 kOhm at fast and 85 C, so the coupled current reached VBN. The gates of xboost and the end detector's copy now reach the replica through a pass gate only during the wake and sit at VSS otherwise, which halved the ripple. Ordering the tracks so that the bias nets run nearest the devices, between quiet nets and below a VSS shield, and placing the detector beside the PMOS row so that VBN's track no longer crosses the logic, brought it to the figures above.
+

@@ -26,7 +26,13 @@ xhold replica hold VBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.2 to 1.2 kOhm, sma
 * VDD, so VBN charges eight times faster and settles with an eighth of the replica's time
 * constant, and the boost fades to nothing as the replica current reaches IREF.
 xsense replica replica VBN VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ diode, 0.33 to 0.48 V at 16 uA
-xboost boost replica VBN VSS sg13_lv_nmos w=28u l=0.5u ng=4   $ seven times xsense
+xboost boost drive VBN VSS sg13_lv_nmos w=28u l=0.5u ng=4     $ seven times xsense
+* Outside the wake the gates of xboost and xcopy sit at VSS, not on VBN. At VGS = 0 and fast,
+* 85 C, the channel of xboost tied its drain to VBN through some 100 kOhm, and the VDD ripple
+* that the drawn xfeed couples onto that drain reached the array at 0.026 LSB.
+xpass drive wake replica VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ with xpassp passes the sense diode's gate at every level
+xpassp drive hold replica VDDF sg13_lv_pmos w=1u l=0.13u ng=1   $ in the VDDF well beside xholdp
+xdrop drive hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * An NMOS feeds the boost so that no n-well on VDD faces its drain. A PMOS here leaked 25 nA
 * into VBN at fast and carried 0.2 LSB of VDD ripple.
 xfeed VDD wake boost VSS sg13_lv_nmos w=40u l=0.13u ng=4      $ 112 uA at slow with the boost drain at 0.53 V, 0.15 V above VBN
@@ -38,7 +44,7 @@ xdamp replica VBN VSS rhigh w=0.5u l=36.76u b=0     $ about 100 kOhm, with the s
 * A quarter-size copy of the sense current, mirrored four times, against the current of a
 * long device on VBN. Once the copy falls below it (25 to 60 nA at the final VBN), done rises
 * and clears the latch, and xhold closes the replica diode again.
-xcopy copy replica VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1      $ a quarter of xsense, little overlap on the bias lines
+xcopy copy drive VBN VSS sg13_lv_nmos w=1u l=0.5u ng=1        $ a quarter of xsense, little overlap on the bias lines
 xcopyon mirror wake copy VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ cuts the VDD mirror off the bias lines outside the wake
 xmirror mirror mirror VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 xmirrorout detect mirror VDD VDD sg13_lv_pmos w=4u l=1u ng=1  $ four times, undoes the quarter copy
