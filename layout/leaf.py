@@ -253,13 +253,13 @@ WAKE_TAP_Y = 1.2            # substrate row, from the strip's base
 WAKE_ACTIV_Y = 5.0          # device row
 WAKE_TRACK_Y = 17.0         # first track
 WAKE_GAP = 1.6              # between devices
+WELL_MARGIN = 2.5           # added where the row enters or leaves an n-well
 
 # Tracks from the bottom. The bias nets run nearest the devices, between quiet nets, and a VSS
 # shield parts them from the logic, whose lines carry VDD and its ripple in operation.
 WAKE_TRACKS = ["standby_vbn", "VBN", "standby_vbc", "replica", "drive", "boost", "VBC", "STBY", "shield", "VSS",
                "VDDF", "hold", "wake", "copy", "mirror", "detect", "active", "done", "armed", "disarmed",
                "armed_stack", "disarmed_stack", "wake_stack", "VDD"]
-WELL_MARGIN = 2.5
 
 # name, device, parameters, nets (drain, gate, source or the resistor's ends), well
 WAKE_DEVICES = [
@@ -318,18 +318,12 @@ def stub_via(cell, x, y):
 
 def draw_wake(top, base, right, height, trunks):
     activ_y = base + WAKE_ACTIV_Y
-    track_y = {}
+    track_y = {net: base + WAKE_TRACK_Y + core.TRACK_PITCH * k for k, net in enumerate(WAKE_TRACKS)}
     points = {}
-
-    for k, net in enumerate(WAKE_TRACKS):
-        track_y[net] = base + WAKE_TRACK_Y + core.TRACK_PITCH * k
-
-    def track(net):
-        return track_y[net]
 
     def climb(net, x, y):
         """A Metal2 stub from a Metal1 pad at (x, y) up to the net's track."""
-        ty = track(net)
+        ty = track_y[net]
         stub_via(top, x, y)
         box(top, "metal2", x - 0.145, y, x + 0.145, ty + 0.15)
         box(top, "via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
@@ -338,14 +332,16 @@ def draw_wake(top, base, right, height, trunks):
     # DEVICES
     x = 14.0
     wells = []
+    previous = None
     for name, device, params, nets, well in WAKE_DEVICES:
-        if well and (not wells or wells[-1][0] != well or wells[-1][2] < x - 3 * WAKE_GAP):
+        if well != previous:
             x += WELL_MARGIN
-            wells.append([well, x - WELL_MARGIN + 0.2, x])
-        elif not well and wells and wells[-1][2] >= x - WAKE_GAP - 0.1:
-            x += WELL_MARGIN
+            if well:
+                wells.append([well, x - WELL_MARGIN + 0.2, x])
+        previous = well
         made = core.pcell(device, **params)
         if device == "rhigh":
+            # Turned a quarter, so that its heads lie at both ends and the row stays low.
             length = float(params["l"].rstrip("u"))
             place(top, made, x + length + 0.61, activ_y + 1.0, rotation=math.pi / 2)
             left_x, right_x = x + 0.33, x + length + 0.89
@@ -358,7 +354,7 @@ def draw_wake(top, base, right, height, trunks):
 
         place(top, made, x, activ_y)
         strips = [((b[0][0] + b[1][0]) / 2, b[1][1]) for b in pcell_boxes(made, "metal1")]
-        gates = [b for b in pcell_boxes(made, "gatpoly")]
+        gates = pcell_boxes(made, "gatpoly")
         drain, gate, source = nets
         for k, (strip_x, strip_top) in enumerate(strips):
             sx, sy = x + strip_x, activ_y + strip_top
@@ -374,7 +370,7 @@ def draw_wake(top, base, right, height, trunks):
         box(top, "gatpoly", contact_x - 0.15, bar_bottom, x + gates[-1][1][0], bar_top)
         box(top, "cont", contact_x - 0.08, bar_bottom + 0.07, contact_x + 0.08, bar_bottom + 0.23)
         gate_x = x - 0.8
-        box(top, "metal1", gate_x - 0.145, bar_bottom + 0.0, contact_x + 0.15, bar_top)
+        box(top, "metal1", gate_x - 0.145, bar_bottom, contact_x + 0.15, bar_top)
         climb(gate, gate_x, bar_bottom + 0.15)
         width = made.bounding_box()[1][0]
         if well:
