@@ -241,7 +241,7 @@ Layout
      - 117.1 um by 129.5 um
      - ``protection_layout.png``
    * - cascode_bias
-     - 234.2 um by 236.3 um
+     - 234.2 um by 274.3 um
      - ``cascode_bias_layout.png``
    * - switch_driver
      - 5.1 um by 7.7 um
