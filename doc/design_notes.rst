@@ -528,4 +528,4 @@ Drawn block
    The detect line of the drawn block carries some 35 fF against a few fF in the schematic, so with the same 25 to 60 nA from xfloor the latch follows later, and the boost's end moves. A four times shorter xfloor with a four times wider mirror output made the schematic itself slower (1692 ns at slow), since the replica diode then closed while the stack still sat high, so we kept the first sizes.
 
 Boost drain tied to VBN by an off channel
-   The first drawn block gave 0.023 LSB of VDD ripple at fast against 0.0009 LSB in the schematic, and 0.028 LSB once the bias tracks ran nearest the devices under a VSS shield. The four fingers of xfeed couple about 7 fF of VDD onto the boost drain, and with its gate on VBN the xboost channel at VGS = 0 ties that drain to VBN through some 100 kOhm at fast and 85 C, so the coupled current reached VBN. The gates of xboost and the end detector's copy now reach the replica through a pass gate only during the wake and sit at VSS otherwise, which gave 0.010 to 0.015 LSB over the corners. Placing the detector at the end of the PMOS row, so that VBN's track no longer crosses the logic's lines, brought it to the figures above.
+   The first drawn block gave 0.023 LSB of VDD ripple at fast against 0.0009 LSB in the schematic, and 0.028 LSB once the bias tracks ran nearest the devices under a VSS shield. The four fingers of xfeed couple about 7 fF of VDD onto the boost drain, and with its gate on VBN the xboost channel still conducts at VGS = 0 at fast and 85 C, so the coupled current reached VBN. With xboost taken out of the extracted netlist the ripple halved. The gates of xboost and the end detector's copy now reach the replica through a pass gate only during the wake and sit at VSS otherwise, which gave 0.010 to 0.015 LSB over the corners. Placing the detector at the end of the PMOS row, so that VBN's track no longer crosses the logic's lines, brought it to the figures above.

@@ -28,8 +28,8 @@ xhold replica hold VBN VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.2 to 1.2 kOhm, sma
 xsense replica replica VBN VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ diode, 0.33 to 0.48 V at 16 uA
 xboost boost drive VBN VSS sg13_lv_nmos w=28u l=0.5u ng=4     $ seven times xsense
 * Outside the wake the gates of xboost and xcopy sit at VSS, not on VBN. At VGS = 0 and fast,
-* 85 C, the channel of xboost tied its drain to VBN through some 100 kOhm, and the VDD ripple
-* that the drawn xfeed couples onto that drain reached the array at 0.026 LSB.
+* 85 C, the channel of xboost still conducts, and it carried the VDD ripple that the drawn xfeed
+* couples onto its drain into VBN, 0.023 to 0.028 LSB in the array.
 xpass drive wake replica VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ with xpassp passes the sense diode's gate at every level
 xpassp drive hold replica VDDF sg13_lv_pmos w=1u l=0.13u ng=1   $ in the VDDF well beside xholdp
 xdrop drive hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
