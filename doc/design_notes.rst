@@ -511,7 +511,7 @@ End detector on the bias lines
    The copy of the sense current that ends the boost was first as wide as the sense diode and fed a PMOS mirror on VDD directly. Outside the wake it leaked 0.3 uA of full-scale current into VBN at fast, and its overlap carried the mirror gate's VDD ripple. An NMOS switch gated by the wake signal now sits between the copy and the mirror, and the copy is a quarter of the sense diode's width, with the mirror's output four times its input to keep the threshold.
 
 Standby switch leakage at fast
-   A single 2 um by 1 um NMOS on VBN and a 1 um one on VBC, gated at VSS, leaked about 14 nA and 8 nA at fast and 85 C, which the replica takes out of IREF. The full-scale current fell by 0.34 uA against the same bench with the old block. Stacks of two devices, minimum width on VBC, leave 0.12 uA. The VBN stack must still take IREF to VSS in standby, which holds VBN at 35 to 44 mV with IREF left on.
+   A single 2 um by 1 um NMOS on VBN and a 1 um one on VBC, gated at VSS, leaked about 14 nA and 8 nA at fast and 85 C, which the replica takes out of IREF. The full-scale current fell by 0.34 uA against the same bench with the old block. Stacks of two devices, minimum width on VBC, leave 0.14 uA. The VBN stack must still take IREF to VSS in standby, which holds VBN at 35 to 44 mV with IREF left on.
 
 Drawn block
    The wake devices, the latch and the standby switches stand in one row above the unit row, each terminal on a Metal2 stub up to a Metal3 track of its net, and the bias trunks cross the row on Metal4. ``signoff run signoff/cascode_bias.toml`` finds no DRC error and matches LVS. Its two bias rows do not run, because ``benches/bias_point.sp`` still places the block with seven ports. The bench on the extracted block, ``signoff sim signoff/cascode_bias.toml bias_wake --corner CORNER --out build/wake/extCORNER``, gives these figures against the schematic's.
