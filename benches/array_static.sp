@@ -12,7 +12,7 @@ rshunt quiet iref 100meg
 * BIAS
 * The project's own bias block makes VBN and VBC. Its IBG sink is held at 0.5 V, where
 * the hv cascode of the protection block keeps it.
-xbias iref vbn vbc ibg vddf vdd 0 cascode_bias
+xbias iref vbn vbc ibg vddf vdd 0 0 cascode_bias
 vibg ibg 0 0.5
 
 * CORE NODES

@@ -25,7 +25,7 @@ cvbn vbn 0 40p
 cvbc vbc 0 1.6p
 
 * DEVICE UNDER TEST
-xbias iref vbn vbc ibg vddf vdd 0 cascode_bias
+xbias iref vbn vbc ibg vddf vdd 0 0 cascode_bias
 
 .control
 op

@@ -65,9 +65,14 @@ vsense out iout 0
 vpol polsrc 0 {vdd*pol}
 rpol polsrc pol 1k
 
+* STANDBY
+* Held low, as the logic's reset leaves it.
+vstby stbysrc 0 0
+rstby stbysrc stby 1k
+
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol stby dac_core
 
 .control
 op

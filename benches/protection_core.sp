@@ -13,7 +13,7 @@ vvddh vddh 0 {vddh}
 vquiet quiet 0 {vdd}
 iref quiet iref 16u
 rshunt quiet iref 100meg
-xbias iref vbn vbc ibg vdd vdd 0 cascode_bias
+xbias iref vbn vbc ibg vdd vdd 0 0 cascode_bias
 
 * ELECTRODE SIDE
 * IOUT is held at VDDH, where the low-current climb of CORE_OUT is largest.

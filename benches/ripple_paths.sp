@@ -76,7 +76,7 @@ rpol polsrc pol 1k
 
 * DEVICE UNDER TEST
 xdut iout vddh vdd_bias vdd_protection 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol dac_core_split
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol stby dac_core_split
 
 .control
 set wr_singlescale

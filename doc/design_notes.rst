@@ -555,6 +555,11 @@ Three fixed-seed mismatch samples at each corner (``--samples 3``) gave wake tim
 
 The boost is a loop: the replica current sets the sense current, which sets the boost, which moves VBN. The row it adds must show, at every corner and with mismatch samples, the wake without ringing and with VBN above its final value by no more than a few mV, and the start-up with VDD rising while STBY is low, where the latch may come up armed and run one wake.
 
+The whole DAC wakes more slowly than the block. ``signoff sim signoff/sustain_sink.toml wake`` on the schematic of the new block, with the other cells as in CI, read 2295 ns at tt, 2172 ns at slow and 2556 ns at fast, against the 1 us row. The next note gives the cause. The row stays in ``signoff/pending`` with these figures and the three attempts above.
+
+Core nodes collapsing during the wake
+   In the whole DAC both hv stacks take their gate from VGH, which IBG charges only once VBN is up, so VGH needs 400 to 600 ns to reach its level. The boosted VBN turns the units on within 50 ns, and with the output cascode still off the array pulls CORE_OUT from 0.68 V to 5 mV, so every unit runs in deep triode. When VGH arrives and CORE_OUT climbs back to 0.5 V, the units pass into saturation and give up about a third of their channel charge to the gate line. At tt VBN then stood 48 mV above its final value 450 ns after the edge, IOUT peaked at 400 uA, and the plain replica took until 2.3 us to pull VBN back within 0.5 LSB. The boost only sources current into VBN, so it cannot take that charge out. A fix has to bring VGH up before the units conduct, for example a VGH precharge in the protection block at STBY falling, which case E2 allows only if the VGH mirror cascode is watched, or has to hold both core nodes up during the wake. Neither is built.
+
 Plain switches too slow
    With only the standby switches, VBN charges from IREF alone, and the array current took 1953 to 2508 ns to settle within 0.5 uA. Near its end VBN settles with the 45 to 62 pF of unit gates over the replica's gm, about 300 ns, so charging faster and then handing over does not help unless the handover is already within a few tenths of a percent. We separated the replica's drain from VBN during the wake and put a diode (``xsense``) between them, which carries IREF less the replica current into VBN. A mirror of it seven times as wide draws that shortfall again from VDD, so VBN charges eight times faster and settles with an eighth of the time constant. The boost ends at zero error without any reference of its own, and a latch closes the replica diode once the boost current has nearly vanished.
 

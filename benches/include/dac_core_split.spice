@@ -1,8 +1,8 @@
 .subckt dac_core_split IOUT VDDH VDD_BIAS VDD_PROTECTION VSS IREF
-+ D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 POL
++ D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 POL STBY
 
 * BIAS
-xbias IREF VBN VBC IBG VDDF VDD_BIAS VSS cascode_bias
+xbias IREF VBN VBC IBG VDDF VDD_BIAS VSS STBY cascode_bias
 
 * ARRAY
 xarray CORE_OUT CORE_DUMP VBN VBC

@@ -5,8 +5,9 @@ vvddh vddh 0 {vddh}
 
 * REFERENCE CURRENT
 * A quiet supply feeds 16 uA through a source whose output resistance is the 100 MOhm shunt.
+* The generator outside the IP is gated by the DAC's STBY, so it stops while STBY_Q is high.
 vquiet quiet 0 {vdd}
-iref quiet iref 16u
+biref quiet iref i = {16u} * max(0, min(1, 1 - v(stby_q)/{vdd}))
 rshunt quiet iref 100meg
 
 * ELECTRODE
@@ -44,12 +45,15 @@ vpol pol_source 0 pwl(0 {vdd*pol} {pol_on} {vdd*pol} {pol_on+1n} {vdd} {pol_off}
 rpol pol_source pol 1k
 
 * STANDBY
-* STBY starts at stby, rises at stby_on and falls at stby_off. The defaults hold it for the
-* whole run. The logic registers it as stby_q, the DAC's STBY.
+* STBY starts at stby, rises at stby_on and stby_on2 and falls at stby_off and stby_off2. The
+* defaults hold it for the whole run. The logic registers it as stby_q, the DAC's STBY.
 .param stby=0
 .param stby_on=1
 .param stby_off=2
-vstby stby_source 0 pwl(0 {vdd*stby} {stby_on} {vdd*stby} {stby_on+1n} {vdd} {stby_off} {vdd} {stby_off+1n} 0)
+.param stby_on2=3
+.param stby_off2=4
+vstby stby_source 0 pwl(0 {vdd*stby} {stby_on} {vdd*stby} {stby_on+1n} {vdd} {stby_off} {vdd} {stby_off+1n} 0
++ {stby_on2} 0 {stby_on2+1n} {vdd} {stby_off2} {vdd} {stby_off2+1n} 0)
 rstby stby_source stby 1k
 
 * LOGIC
@@ -59,4 +63,4 @@ xlogic rst_n clk pol stby code7 code6 code5 code4 code3 code2 code1 code0
 
 * DEVICE UNDER TEST
 xdut iout vddh vdd 0 iref
-+ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol_q dac_core
++ d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pol_q stby_q dac_core

@@ -7,7 +7,7 @@ iref quiet iref 16u
 rshunt quiet iref 100meg
 
 * BIAS
-xbias iref vbn vbc ibg vddf vdd 0 cascode_bias
+xbias iref vbn vbc ibg vddf vdd 0 0 cascode_bias
 
 * ELECTRODE SIDE
 * IOUT is held at the electrode voltage that the model is asked for.

@@ -9,7 +9,7 @@ rshunt quiet iref 100meg
 * SINK POLARITY
 * The output cascode takes VGH and the source stack's gate sits at VSS, as the polarity block
 * sets them at DC. The array is replaced by the current it sinks.
-xbias_sink iref vbn_sink vbc_sink ibg_sink vddf_sink vdd 0 cascode_bias
+xbias_sink iref vbn_sink vbc_sink ibg_sink vddf_sink vdd 0 0 cascode_bias
 vsink_out sink_out 0 {vout}
 vsink sink_out sink_iout 0
 icore_sink sink_core 0 dc 0
@@ -21,7 +21,7 @@ xsrc_sink sink_iout sink_core 0 vddh 0 source_mirror
 * A second copy with the gates swapped. Its bias block has a reference source of its own.
 iref_source quiet iref_source 16u
 rshunt_source quiet iref_source 100meg
-xbias_source iref_source vbn_source vbc_source ibg_source vddf_source vdd 0 cascode_bias
+xbias_source iref_source vbn_source vbc_source ibg_source vddf_source vdd 0 0 cascode_bias
 vsource_out source_out 0 {vout}
 vsource source_out source_iout 0
 icore_source source_core 0 dc 0
