@@ -69,7 +69,7 @@ flow:
 # Each block's shortest benches at the crossings of the specification's ranges, once and
 # outside CI. Failures are recorded in corners/crossings.md too.
 CROSSINGS := ss_hot,ff_hot_low,ff_cold_low,sf_hot,fs_hot,ff_passive_wcs,ss_passive_bcs
-CROSSING_BENCHES := core_node zero_code compliance settle powerup driver_crossing source_match source_compliance biphasic
+CROSSING_BENCHES := core_node zero_code compliance settle powerup driver_crossing source_match source_compliance biphasic standby wake
 
 corners: setup rtl gds
 	@status=0; \

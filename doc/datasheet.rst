@@ -1,7 +1,7 @@
 sustain-sink datasheet
 ======================
 
-sustain-sink is an 8-bit current-steering sink DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode anywhere between 1.2 V and VDDH (3.0 to 3.6 V). The converter core is built from sg13_lv devices on the 1.2 V core supply. Two sg13_hv stacks, one on the output and one on the dump path, stand between that core and the electrode. Their bleeders and a replica gate bias keep both core nodes below 1.0 V at every code, so the IP needs no high-voltage driving amplifier.
+sustain-sink is an 8-bit current-steering DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode anywhere between 1.2 V and VDDH (3.0 to 3.6 V), and in source polarity it returns the same current into the electrode, so one pin drives both phases of a charge-balanced biphasic pulse. Between pulses a standby input turns every current off. The converter core is built from sg13_lv devices on the 1.2 V core supply. Two sg13_hv stacks, one on the output and one on the dump path, stand between that core and the electrode. Their bleeders and a replica gate bias keep both core nodes below 1.0 V at every code, so the IP needs no high-voltage driving amplifier.
 
 The array has fifteen unary 16 uA cells and binary 8, 4, 2 and 1 uA cells, all made from one 4 uA unit device. Every cell always conducts and is steered either to CORE_OUT or to CORE_DUMP. A 4-to-15 thermometer decoder and a 19-bit register in SystemVerilog drive the switch pairs through low-crossing drivers. No trim is applied, so every figure here is untrimmed.
 
@@ -17,8 +17,8 @@ Pins
      - level
      - timing
    * - IOUT
-     - analog sink
-     - 0 to 255 uA, 1 uA a step, compliance 1.2 V to VDDH
+     - analog sink or source
+     - 0 to 255 uA, 1 uA a step, compliance 1.2 V to VDDH sinking and 0.2 V to VDDH - 1.0 V sourcing
      - settles to 0.5 LSB within 250 ns of the CLK edge into 1 kOhm, 100 nF and 5 pF
    * - VDDH
      - supply
@@ -48,6 +48,10 @@ Pins
      - digital input
      - VDD levels, 0 sinks and 1 sources
      - sampled at the rising CLK edge. On a change the logic loads code 0 with the old polarity, changes polarity one edge later and then loads the waiting codes, so a phase is delayed and never shortened
+   * - STBY
+     - digital input
+     - VDD levels, 1 for standby
+     - sampled at the rising CLK edge. The first edge that samples it high loads code 0 and the next one turns the bias off. The edge that samples it low turns the bias on and loads the live code. The reference generator outside the IP should stop with it
 
 Operating conditions
 --------------------
@@ -68,10 +72,14 @@ Operating conditions
      - 3.0 V
      - 3.3 V
      - 3.6 V
-   * - IOUT voltage
+   * - IOUT voltage, sinking
      - 1.2 V
      -
      - VDDH
+   * - IOUT voltage, sourcing
+     - 0.2 V
+     -
+     - VDDH - 1.0 V
    * - temperature
      - -20 C
      - 27 C
@@ -98,6 +106,8 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 
 In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
 
+In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.7 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.27 V, and the supplies then give 5.4 to 10.7 uW besides the 3.3 to 4.3 uW that the reference generator spends into the pin. On waking, a boost in the bias block charges VBN's 45 to 62 pF of unit gates from VDD and ends itself through a latch once the replica carries IREF. The whole DAC still takes 2.2 to 2.7 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row, because both core nodes collapse while VGH charges (``doc/design_notes.rst`` and ``signoff/pending``). Entering or leaving standby at code 0 moves at most 0.27 pC into the electrode.
+
 Results
 -------
 
@@ -117,15 +127,15 @@ The table holds every row of the specification and every row that the project ad
    * - benches
      - extracted
      - schematic or RTL
-   * - ``ramp``, ``settle``, ``ripple``, ``power``, ``biphasic``
+   * - ``ramp``, ``settle``, ``ripple``, ``power``, ``biphasic``, ``wake``
      - unit_array, cascode_bias, switch_driver, protection
      - polarity, source_mirror, the kit's sg13g2_buf_2 logic buffers, and ``sink_logic`` as RTL in Icarus
-   * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``, ``source_match``, ``source_compliance``
+   * - ``core_node``, ``zero_code``, ``compliance``, ``powerup``, ``agreement``, ``source_match``, ``source_compliance``, ``standby``
      - unit_array, cascode_bias, switch_driver, protection
      - polarity, source_mirror
    * - ``model`` (block runs)
      - unit_array, cascode_bias, protection
-     - none
+     - source_mirror
    * - ``array_static`` (``signoff/unit_array.toml``)
      - unit_array
      - cascode_bias, as the stimulus
@@ -224,6 +234,10 @@ Each picture comes from the run folders of the whole run of commit d5fd87f (``ma
 
 .. image:: core_node.png
 
+.. image:: biphasic.png
+
+.. image:: wake.png
+
 Layout
 ------
 
@@ -247,7 +261,7 @@ Layout
      - 5.1 um by 7.7 um
      - ``switch_driver_layout.png``
 
-The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um square, since the kit allows at most 5625 um2 in one MIM. Its replica and IBG units share one row with dummies at both ends, drawn as the array's unit in the array's orientation. The switch driver is one slice of the array tall, so a column of 19 drivers meets the array's gate lines level.
+The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um square, since the kit allows at most 5625 um2 in one MIM. Its replica and IBG units share one row with dummies at both ends, drawn as the array's unit in the array's orientation, and the standby switches, the wake boost and its latch sit in a row above it. The switch driver is one slice of the array tall, so a column of 19 drivers meets the array's gate lines level.
 
 .. image:: unit_array_layout.png
 
@@ -294,7 +308,9 @@ What was not run
 - The logic is RTL in every whole-DAC bench, and its buffers into the drivers are the kit's cells from their schematics. The top-level gate lines between the drivers and the array are 6 fF estimates, because no drawn cell holds them.
 - The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
-- The polarity block and the source mirror are schematics in every whole-DAC bench, and the rating rows do not cover their devices yet (``signoff/pending``).
+- The polarity block and the source mirror are schematics in every whole-DAC bench.
+- The wake bench runs in sink polarity only. The wake boost is a loop, and the wake and power-up benches are its only runs in the whole DAC. No row yet judges its overshoot or its start-up with mismatch samples in the whole DAC, though the block bench ``bias_wake`` was run with three samples at each corner.
+- The mirror's pole at code 1 is 56 to 147 ns against the 25 ns of its budget, and no row measures source steps at small codes (``signoff/pending``).
 - The rating rows leave out drain to body and source to body of the hv devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction, on the sink stacks' NMOS and on the source output cascode's PMOS alike.
 - VDDH edges faster than 10 ns were not simulated.
 - The model holds each cell's dump-side switch at a fixed CORE_DUMP of 0.5 V. Its INL differs from the transistors' by up to 0.038 LSB, a smooth bow near mid-scale at typical and fast, and we have not traced that bow to its cause.

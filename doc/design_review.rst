@@ -277,15 +277,15 @@ The landed design with the compensated divider was read again, and its edge runs
      - The cascode gate VPC comes from the lowest tap of the rhigh string, 0.25 of VDDH, in place of 0.5. ``xpc`` then holds 2.28 V in that edge at slow, and the largest hv figure of every edge case is the output shield's gate to body. The IOUT current is CORE_OUT charging through the output stack once VGH passes the cascode's threshold (``doc/design_notes.rst``).
      - ``powerup`` cases 8 and 9 (VDDH rising and falling in 10 ns with VDD settled and IREF present) at every corner, under ``powerup_edge_hv_rating``, ``powerup_iout``, ``powerup_core`` and the lv and hv rating rows. Each case line prints the charge through the pin and the core-node peak, and the ratings script names the device of the largest figure. ``make corners`` runs the same cases at the crossings (``corners/crossings.md``).
    * - E2
-     - Standby, which is not built yet. With both supplies up and IREF stepping from 0 to 16 uA at slow, PC sat at 2.76 V with VGH at 0.06 V, so ``xpc`` held 2.70 V before any wake boost. A wake boost that pulls VPM harder than IBG can only raise it.
+     - Standby, before it was built. With both supplies up and IREF stepping from 0 to 16 uA at slow, PC sat at 2.76 V with VGH at 0.06 V, so ``xpc`` held 2.70 V before any wake boost. A wake boost that pulls VPM harder than IBG can only raise it.
      - serious for standby
-     - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too.
-     - Not covered yet. No standby bench exists, so no run of this repository has seen the case since VPC moved.
+     - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too. The wake boost charges VBN only, and IBG follows VBN.
+     - ``standby_hv_rating`` and ``standby_source_hv_rating`` (IREF off and on, IOUT at VDDH, 85 C, VDDH 3.6 V) and ``wake_hv_rating`` at every corner, with ``xpc`` among the devices. ``xpc`` holds 2.70 V in standby and sets the largest figure there. ``make corners`` runs both benches at the crossings.
 
 Second polarity
 ---------------
 
-The plan of the sourcing polarity came with its own review. Each case below names what covers it in the first cut.
+The plan of the sourcing polarity and of standby came with its own review. Each case below names what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -300,17 +300,17 @@ The plan of the sourcing polarity came with its own review. Each case below name
      - A mirror output that sees less VSD than its diode sources 2.2 to 3.1 % too little at full scale and VDDH 3.0 V.
      - serious
      - Both mirror devices sit under cascodes on the same gate, and the mirror gates come from the diode cascode's drain.
-     - ``source_match`` at every corner (the slow corner runs at VDDH 3.0 V) and ``source_match_mismatch`` at slow and fast.
+     - ``source_match`` at every corner (the slow corner runs at VDDH 3.0 V), ``source_match_mismatch`` at slow and fast, and ``source_yield``, the model's share of 1000 samples within 1 % at full scale, with the mirror's ratio and sigma from block runs.
    * - P2
      - Wake from standby needs a boost in cascode_bias.
      - serious
-     - Standby is not built.
-     - Not covered yet.
+     - While the boost runs, a diode carries IREF less the replica current into VBN and a device seven times wider draws that shortfall again from VDD. A latch ends the boost once the shortfall is gone (``doc/design_notes.rst``).
+     - ``wake`` at every corner, missed. The block alone wakes in 630 to 1135 ns with its core nodes held, the whole DAC in 2.2 to 2.7 us, because both core nodes collapse while VGH charges. The row stands in ``signoff/pending`` with the three attempts.
    * - P3
      - The polarity block cannot pass VGH through a PMOS gated to VPC or an NMOS driven to VDDH.
      - serious
      - Each cascode gate passes through an hv PMOS in an n-well on VGH, gated 0 V or VDD, and an hv NMOS gated from VDD holds the other gate at VSS. A MIM on each gate holds it against switch kicks.
-     - The whole-DAC rows in both polarities. The hv ratings of the polarity block's devices are not in the rating rows yet (``signoff/pending``).
+     - The whole-DAC rows in both polarities, and the lv and hv rating rows of every bench, which count the polarity block's four hv devices and its POL_N and POL_B nodes.
    * - P4
      - POL presented with the first source code shortens the source phase by one clock.
      - minor
@@ -319,8 +319,8 @@ The plan of the sourcing polarity came with its own review. Each case below name
    * - P5
      - Standby with IREF left on sinks 16 uA at VDD.
      - minor
-     - Standby is not built.
-     - Not covered yet.
+     - The 10 uW row is judged with IREF off. With IREF on, the VBN switch takes IREF to VSS, and the bench prints that figure and the IREF pin's voltage beside it.
+     - ``standby_power`` and ``standby_power_source`` at every corner and 85 C. The ``standby`` bench prints ``power_iref_on_uw``, ``iref_pin_v`` and ``iref_power_uw``.
    * - P6
      - The source PMOS cascode carries about 3 V at IOUT = 0 V and VDDH 3.6 V.
      - minor

@@ -162,12 +162,37 @@ def biphasic(spec, run_name, path):
     finish(fig, f"Biphasic pulse at code 255, electrode returned to VCM at each corner's VDDH, extracted core\n{run_name}", path)
 
 
+# WAKE
+# The DAC's STBY falls with code 255 loaded at the clock edge at 26.25 us.
+WAKE_EDGE = 26.25e-6
+
+
+def wake(spec, run_name, path):
+    fig, (current, gates) = plt.subplots(2, 1, figsize=(6.0, 4.6), dpi=110, sharex=True)
+    for corner in CORNERS:
+        data = read_table(str(folder(spec, "wake", corner) / "wake.dat"), ["time", "iout_ua", "vbn", "vgh"])
+        keep = (data["time"] >= WAKE_EDGE - 0.2e-6) & (data["time"] <= WAKE_EDGE + 4e-6)
+        time_us = 1e6 * (data["time"][keep] - WAKE_EDGE)
+        current.plot(time_us, data["iout_ua"][keep], color=COLOURS[corner], label=corner, linewidth=0.9)
+        gates.plot(time_us, data["vgh"][keep], color=COLOURS[corner], linewidth=0.9)
+        gates.plot(time_us, data["vbn"][keep], color=COLOURS[corner], linewidth=0.9, linestyle="--")
+    current.axvline(1.0, color="black", linewidth=0.8, linestyle=":")
+    current.set_ylabel("current into IOUT (uA)")
+    gates.set_ylabel("VGH solid, VBN dashed (V)")
+    gates.set_xlabel("time from STBY falling with code 255 (us), row limit dotted")
+    for axes in (current, gates):
+        axes.grid(alpha=0.3)
+    current.legend(fontsize=7)
+    finish(fig, f"Wake from standby to code 255, electrode returned to VDDH, extracted core\n{run_name}", path)
+
+
 PLOTS = {
     "linearity": linearity,
     "settling": settling,
     "compliance": compliance,
     "core_node": core_node,
     "biphasic": biphasic,
+    "wake": wake,
 }
 
 

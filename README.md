@@ -1,13 +1,13 @@
 # sustain-sink
 
-sustain-sink is an 8-bit current-steering sink DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode held anywhere from 1.2 V up to VDDH (3.0 to 3.6 V). The converter core is built from sg13_lv devices on a 1.2 V supply. A pair of sg13_hv stacks stands between that core and the electrode, with bleeder currents and a replica gate bias that keep the core nodes below 1.0 V at every code, so no high-voltage driving amplifier is needed.
+sustain-sink is an 8-bit current-steering DAC for a wearable nerve stimulator on IHP SG13G2. It sinks 0 to 255 uA in 1 uA steps from an electrode held anywhere from 1.2 V up to VDDH (3.0 to 3.6 V), and in source polarity it returns the same current into the electrode through an hv PMOS mirror, so one pin drives both phases of a charge-balanced biphasic pulse. A standby input turns every current off between pulses. The converter core is built from sg13_lv devices on a 1.2 V supply. A pair of sg13_hv stacks stands between that core and the electrode, with bleeder currents and a replica gate bias that keep the core nodes below 1.0 V at every code, so no high-voltage driving amplifier is needed.
 
 Every block exists as transistors, and the logic runs in the loop through Icarus co-simulation. All four analog blocks, the unit array, the cascode bias, the switch driver and the protection block, are drawn with the kit's device PCells and pass DRC and LVS in configurations of their own. Every whole-DAC bench runs on their extracted netlists, with the logic buffers as the kit's cells at transistor level. The polarity block and the source mirror of the sourcing polarity are schematics. A Python model takes its parameters from block runs at each corner and gives the INL yield over 1000 mismatch samples, and the logic goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
 ```
- CODE[7:0],POL,CLK,RST_N    VDD (1.2 V)                          VDDH (3.0-3.6 V)    IOUT (electrode)
+ CODE,POL,STBY,CLK,RST_N    VDD (1.2 V)                          VDDH (3.0-3.6 V)    IOUT (electrode)
         |                      |                                       |                  |
  +------v-------+   19   +-----v------+  SWO/SWD  +--------------+ CORE_OUT  +-----------v----------+
  | sink_logic   |------->| switch_    |---------->| unit_array   |---------->| protection           |
@@ -22,13 +22,13 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | block | file | job |
 |---|---|---|
 | unit_array | spice/unit_array.spice | 15 unary 16 uA cells of four 4 uA units each, binary 8, 4, 2 and 1 uA cells from the same unit, lv cascodes, switch pairs, a ring of dummies (drawn) |
-| cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF |
+| cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF, the standby switches on VBN and VBC and a wake boost that ends itself through a latch (drawn) |
 | switch_driver | spice/switch_driver.spice | cross-coupled NAND driver with a high crossing, one per cell |
 | protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH with a MIM across each unit that sets VSH and the mirror cascode gate (drawn) |
 | polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
 | source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT, with a compensated rhigh divider for its gates (schematic) |
 | dac_core | spice/dac_core.spice | wiring only |
-| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, the polarity register POL_Q, which changes only while code 0 is loaded, and the standby register STBY_Q, which rises one clock after STBY has loaded code 0 and falls with the first live code (the DAC's STBY input is not connected yet) |
+| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, the polarity register POL_Q, which changes only while code 0 is loaded, and the standby register STBY_Q, the DAC's STBY, which rises one clock after STBY has loaded code 0 and falls with the first live code |
 
 ## Results
 
@@ -86,7 +86,7 @@ bash .ci/run                 # installs the Python packages, builds the RTL mode
 make typical                 # ramp, settle and ripple benches at typical with the logic in the loop
 ```
 
-`make typical CODE=0 VDDH=3.6` prints the core output node at one code. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws the cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
+`make typical CODE=0 VDDH=3.6` prints the core output node and the current at one code, and `make typical POL=source CODE=255` does the same in source polarity with IOUT at VCM, where it prints the sourced current as `source_ua`. `make test` is the test command that CI calls: it runs the pytest suite of the measurement scripts and `signoff run` on each configuration in `signoff/`. `make layout` draws the cells and runs their own configurations (DRC, LVS and the block benches on the extracted netlists). `make corners` runs the crossing benches from the configurations in `corners/`, outside CI, and rewrites `corners/crossings.md`. `make noise` runs the output noise bench at typical, slow and fast. It is an estimate from ngspice's .noise with the switches held at each code, because ngspice has no periodic noise analysis. `make ripple-paths` runs the supply ripple of each path beside the ripple bench at the same corners and rewrites `doc/ripple_paths.md`. Neither target runs in CI. `make ramp-reference` runs the ramp at typical with the first cut's 10 ns step and trtol of 1 beside the CI deck, rewrites `doc/ramp_reference.md`, and fails when a code current of the CI deck is more than 0.002 LSB from the reference. It runs outside CI too. `make model` runs the model bench with two samples at each corner, each drawing 1000 arrays, sweeps the INL yield against the unit sigma, and rewrites `model/results.md` and `doc/model_yield.png`. `make agreement-check` runs the agreement bench's transient staircase beside the op loop it replaced, on the mismatch-free netlist at tt outside CI, and rewrites `model/agreement_check.md`. `make logic` runs the decoder bench and the reset test in Icarus (`make logic-bench`) and the stock OpenROAD flow (`make flow`). `make vss-return` extracts the drawn array with wire resistance at the three corners, outside CI, and rewrites `doc/vss_return.md` with the highest piece of its VSS net at full scale. `make datasheet RUN=folder` writes the datasheet's results table and curves from the build folder of a whole run, and `make ci-time RUN=folder` writes `doc/ci_time.md`, the minutes of every run in it, from the same folder and the output of its `.ci/run` (`CI_LOG`, by default `folder/ci.log`).
 
 The project needs the `signoff` command, the project's sign-off tool, on the PATH. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints. The other tools come with the machine image (ngspice 45 with XSPICE, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout with its Python module, OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME`), and `.ci/run` installs numpy, scipy, matplotlib, pytest and gdstk with pip.
 
