@@ -106,7 +106,7 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 
 In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
 
-In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.7 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.27 V, and the supplies then give 5.4 to 10.7 uW besides the 3.3 to 4.3 uW that the reference generator spends into the pin. On waking, a boost in the bias block charges VBN's 45 to 62 pF of unit gates from VDD and ends itself through a latch once the replica carries IREF. The whole DAC still takes 2.2 to 2.7 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row, because both core nodes collapse while VGH charges (``doc/design_notes.rst`` and ``signoff/pending``). Entering or leaving standby at code 0 moves at most 0.27 pC into the electrode.
+In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.7 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.27 V, and the supplies then give 5.4 to 10.7 uW besides the 3.3 to 4.3 uW that the reference generator spends into the pin. On waking, IREF charges VBN's 45 to 62 pF of unit gates, and the whole DAC takes 2.3 to 2.5 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row. Three wake boosts in the bias block were tried and taken out again (``doc/design_notes.rst``), and the row stands in ``signoff/pending``. Entering or leaving standby at code 0 moves at most 0.27 pC into the electrode.
 
 Results
 -------
@@ -255,13 +255,13 @@ Layout
      - 117.1 um by 129.5 um
      - ``protection_layout.png``
    * - cascode_bias
-     - 234.2 um by 274.3 um
+     - 234.2 um by 262.3 um
      - ``cascode_bias_layout.png``
    * - switch_driver
      - 5.1 um by 7.7 um
      - ``switch_driver_layout.png``
 
-The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um square, since the kit allows at most 5625 um2 in one MIM. Its replica and IBG units share one row with dummies at both ends, drawn as the array's unit in the array's orientation, and the standby switches, the wake boost and its latch sit in a row above it. The switch driver is one slice of the array tall, so a column of 19 drivers meets the array's gate lines level.
+The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um square, since the kit allows at most 5625 um2 in one MIM. Its replica and IBG units share one row with dummies at both ends, drawn as the array's unit in the array's orientation, and the two standby switch stacks sit in a row above it. The switch driver is one slice of the array tall, so a column of 19 drivers meets the array's gate lines level.
 
 .. image:: unit_array_layout.png
 
@@ -309,7 +309,7 @@ What was not run
 - The block benches of the unit array and the protection block run the bias block from its schematic as their stimulus.
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The polarity block and the source mirror are schematics in every whole-DAC bench.
-- The wake bench runs in sink polarity only. The wake boost is a loop, and the wake and power-up benches are its only runs in the whole DAC. No row yet judges its overshoot or its start-up with mismatch samples in the whole DAC, though the block bench ``bias_wake`` was run with three samples at each corner.
+- The wake bench runs in sink polarity only.
 - The mirror's pole at code 1 is 56 to 147 ns against the 25 ns of its budget, and no row measures source steps at small codes (``signoff/pending``).
 - The rating rows leave out drain to body and source to body of the hv devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction, on the sink stacks' NMOS and on the source output cascode's PMOS alike.
 - VDDH edges faster than 10 ns were not simulated.

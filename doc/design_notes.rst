@@ -518,7 +518,7 @@ Standby and wake
 
 The notes below come from the first cut of the standby switches and the wake boost in ``cascode_bias``, run as a schematic in ``benches/bias_wake.sp`` with the unit array's schematic at code 255, both core nodes held at 0.5 V and IBG held at 0.4 V. The bench enters standby at 0.1 us, gated IREF and all, and drops STBY at 2.1 us. Its wake time runs from STBY falling to the last moment the array current is more than 0.5 uA from its value 5 us later. The runs are ``signoff sim signoff/cascode_bias.toml bias_wake --corner CORNER --schematic --out build/wake/NAME``, or the deck that such a run wrote, run again by ngspice with the netlist of the design in question.
 
-We made three attempts at a wake boost. None meets the 1 us row at every corner, and we kept the third.
+We made three attempts at a wake boost. None meets the 1 us row at every corner, and none is in the block now. The note "Boost taken out" below gives the reason, and the block keeps only its standby switches.
 
 =========================================================  ===========  ===========  ===========
 design                                                     tt           slow         fast
@@ -549,16 +549,17 @@ array current in operation                  254.27 uA    253.67 uA    255.54 uA
 VDD ripple in the array current             0.0012 LSB   0.0023 LSB   0.0009 LSB
 ==========================================  ===========  ===========  ===========
 
-What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, up to 0.3 V in the last half microsecond, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for. The whole-DAC wake row, with VGH, the protection block and ``xpc`` among the hv figures, is not run.
+What is left of the wake at tt and slow is the boost's end. While the boost runs, the replica's drain and with it the whole reference stack sit above VBN by the sense diode's gate voltage, up to 0.3 V in the last half microsecond, so VBC is high by the same amount and the array current reads high even once VBN is close. When the latch closes the replica diode, the charge of the stack (about 1 pF) lands on VBN, and what it leaves is settled by the plain replica's 300 ns time constant. At slow the sense diode has the highest threshold, so both effects are largest there. The IREF pin also rises to 0.95 V at slow with VDD at 1.08 V, which the reference generator must allow for.
 
 Three fixed-seed mismatch samples at each corner (``--samples 3``) gave wake times of 1106 to 1156 ns at tt, 1132 to 1144 ns at slow and 637 to 945 ns at fast, with VBN at most 0.45 mV above its final value. A one-off run of the same deck with VDD and the switch gates ramped from 0 V in 1 us, STBY held low and IREF on, brought the array current to its operating value at every corner. The latch came up disarmed there, so the plain replica charged VBN.
 
-The boost is a loop: the replica current sets the sense current, which sets the boost, which moves VBN. The row it adds must show, at every corner and with mismatch samples, the wake without ringing and with VBN above its final value by no more than a few mV, and the start-up with VDD rising while STBY is low, where the latch may come up armed and run one wake.
-
-The whole DAC wakes more slowly than the block. ``signoff sim signoff/sustain_sink.toml wake`` on the schematic of the new block, with the other cells as in CI, read 2295 ns at tt, 2172 ns at slow and 2556 ns at fast, against the 1 us row. The next note gives the cause. The row stays in ``signoff/pending`` with these figures and the three attempts above.
+The whole DAC wakes more slowly than the block. ``signoff sim signoff/sustain_sink.toml wake`` with the third design read 2295 ns at tt, 2172 ns at slow and 2556 ns at fast on its schematic, and 2684 ns at tt on its extracted layout, against the 1 us row. The next two notes give the causes and what we did. With the switches alone the same bench reads 2403 ns at tt, 2266 ns at slow and 2453 ns at fast, and the row stays in ``signoff/pending`` with these figures and the three attempts above.
 
 Core nodes collapsing during the wake
    In the whole DAC both hv stacks take their gate from VGH, which IBG charges only once VBN is up, so VGH needs 400 to 600 ns to reach its level. The boosted VBN turns the units on within 50 ns, and with the output cascode still off the array pulls CORE_OUT from 0.68 V to 5 mV, so every unit runs in deep triode. When VGH arrives and CORE_OUT climbs back to 0.5 V, the units pass into saturation and give up about a third of their channel charge to the gate line. At tt VBN then stood 48 mV above its final value 450 ns after the edge, IOUT peaked at 400 uA, and the plain replica took until 2.3 us to pull VBN back within 0.5 LSB. The boost only sources current into VBN, so it cannot take that charge out. A fix has to bring VGH up before the units conduct, for example a VGH precharge in the protection block at STBY falling, which case E2 allows only if the VGH mirror cascode is watched, or has to hold both core nodes up during the wake. Neither is built.
+
+Boost taken out
+   With the third boost drawn and extracted, ``make corners`` found no operating point of the whole DAC at ss and -20 C with VDDH at 3.0 V, and ``signoff sim`` of ``compliance`` at slow then needed the transient fallback or failed outright. Dynamic and true gmin stepping, source stepping and the transient fallback all failed, and neither more iterations nor nodesets on the latch and the bias nodes helped. The same deck with the block of commit e0c511b, or with that block and the standby switches alone, converged by dynamic gmin stepping. The latch's detector node sits between two devices that carry only leakage when no wake runs, which is the likeliest cause. Since the boost bought no wake time in the whole DAC, we took it out and kept the two switch stacks, which redrew the block at 234.2 um by 262.3 um with DRC and LVS clean.
 
 Plain switches too slow
    With only the standby switches, VBN charges from IREF alone, and the array current took 1953 to 2508 ns to settle within 0.5 uA. Near its end VBN settles with the 45 to 62 pF of unit gates over the replica's gm, about 300 ns, so charging faster and then handing over does not help unless the handover is already within a few tenths of a percent. We separated the replica's drain from VBN during the wake and put a diode (``xsense``) between them, which carries IREF less the replica current into VBN. A mirror of it seven times as wide draws that shortfall again from VDD, so VBN charges eight times faster and settles with an eighth of the time constant. The boost ends at zero error without any reference of its own, and a latch closes the replica diode once the boost current has nearly vanished.

@@ -279,7 +279,7 @@ The landed design with the compensated divider was read again, and its edge runs
    * - E2
      - Standby, before it was built. With both supplies up and IREF stepping from 0 to 16 uA at slow, PC sat at 2.76 V with VGH at 0.06 V, so ``xpc`` held 2.70 V before any wake boost. A wake boost that pulls VPM harder than IBG can only raise it.
      - serious for standby
-     - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too. The wake boost charges VBN only, and IBG follows VBN.
+     - The standby and wake rows must count ``xpc`` among the hv figures, and the wake boost must not pull VPM harder than IBG unless VGH follows. VPC at the lowest tap lowers PC in this state too. The bias block has no wake boost, so IBG follows VBN as IREF charges it.
      - ``standby_hv_rating`` and ``standby_source_hv_rating`` (IREF off and on, IOUT at VDDH, 85 C, VDDH 3.6 V) and ``wake_hv_rating`` at every corner, with ``xpc`` among the devices. ``xpc`` holds 2.70 V in standby and sets the largest figure there. ``make corners`` runs both benches at the crossings.
 
 Second polarity
@@ -304,8 +304,8 @@ The plan of the sourcing polarity and of standby came with its own review. Each 
    * - P2
      - Wake from standby needs a boost in cascode_bias.
      - serious
-     - While the boost runs, a diode carries IREF less the replica current into VBN and a device seven times wider draws that shortfall again from VDD. A latch ends the boost once the shortfall is gone (``doc/design_notes.rst``).
-     - ``wake`` at every corner, missed. The block alone wakes in 630 to 1135 ns with its core nodes held, the whole DAC in 2.2 to 2.7 us, because both core nodes collapse while VGH charges. The row stands in ``signoff/pending`` with the three attempts.
+     - Three boosts were tried, each copying the replica's shortfall from VDD into VBN (``doc/design_notes.rst``). The best woke the block alone in 608 to 1134 ns with its core nodes held, but the whole DAC still took 2.2 to 2.7 us, because both core nodes collapse while VGH charges, and its latch kept ngspice from any operating point of the whole DAC at slow. The block keeps its standby switches alone.
+     - ``wake`` at every corner, missed at 2.3 to 2.5 us. The row stands in ``signoff/pending`` with the three attempts.
    * - P3
      - The polarity block cannot pass VGH through a PMOS gated to VPC or an NMOS driven to VDDH.
      - serious

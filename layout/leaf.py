@@ -55,7 +55,7 @@ def draw_cascode_bias():
     row_y = grid_top + 2.0
     right = GRID_X + GRID_SIDE + 3.0
     strip_y = row_y + 13.4
-    height = strip_y + WAKE_HEIGHT
+    height = strip_y + STANDBY_HEIGHT
 
     # VDDF CAPACITOR
     # Eight equal MIMs, since the kit allows at most 5625 um2 in one (MIM.g). Their bottom
@@ -154,9 +154,7 @@ def draw_cascode_bias():
     vbn_x, vbc_x = slot_x + 20.0, slot_x + 22.0
     wire(top, "metal2", 0.4, [(row_x + 1.0, gate_y), (vbn_x, gate_y)])
     via(top, vbn_x, gate_y, 2, 3)
-    replica_x = vbc_x + 2.0
-    wire(top, "metal2", 0.4, [(cascode_x + 7.6, cy + 1.53), (replica_x, cy + 1.53)])
-    via(top, replica_x, cy + 1.53, 2, 3)
+    wire(top, "metal2", 0.4, [(cascode_x + 7.6, cy + 1.53), (cascode_x + 7.6, gate_y)])
     x_track = row_y + core.TRACK_Y
     wire(top, "metal2", core.TRACK_WIDTH, [(min(drains["x"]), x_track), (bar, x_track)])
     wire(top, "metal2", 0.4, [(bar, cy + 2.8), (bar, x_track)])
@@ -190,27 +188,24 @@ def draw_cascode_bias():
     # VBN
     # From xrv's lower end to its MIM, and up a Metal3 trunk to the unit gates and the port.
     vbn_y = xrv[1][1]
-    wire(top, "metal2", 0.4, [(vbn_x, vbn_y), (vbn_mim_x - 2.5, vbn_y)])
+    via(top, xrv[1][0], vbn_y, 1, 2)
+    wire(top, "metal2", 0.4, [(xrv[1][0], vbn_y), (vbn_mim_x - 2.5, vbn_y)])
     top_via(top, vbn_mim_x - 2.5, vbn_y, lower=2)
     box(top, "topmetal1", vbn_mim_x - 3.35, vbn_y - 1.0, vbn_mim_x + 3.0, vbn_y + 1.0)
     via(top, vbn_x, vbn_y, 2, 3)
     wire(top, "metal3", TRUNK_WIDTH, [(vbn_x, vbn_y), (vbn_x, strip_y)])
 
-    # REPLICA
-    # xrv's lower end, the replica cascode's drain and the wake devices meet on a trunk of their own.
-    replica_y = vbn_y - 2.0
-    via(top, xrv[1][0], vbn_y, 1, 2)
-    wire(top, "metal2", 0.4, [(xrv[1][0], vbn_y), (xrv[1][0], replica_y), (replica_x, replica_y)])
-    via(top, replica_x, replica_y, 2, 3)
-    wire(top, "metal3", TRUNK_WIDTH, [(replica_x, replica_y), (replica_x, strip_y)])
+    # TAP
+    tap_y = xrb[0][1]
+    via(top, xrb[0][0], tap_y, 1, 2)
+    wire(top, "metal2", 0.4, [(xrb[0][0], tap_y), (tap_mim_x - 2.5, tap_y)])
+    top_via(top, tap_mim_x - 2.5, tap_y, lower=2)
+    box(top, "topmetal1", tap_mim_x - 3.35, tap_y - 1.0, tap_mim_x + 3.0, tap_y + 1.0)
 
     # VBC
-    # The VBC MIM sits behind xrb, on VBC itself.
     vbc_y = xrb[1][1]
     via(top, xrb[1][0], vbc_y, 1, 2)
-    wire(top, "metal2", 0.4, [(xrb[1][0], vbc_y), (tap_mim_x - 2.5, vbc_y)])
-    top_via(top, tap_mim_x - 2.5, vbc_y, lower=2)
-    box(top, "topmetal1", tap_mim_x - 3.35, vbc_y - 1.0, tap_mim_x + 3.0, vbc_y + 1.0)
+    wire(top, "metal2", 0.4, [(xrb[1][0], vbc_y), (vbc_x, vbc_y)])
     via(top, vbc_x, vbc_y, 2, 3)
     wire(top, "metal3", TRUNK_WIDTH, [(vbc_x, vbc_y), (vbc_x, strip_y)])
 
@@ -219,17 +214,12 @@ def draw_cascode_bias():
     via(top, xrt[1][0], xrt[1][1], 1, 3)
     wire(top, "metal3", TRUNK_WIDTH, [(iref_x, xrt[1][1]), (iref_x, strip_y)])
 
-    # WAKE STRIP
-    # VDD climbs on Metal3 past the unit row and VDDF on Metal4 beside the filter, and every
-    # trunk crosses the strip on Metal4, over its tracks.
-    wire(top, "metal3", 0.4, [(vdd_x, grid_top + 0.3), (vdd_x, strip_y)])
-    via(top, vdd_x, grid_top + 0.3, 2, 3)
-    wire(top, "metal4", 0.4, [(vddf_x, stack_y), (VDDF_X, stack_y), (VDDF_X, strip_y)])
-    trunks = {"IREF": iref_x, "VBN": vbn_x, "VBC": vbc_x, "replica": replica_x, "VDD": vdd_x, "VDDF": VDDF_X}
-    for net, x in trunks.items():
-        if net != "VDDF":
-            via(top, x, strip_y, 3, 4)
-    draw_wake(top, strip_y, right, height, trunks)
+    # STANDBY STRIP
+    # The three trunks cross the strip on Metal4, over its tracks.
+    trunks = {"IREF": iref_x, "VBN": vbn_x, "VBC": vbc_x}
+    for x in trunks.values():
+        via(top, x, strip_y, 3, 4)
+    draw_standby(top, strip_y, right, height, trunks)
 
     # PORTS
     port_y = height - 0.6
@@ -244,61 +234,24 @@ def draw_cascode_bias():
 
 
 
-# WAKE STRIP
-# One row of the standby switches, the wake boost and its latch above the unit row. Each
-# terminal climbs on Metal2 to a Metal3 track of its net, and the trunks cross on Metal4.
-WAKE_HEIGHT = 38.0
-VDDF_X = 10.0
-WAKE_TAP_Y = 1.2            # substrate row, from the strip's base
-WAKE_ACTIV_Y = 5.0          # device row
-WAKE_TRACK_Y = 17.0         # first track
-WAKE_GAP = 1.6              # between devices
-WELL_MARGIN = 2.5           # added where the row enters or leaves an n-well
+# STANDBY STRIP
+# One row of the standby switch stacks above the unit row. Each terminal climbs on Metal2 to a
+# Metal3 track of its net, and the trunks cross on Metal4.
+STANDBY_HEIGHT = 26.0
+STANDBY_TAP_Y = 1.2         # substrate row, from the strip's base
+STANDBY_ACTIV_Y = 5.0       # device row
+STANDBY_TRACK_Y = 17.0      # first track
+STANDBY_GAP = 1.6           # between devices
 
-# Tracks from the bottom. The bias nets run nearest the devices, between quiet nets, and a VSS
-# shield parts them from the logic, whose lines carry VDD and its ripple in operation.
-WAKE_TRACKS = ["standby_vbn", "VBN", "standby_vbc", "replica", "drive", "boost", "VBC", "STBY", "shield", "VSS",
-               "VDDF", "hold", "wake", "copy", "mirror", "detect", "active", "done", "armed", "disarmed",
-               "armed_stack", "disarmed_stack", "wake_stack", "VDD"]
+# Tracks from the bottom. A VSS shield runs between the bias nets and the top of the strip.
+STANDBY_TRACKS = ["standby_vbn", "VBN", "standby_vbc", "VBC", "STBY", "shield", "VSS"]
 
-# name, device, parameters, nets (drain, gate, source or the resistor's ends), well
-WAKE_DEVICES = [
-    ("xactn", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("active", "STBY", "VSS"), None),
-    ("xarmn1", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("armed", "done", "VSS"), None),
-    ("xarmn2", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("armed", "disarmed", "VSS"), None),
-    ("xdisn1", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("disarmed", "STBY", "VSS"), None),
-    ("xdisn2", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("disarmed", "armed", "VSS"), None),
-    ("xwaken1", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("wake", "disarmed", "VSS"), None),
-    ("xwaken2", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("wake", "STBY", "VSS"), None),
-    ("xholdn", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("hold", "wake", "VSS"), None),
-    ("xactp", "pmos", dict(w="1u", l="0.13u", ng=1), ("active", "STBY", "VDD"), "VDD"),
-    ("xarmp1", "pmos", dict(w="1u", l="0.13u", ng=1), ("armed_stack", "done", "VDD"), "VDD"),
-    ("xarmp2", "pmos", dict(w="1u", l="0.13u", ng=1), ("armed", "disarmed", "armed_stack"), "VDD"),
-    ("xdisp1", "pmos", dict(w="1u", l="0.13u", ng=1), ("disarmed_stack", "STBY", "VDD"), "VDD"),
-    ("xdisp2", "pmos", dict(w="1u", l="0.13u", ng=1), ("disarmed", "armed", "disarmed_stack"), "VDD"),
-    ("xwakep1", "pmos", dict(w="1u", l="0.13u", ng=1), ("wake_stack", "disarmed", "VDD"), "VDD"),
-    ("xwakep2", "pmos", dict(w="1u", l="0.13u", ng=1), ("wake", "STBY", "wake_stack"), "VDD"),
-    ("xdonep", "pmos", dict(w="1u", l="0.13u", ng=1), ("done", "detect", "VDD"), "VDD"),
-    ("xmirror", "pmos", dict(w="1u", l="1u", ng=1), ("mirror", "mirror", "VDD"), "VDD"),
-    ("xmirrorout", "pmos", dict(w="4u", l="1u", ng=1), ("detect", "mirror", "VDD"), "VDD"),
-    ("xpreset", "pmos", dict(w="0.3u", l="0.13u", ng=1), ("detect", "active", "VDD"), "VDD"),
-    ("xdonen", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("done", "detect", "VSS"), None),
-    ("xfloor", "nmos", dict(w="0.15u", l="20u", ng=1), ("detect", "VBN", "VSS"), None),
-    ("xholdp", "pmos", dict(w="1u", l="0.13u", ng=1), ("hold", "wake", "VDDF"), "VDDF"),
-    ("xpassp", "pmos", dict(w="1u", l="0.13u", ng=1), ("drive", "hold", "replica"), "VDDF"),
-    ("xpass", "nmos", dict(w="1u", l="0.13u", ng=1), ("drive", "wake", "replica"), None),
-    ("xdrop", "nmos", dict(w="0.5u", l="0.13u", ng=1), ("drive", "hold", "VSS"), None),
-    ("xcopyon", "nmos", dict(w="1u", l="0.13u", ng=1), ("mirror", "wake", "copy"), None),
-    ("xcopy", "nmos", dict(w="1u", l="0.5u", ng=1), ("copy", "drive", "VBN"), None),
-    ("xsense", "nmos", dict(w="4u", l="0.5u", ng=1), ("replica", "replica", "VBN"), None),
-    ("xboost", "nmos", dict(w="28u", l="0.5u", ng=4), ("boost", "drive", "VBN"), None),
-    ("xhold", "nmos", dict(w="4u", l="0.13u", ng=1), ("replica", "hold", "VBN"), None),
-    ("xfeed", "nmos", dict(w="40u", l="0.13u", ng=4), ("VDD", "wake", "boost"), None),
-    ("xsn", "nmos", dict(w="2u", l="1u", ng=1), ("VBN", "STBY", "standby_vbn"), None),
-    ("xsn2", "nmos", dict(w="2u", l="1u", ng=1), ("standby_vbn", "STBY", "VSS"), None),
-    ("xsc", "nmos", dict(w="0.15u", l="1u", ng=1), ("VBC", "STBY", "standby_vbc"), None),
-    ("xsc2", "nmos", dict(w="0.15u", l="1u", ng=1), ("standby_vbc", "STBY", "VSS"), None),
-    ("xdamp", "rhigh", dict(w="0.5u", l="36.76u", b=0), ("replica", "VBN"), None),
+# name, device, parameters, nets (drain, gate, source)
+STANDBY_DEVICES = [
+    ("xsn", "nmos", dict(w="2u", l="1u", ng=1), ("VBN", "STBY", "standby_vbn")),
+    ("xsn2", "nmos", dict(w="2u", l="1u", ng=1), ("standby_vbn", "STBY", "VSS")),
+    ("xsc", "nmos", dict(w="0.15u", l="1u", ng=1), ("VBC", "STBY", "standby_vbc")),
+    ("xsc2", "nmos", dict(w="0.15u", l="1u", ng=1), ("standby_vbc", "STBY", "VSS")),
 ]
 
 
@@ -316,9 +269,9 @@ def stub_via(cell, x, y):
     box(cell, "metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def draw_wake(top, base, right, height, trunks):
-    activ_y = base + WAKE_ACTIV_Y
-    track_y = {net: base + WAKE_TRACK_Y + core.TRACK_PITCH * k for k, net in enumerate(WAKE_TRACKS)}
+def draw_standby(top, base, right, height, trunks):
+    activ_y = base + STANDBY_ACTIV_Y
+    track_y = {net: base + STANDBY_TRACK_Y + core.TRACK_PITCH * k for k, net in enumerate(STANDBY_TRACKS)}
     points = {}
 
     def climb(net, x, y):
@@ -330,28 +283,9 @@ def draw_wake(top, base, right, height, trunks):
         points.setdefault(net, []).append(x)
 
     # DEVICES
-    x = 14.0
-    wells = []
-    previous = None
-    for name, device, params, nets, well in WAKE_DEVICES:
-        if well != previous:
-            x += WELL_MARGIN
-            if well:
-                wells.append([well, x - WELL_MARGIN + 0.2, x])
-        previous = well
+    x = 16.5
+    for name, device, params, nets in STANDBY_DEVICES:
         made = core.pcell(device, **params)
-        if device == "rhigh":
-            # Turned a quarter, so that its heads lie at both ends and the row stays low.
-            length = float(params["l"].rstrip("u"))
-            place(top, made, x + length + 0.61, activ_y + 1.0, rotation=math.pi / 2)
-            left_x, right_x = x + 0.33, x + length + 0.89
-            y_head = activ_y + 1.0 + 0.25
-            for head_x, net in ((left_x, nets[0]), (right_x, nets[1])):
-                box(top, "metal1", head_x - 0.13, y_head - 0.13, head_x + 0.13, y_head + 0.8)
-                climb(net, head_x, y_head + 0.8)
-            x += length + 1.3 + WAKE_GAP
-            continue
-
         place(top, made, x, activ_y)
         strips = [((b[0][0] + b[1][0]) / 2, b[1][1]) for b in pcell_boxes(made, "metal1")]
         gates = pcell_boxes(made, "gatpoly")
@@ -372,22 +306,12 @@ def draw_wake(top, base, right, height, trunks):
         gate_x = x - 0.8
         box(top, "metal1", gate_x - 0.145, bar_bottom, contact_x + 0.15, bar_top)
         climb(gate, gate_x, bar_bottom + 0.15)
-        width = made.bounding_box()[1][0]
-        if well:
-            wells[-1][2] = x + width
-        x += width + WAKE_GAP
-
-    # WELLS
-    # One n-well per supply over its PMOS devices, tied by a strip below their gate bars.
-    for well, x0, x1 in wells:
-        box(top, "nwell", x0, activ_y - 2.0, x1 + 0.6, activ_y + 4.8)
-        tap(top, x0 + 0.4, activ_y - 1.66, x1 + 0.2, activ_y - 1.24, well=True)
-        climb(well, x0 + 0.7, activ_y - 1.45)
+        x += made.bounding_box()[1][0] + STANDBY_GAP
 
     # SUBSTRATE ROW
-    tap(top, EDGE + 0.4, base + WAKE_TAP_Y, right - EDGE - 0.4, base + WAKE_TAP_Y + 0.78)
+    tap(top, EDGE + 0.4, base + STANDBY_TAP_Y, right - EDGE - 0.4, base + STANDBY_TAP_Y + 0.78)
     for side in (0.3, right - EDGE - 0.9):
-        box(top, "metal1", side, base + WAKE_TAP_Y + 0.09, side + EDGE + 0.6, base + WAKE_TAP_Y + 0.69)
+        box(top, "metal1", side, base + STANDBY_TAP_Y + 0.09, side + EDGE + 0.6, base + STANDBY_TAP_Y + 0.69)
 
     # TRACKS
     ring_x = EDGE / 2
@@ -401,8 +325,7 @@ def draw_wake(top, base, right, height, trunks):
         if net in track_y:
             points[net].append(x)
             via(top, x, track_y[net], 3, 4)
-        end = height - 0.2 if net in ("IREF", "VBN", "VBC") else track_y.get(net, base)
-        wire(top, "metal4", TRUNK_WIDTH if net not in ("VDD", "VDDF") else 0.4, [(x, base), (x, end)])
+        wire(top, "metal4", TRUNK_WIDTH, [(x, base), (x, height - 0.2)])
     shield_y = track_y.pop("shield")
     for side in (ring_x, right - ring_x):
         via(top, side, shield_y, 1, 3)

@@ -22,7 +22,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | block | file | job |
 |---|---|---|
 | unit_array | spice/unit_array.spice | 15 unary 16 uA cells of four 4 uA units each, binary 8, 4, 2 and 1 uA cells from the same unit, lv cascodes, switch pairs, a ring of dummies (drawn) |
-| cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF, the standby switches on VBN and VBC and a wake boost that ends itself through a latch (drawn) |
+| cascode_bias | spice/cascode_bias.spice | VBN and VBC from IREF through a cascode replica and a kit resistor, the 16 uA IBG sink, the RC-filtered VDDF, and the standby switches that pull VBN and VBC to VSS (drawn) |
 | switch_driver | spice/switch_driver.spice | cross-coupled NAND driver with a high crossing, one per cell |
 | protection | spice/protection.spice | hv output and dump stacks (cascode on VGH, shield on VSH), bleeders, clamp diodes, 0.4 pF on each core node, the VGH replica with its cascoded PMOS mirror and VDDF-gated IBG cascode, and the rhigh string on VDDH with a MIM across each unit that sets VSH and the mirror cascode gate (drawn) |
 | polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
@@ -68,13 +68,13 @@ VDDH has no rise-time condition. A MIM across each unit of the rhigh string make
 
 ## Layout
 
-Two gdstk scripts draw the cells from the kit's PCells and write their GDS to `build/layout/`. `layout/core.py` draws the unit array and the protection block, and `layout/leaf.py` the bias block and the switch driver with the same helpers. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The cascode bias fills a 3 by 3 grid with the eight MIMs of the VDDF capacitor and puts the rppd string and the VBN and VBC capacitors in the ninth place. Above the grid, its replica and IBG units share one row in the pattern r g r g g r g r between two dummies, drawn as the array's unit in the array's orientation, with the replica cascode at the right end. A row above it holds the standby switches, the wake boost and its latch, each terminal on a Metal2 stub up to a Metal3 track of its net. The switch driver is one slice of the array tall, with its outputs on the left at the heights of a slice's SWO and SWD lines, so a column of 19 drivers meets the array's gate lines level. Its two NAND halves are one cell placed twice, mirrored about the axis between the outputs, and the input inverter stands to their right. The pictures come from `make plots`.
+Two gdstk scripts draw the cells from the kit's PCells and write their GDS to `build/layout/`. `layout/core.py` draws the unit array and the protection block, and `layout/leaf.py` the bias block and the switch driver with the same helpers. The unit array places the four units of each unary cell in the four quadrants around the array centre, spreads the binary units the same way, and rings the active units with dummies. Each row's VSS bus fills the row and joins a TopMetal1 ring at both of its ends, the VSS port sits on that ring, and a VSS line runs between the CORE_OUT and CORE_DUMP trunks. The protection block draws the output and dump stacks as mirrored twins with the VGH replica finger beside the output cascode. The largest divider capacitor stands above the IBG pair and the mirror, and the other three form a column at the right edge. The cascode bias fills a 3 by 3 grid with the eight MIMs of the VDDF capacitor and puts the rppd string and the VBN and VBC capacitors in the ninth place. Above the grid, its replica and IBG units share one row in the pattern r g r g g r g r between two dummies, drawn as the array's unit in the array's orientation, with the replica cascode at the right end. A row above it holds the two standby switch stacks, each terminal on a Metal2 stub up to a Metal3 track of its net. The switch driver is one slice of the array tall, with its outputs on the left at the heights of a slice's SWO and SWD lines, so a column of 19 drivers meets the array's gate lines level. Its two NAND halves are one cell placed twice, mirrored about the axis between the outputs, and the input inverter stands to their right. The pictures come from `make plots`.
 
 | cell | size | picture |
 |---|---|---|
 | unit_array | 209.5 um by 147.2 um | `doc/unit_array_layout.png` |
 | protection | 117.1 um by 129.5 um | `doc/protection_layout.png` |
-| cascode_bias | 234.2 um by 274.3 um | `doc/cascode_bias_layout.png` |
+| cascode_bias | 234.2 um by 262.3 um | `doc/cascode_bias_layout.png` |
 | switch_driver | 5.1 um by 7.7 um | `doc/switch_driver_layout.png` |
 
 ## Using it
