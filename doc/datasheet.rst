@@ -93,7 +93,7 @@ Operating conditions
      -
      - 50 mV
 
-The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI on the circuits of commit 1ddf5d6 (``corners/crossings.md``). Every row held there but two. The power-up IOUT current reached 5.42 uA at ff_cold_low and 5.30 uA at ff_passive_wcs against 5 uA, and the standby bench found no operating point in sink polarity at ss_passive_bcs. Both stand in ``signoff/pending``.
+The signed-off corners are typical (tt, 1.2 V, 27 C, VDDH 3.3 V), slow (ss, 1.08 V, -20 C, VDDH 3.0 V, passives wcs) and fast (ff, 1.32 V, 85 C, VDDH 3.6 V, passives bcs). A row that names its own VDDH or temperature runs there at every corner. Seven crossings of these ranges (slow process hot, fast process at 1.08 V hot and cold, sf and fs hot, and the passives against the transistors) ran once outside CI on the circuits of commit 1ddf5d6 (``corners/crossings.md``). Every row held there but the wake row, which misses at every corner, and two more. The power-up IOUT current reached 5.42 uA at ff_cold_low and 5.30 uA at ff_passive_wcs against 5 uA, and the standby bench found no operating point in sink polarity at ss_passive_bcs. Both stand in ``signoff/pending``.
 
 Normal operation
 ----------------

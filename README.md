@@ -60,7 +60,7 @@ Every row is met in both polarities. `signoff/pending` lists what is left of the
 
 A whole `make test` took 891 s (15 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes, so a 2-core machine needs about 48 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
-We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 1ddf5d6): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). The sink rows, the source rows, the biphasic pulse and the standby rows held there on the extracted core, with two exceptions that `signoff/pending` lists. The power-up bench drew 5.42 uA through IOUT at ff_cold_low and 5.30 uA at ff_passive_wcs against the 5 uA row, the charge of the source mirror's output side during the 1 us ramps, and the standby bench found no operating point in sink polarity at ss_passive_bcs. The tightest figures besides were the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the source output cascode's drain to source at 2.80 V with IOUT at 0.2 V. The largest hv figure of any VDDH edge was 2.76 V. `corners/crossings.md` has every figure.
+We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 1ddf5d6): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). The sink rows, the source rows, the biphasic pulse and the standby rows held there on the extracted core, apart from the wake row, which misses at every corner, and two exceptions that `signoff/pending` lists. The power-up bench drew 5.42 uA through IOUT at ff_cold_low and 5.30 uA at ff_passive_wcs against the 5 uA row, the charge of the source mirror's output side during the 1 us ramps, and the standby bench found no operating point in sink polarity at ss_passive_bcs. The tightest figures besides were the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the source output cascode's drain to source at 2.80 V with IOUT at 0.2 V. The largest hv figure of any VDDH edge was 2.76 V. `corners/crossings.md` has every figure.
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They cover the ten devices of the protection block, the six of the source mirror and the four of the polarity block, whose pass PMOS sit in wells on VGH. The POL_N and POL_B inverter outputs of the polarity block count among the lv nodes. The rows leave out drain to body and source to body. The kit's model cards for sg13_hv_nmos and sg13_hv_pmos give VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, as does the source output cascode in its VDDH well, so the output, dump and source stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
