@@ -102,16 +102,16 @@ The register takes CODE at each rising CLK edge. The decoder turns on unary cell
 
 While RST_N is low the register holds code 0, and IOUT carries only the bleeder and leakage. RST_N may rise at any time. The synchroniser lets the register load CODE from the third rising CLK edge after the release.
 
-With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. In the whole run of commit d5fd87f (extracted core, with the polarity block and the source mirror as schematics) every hv device stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the junctions on the IOUT pin, the source mirror's output among them, with up to 210 uA on a rising edge and 930 uA on a falling one for about 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.1 uA about 200 ns after the edge (``doc/design_notes.rst``). The 1 us ramps draw up to 4.7 uA through IOUT at fast, the charge of the source mirror's output side.
+With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. In the whole run of commit 9e5a4d1 (extracted core, with the polarity block and the source mirror as schematics) every hv device stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the junctions on the IOUT pin, the source mirror's output among them, with up to 210 uA on a rising edge and 930 uA on a falling one for about 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.1 uA about 200 ns after the edge (``doc/design_notes.rst``). The 1 us ramps draw up to 4.7 uA through IOUT at fast, the charge of the source mirror's output side.
 
 In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
 
-In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.7 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.27 V, and the supplies then give 5.4 to 10.7 uW besides the 3.3 to 4.3 uW that the reference generator spends into the pin. On waking, IREF charges VBN's 45 to 62 pF of unit gates, and the whole DAC takes 2.3 to 2.5 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row. Three wake boosts in the bias block were tried and taken out again (``doc/design_notes.rst``), and the row stands in ``signoff/pending``. Entering or leaving standby at code 0 moves at most 0.27 pC into the electrode.
+In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.5 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.26 V, and the supplies then give 5.4 to 10.6 uW besides the 3.2 to 4.2 uW that the reference generator spends into the pin. On waking, IREF charges VBN's 45 to 62 pF of unit gates, and the whole DAC takes 2.3 to 2.5 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row. Three wake boosts in the bias block were tried and taken out again (``doc/design_notes.rst``), and the row stands in ``signoff/pending``. Entering or leaving standby at code 0 moves at most 0.25 pC into the electrode. All standby figures here come from the whole run of commit 9e5a4d1.
 
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit d5fd87f in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 9e5a4d1 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the four drawn analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only) and the polarity block and the source mirror as schematics. The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -151,7 +151,7 @@ The table holds every row of the specification and every row that the project ad
 
 .. include:: results.rst
 
-The whole ``make test`` of that run took 891 s (15 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 48 minutes.
+The whole ``make test`` of that run took 1106 s (18.4 minutes) of wall time on the machine's 8 cores with nothing else running, and its simulation and tool runs added up to 110.6 minutes. ``doc/ci_time.md`` (``make ci-time``) gives the minutes of every run, and the sum bounds a 2-core machine at about 55 minutes. The targets are 25 minutes of wall time on 8 cores and 160 minutes of summed run time, so that a 2-core machine stays well inside CI's 120 minutes.
 
 Yield model
 -----------
@@ -206,7 +206,7 @@ Supply ripple by path
 Logic
 -----
 
-The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its standby register (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table are still those of its whole run, before standby.
+The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its standby register (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table come from the whole run of commit 9e5a4d1 and agree with these.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ The figures below come from the ``logic`` and ``flow`` benches run alone on the 
 Curves
 ------
 
-Each picture comes from the run folders of the whole run of commit d5fd87f (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
+Each picture comes from the run folders of the whole run of commit 9e5a4d1 (``make datasheet``), with all four analog blocks extracted. The INL picture adds the model's draw at the 99th percentile of the typical corner's first sample.
 
 .. image:: linearity.png
 
@@ -274,7 +274,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit d5fd87f each of the first five failed its row, as the table says. ``stby_same_edge.patch`` came with the standby register, and its count is from the ``logic`` bench run alone on a patched copy.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 9e5a4d1 each of the six failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -294,13 +294,13 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
      - ``protection_hv_rating``, 3.06 V at every corner
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
-     - ``logic_bench``, 2767 failures
+     - ``logic_bench``, 13485 failures
    * - ``pol_same_edge.patch``
      - the polarity register moves at the same edge as code 0 is loaded, in place of one edge later
-     - ``logic_bench``, 268 failures
+     - ``logic_bench``, 500 failures
    * - ``stby_same_edge.patch``
      - the standby register rises at the same edge as code 0 is loaded, in place of one edge later
-     - ``logic_bench``, 3102 failures
+     - ``logic_bench``, 3106 failures
 
 What was not run
 ----------------

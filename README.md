@@ -32,39 +32,45 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit d5fd87f in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 9e5a4d1 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
 | core node, all codes, VDDH and IOUT 3.6 V | at most 1.0 V | 0.77 V | extracted core |
-| zero-code current at 85 C | at most 0.5 uA | 0.30 uA | extracted core |
+| zero-code current at 85 C, either polarity | at most 0.5 uA | 0.30 uA | extracted core |
 | full-scale change, IOUT 1.2 V to 3.6 V | at most 0.25 LSB | 0.019 LSB | extracted core |
 | ripple at codes 128 and 255 | at most 0.1 LSB | 0.027 LSB | extracted core |
 | settling, code 0 to 255 | at most 250 ns | 40 ns | extracted core |
 | power at code 255, typical | at most 2.0 mW | 0.99 mW | extracted core |
 | INL yield of 1000 model samples | at least 99 % | 100 % in all six samples | model |
-| model against transistors, largest INL difference | at most 0.15 LSB | 0.037 LSB | model and extracted core |
-| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.012 pC | extracted core |
+| model against transistors, largest INL difference | at most 0.15 LSB | 0.038 LSB | model and extracted core |
+| mid-scale carry glitch, 127 to 128 and back | at most 0.25 pC | 0.011 pC | extracted core |
 | hv rating during a 10 ns VDDH edge, either supply order, rising or falling | at most 3.0 V | 2.76 V | extracted core |
 | largest IOUT current while the supplies come up, and from 100 ns after a 10 ns VDDH edge | at most 5 uA | 4.7 uA | extracted core |
 | source against sink at codes 1, 16, 128 and 255, beyond 1 % plus 0.25 LSB | at most 0 uA | -0.26 uA | extracted core |
-| source compliance, IOUT 0.2 V to VDDH - 1.0 V | at most 0.25 LSB | 0.043 LSB | extracted core |
-| biphasic pulse at full scale, residual charge | at most 1 % | 0.051 % | extracted core |
-| source step settling, code 0 to 255 | at most 250 ns | 47 ns | extracted core |
+| source compliance, IOUT 0.2 V to VDDH - 1.0 V | at most 0.25 LSB | 0.039 LSB | extracted core |
+| biphasic pulse at full scale, residual charge | at most 1 % | 0.054 % | extracted core |
+| source step settling, code 0 to 255 | at most 250 ns | 50 ns | extracted core |
 | polarity change at code 0, charge into the electrode | at most 1 pC | 0.20 pC | extracted core |
 | power at code 255 in source polarity, typical | at most 2.0 mW | 1.83 mW | extracted core |
+| source within 1 % of sink at full scale, 1000 model samples with the mirror's measured sigma | at least 99 % | 100 % in all six samples | model |
+| standby power at 85 C, IREF off, either polarity | at most 10 uW | 8.5 uW | extracted core |
+| IOUT leakage in standby at 85 C, IOUT 0 V to VDDH, either polarity | at most 0.05 uA | 0.0015 uA | extracted core |
+| hv rating in standby, IREF off and on, IOUT at VDDH | at most 3.0 V | 2.70 V | extracted core |
+| charge into the electrode entering or leaving standby at code 0 | at most 1 pC | 0.25 pC | extracted core |
+| wake from STBY falling to code 255 within 0.5 LSB | at most 1000 ns | 2453 ns, unmet (`signoff/pending`) | extracted core |
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met in both polarities. `signoff/pending` lists what is left of the sourcing polarity: the hv ratings of its new devices, the model's source-to-sink yield, the mirror's pole and sigma against their budgets, the crossing runs and the biphasic plot. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Six planted faults, two in the circuits, one in the layout and three in the logic, each fail their row in `signoff run`.
+Every row is met in both polarities and in standby but one. The wake from standby to full scale takes 2.3 to 2.5 us against 1 us, and `signoff/pending` keeps it with its three recorded attempts, so `signoff run` of the whole DAC ends SIGNOFF OPEN, not SIGNOFF PASS. The same list holds the source mirror's pole against its budget and two misses at the crossings. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Six planted faults, two in the circuits, one in the layout and three in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 891 s (15 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 95 minutes, so a 2-core machine needs about 48 minutes. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 1106 s (18.4 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 110.6 minutes, so a 2-core machine needs about 55 minutes. The targets are 25 minutes of wall time and 160 minutes of summed run time. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 1ddf5d6): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). The sink rows, the source rows, the biphasic pulse and the standby rows held there on the extracted core, apart from the wake row, which misses at every corner, and two exceptions that `signoff/pending` lists. The power-up bench drew 5.42 uA through IOUT at ff_cold_low and 5.30 uA at ff_passive_wcs against the 5 uA row, the charge of the source mirror's output side during the 1 us ramps, and the standby bench found no operating point in sink polarity at ss_passive_bcs. The tightest figures besides were the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the source output cascode's drain to source at 2.80 V with IOUT at 0.2 V. The largest hv figure of any VDDH edge was 2.76 V. `corners/crossings.md` has every figure.
 
 The rating rows check VGS, VGD, VDS and VGB of every hv device against the kit's 3.0 V. They cover the ten devices of the protection block, the six of the source mirror and the four of the polarity block, whose pass PMOS sit in wells on VGH. The POL_N and POL_B inverter outputs of the polarity block count among the lv nodes. The rows leave out drain to body and source to body. The kit's model cards for sg13_hv_nmos and sg13_hv_pmos give VDB_MAX and VSB_MAX of 1.6 V beside VDS_MAX of 3.0 V, and a bulk NMOS whose drain is the electrode pin sees VDDH to its body by construction, as does the source output cascode in its VDDH well, so the output, dump and source stacks cannot meet those two figures. `doc/design_review.rst` records the same exclusion.
 
-VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most in the run of commit d5fd87f on the extracted core. Edges faster than 10 ns were not simulated.
+VDDH has no rise-time condition. A MIM across each unit of the rhigh string makes it a compensated divider, so VSH and VPC keep their shares of VDDH through a 10 ns edge (`doc/design_review.rst`, cases F1 and E1). The `powerup` bench steps VDDH between 0 V and 3.6 V in 10 ns in both supply orders, rising with VDD down and rising and falling with VDD settled, and the row `powerup_edge_hv_rating` holds the largest hv figure of every edge to 3.0 V. The mirror cascode takes its gate from the lowest tap, so with VDD up the largest figure is the output shield's gate to body, 2.76 V at most in the run of commit 9e5a4d1 on the extracted core. Edges faster than 10 ns were not simulated.
 
 ## Layout
 
