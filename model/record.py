@@ -40,20 +40,26 @@ def load_source(folder):
 
 
 # TABLES
+def each_sample(folders):
+    """Corner, seed and run folder of every sample, corner by corner."""
+    for corner in CORNERS:
+        for seed, folder in folders[corner]:
+            yield corner, seed, folder
+
+
 def sample_table(folders):
     lines = [
         "| corner | sample | unit sigma (%) | INL yield (%) | DNL yield (%) | p99 INL (LSB) | worst INL (LSB) | p99 DNL (LSB) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        for seed, folder in folders[corner]:
-            array, protection, sigma = load(folder)
-            values = dict(figures(array, protection, sigma, seed))
-            lines.append(
-                f"| {corner} | {seed} | {values['unit_sigma_pct']:.3f} | {values['inl_yield_pct']:.1f} "
-                f"| {values['dnl_yield_pct']:.1f} | {values['inl_p99_lsb']:.3f} | {values['inl_worst_lsb']:.3f} "
-                f"| {values['dnl_p99_lsb']:.3f} |"
-            )
+    for corner, seed, folder in each_sample(folders):
+        array, protection, sigma = load(folder)
+        values = dict(figures(array, protection, sigma, seed))
+        lines.append(
+            f"| {corner} | {seed} | {values['unit_sigma_pct']:.3f} | {values['inl_yield_pct']:.1f} "
+            f"| {values['dnl_yield_pct']:.1f} | {values['inl_p99_lsb']:.3f} | {values['inl_worst_lsb']:.3f} "
+            f"| {values['dnl_p99_lsb']:.3f} |"
+        )
     return lines
 
 
@@ -62,15 +68,14 @@ def source_table(folders):
         "| corner | sample | mirror ratio | mirror sigma (%) | source yield (%) | p99 source mismatch (%) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        for seed, folder in folders[corner]:
-            array, _, sigma = load(folder)
-            sink, source, mirror_sigma = load_source(folder)
-            values = dict(source_figures(array, sink, source, sigma, mirror_sigma, seed))
-            lines.append(
-                f"| {corner} | {seed} | {values['mirror_ratio']:.5f} | {values['mirror_sigma_pct']:.3f} "
-                f"| {values['source_yield_pct']:.1f} | {values['source_p99_pct']:.3f} |"
-            )
+    for corner, seed, folder in each_sample(folders):
+        array, _, sigma = load(folder)
+        sink, source, mirror_sigma = load_source(folder)
+        values = dict(source_figures(array, sink, source, sigma, mirror_sigma, seed))
+        lines.append(
+            f"| {corner} | {seed} | {values['mirror_ratio']:.5f} | {values['mirror_sigma_pct']:.3f} "
+            f"| {values['source_yield_pct']:.1f} | {values['source_p99_pct']:.3f} |"
+        )
     return lines
 
 
