@@ -22,23 +22,21 @@ def electrode_voltage():
         raise blocks.SimulationError(f"SIGNOFF_VDDH {text!r} is not a number")
 
 
-def common_mode(vddh):
-    """VCM = (VDDH + 0.2 V)/2, where the source_match row holds IOUT."""
-    return (vddh + 0.2) / 2
-
-
 # BLOCK RUNS
 def measure_blocks(folder, vout):
     """Array and protection without mismatch, and the unit sigma of this run's mismatch sample."""
     array, bias, protection = blocks.mismatch_free_blocks(folder, vout)
-    netlist = folder.netlist.read_text()
-    sigma = blocks.unit_sigma(folder.path, folder.header, netlist, bias)
-    return array, bias, protection, sigma
+    sigma = blocks.unit_sigma(folder.path, folder.header, folder.netlist.read_text(), bias)
+    return array, protection, sigma
 
 
 def measure_source(folder, vddh):
-    """Both polarities at VCM without mismatch, and the mirror's ratio sigma of this sample."""
-    sink, source = blocks.source_block(folder.path, folder.path / "header_nominal.spice", folder.netlist, common_mode(vddh))
+    """Both polarities at VCM without mismatch, and the mirror's ratio sigma of this sample.
+
+    Runs after measure_blocks, which writes the nominal header that the source runs use.
+    """
+    nominal = folder.path / blocks.NOMINAL_HEADER
+    sink, source = blocks.source_block(folder.path, nominal, folder.netlist, blocks.common_mode(vddh))
     _, mirror_sigma = blocks.mirror_sigma(folder.path, folder.header, folder.netlist.read_text(), vddh)
     return sink, source, mirror_sigma
 
@@ -81,7 +79,7 @@ def main(argv=None):
         folder = blocks.RunFolder.from_environment()
         seed = blocks.seed_from_environment()
         vddh = electrode_voltage()
-        array, _, protection, sigma = measure_blocks(folder, vddh)
+        array, protection, sigma = measure_blocks(folder, vddh)
         sink, source, mirror_sigma = measure_source(folder, vddh)
         return figures(array, protection, sigma, seed) + source_figures(array, sink, source, sigma, mirror_sigma, seed)
 

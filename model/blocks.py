@@ -210,9 +210,12 @@ def read_protection(folder):
     return Protection(array_ua=data["array_ua"], core_v=data["core_v"], iout_ua=data["iout_ua"])
 
 
+NOMINAL_HEADER = "header_nominal.spice"
+
+
 def mismatch_free_blocks(folder, vout):
     """Array and protection block runs of a mismatch run folder, with the plain corner models."""
-    nominal = folder.path / "header_nominal.spice"
+    nominal = folder.path / NOMINAL_HEADER
     nominal.write_text(nominal_header(folder.header.read_text()))
     array, bias = array_block(folder.path, nominal, folder.netlist)
     return array, bias, protection_block(folder.path, nominal, folder.netlist, vout)
@@ -268,6 +271,11 @@ def read_unit_sigma(folder, units=UNIT_COUNT):
 
 
 # SOURCE PATH
+def common_mode(vddh):
+    """VCM = (VDDH + 0.2 V)/2, where the source_match row holds IOUT."""
+    return (vddh + 0.2) / 2
+
+
 def source_block(folder, header, netlist, vout):
     """Sink and source currents with IOUT held at vout, each against the array current."""
     deck = compose_deck(DECKS / "source_curve.sp", [header, netlist], {"vout": vout})
@@ -298,7 +306,7 @@ def mirror_devices(text):
 def mirror_sigma(folder, header, netlist_text, vddh, current_ua=255.0, copies=MIRROR_COPIES):
     """Relative sigma of the mirror's output over its input, over copies of the four devices."""
     diode, diode_cascode, output, output_cascode = mirror_devices(netlist_text)
-    vout = (vddh + 0.2) / 2
+    vout = common_mode(vddh)
     lines = [
         "model block run, mismatch of the source mirror's ratio",
         f".include {header}",
