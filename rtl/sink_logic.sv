@@ -27,71 +27,79 @@ module sink_logic (
     // POLARITY SEQUENCER
     // A polarity change loads code 0 with the old polarity, moves pol_q at the next
     // edge with the code still 0, and loads the new code one edge later. Samples of
-    // {pol, code} that arrive meanwhile wait in a two-deep history and are loaded late,
-    // so a phase is delayed and keeps all its clocks. Pairs of zero samples at the head
-    // are then dropped until the register loads the live sample again.
-    logic [8:0] sample, sample_1, sample_2;
-    logic [8:0] head, behind;
-    logic       head_pol, behind_pol;
-    logic [7:0] head_code, behind_code;
-    logic [1:0] lag, lag_next;
-    logic       hold, hold_next;
-    logic       stby_1;
-    logic       cleared;
-    logic       pol_next;
-    logic [7:0] code_next;
+    // {stby, pol, code} that arrive meanwhile wait in a history of DEPTH samples and are
+    // loaded in turn, so a phase is delayed and keeps all its clocks, and a standby waits
+    // behind the codes still owed.
+    localparam int DEPTH    = 4;
+    localparam int LAG_BITS = $clog2(DEPTH + 1);
 
-    assign sample = {pol, code};
+    logic [9:0]            sample;
+    logic [DEPTH-1:0][9:0] history;
+    logic [DEPTH:0][9:0]   queued;
+    logic [DEPTH:0]        queued_blank;
+    logic [LAG_BITS-1:0]   lag, lag_next, head_index;
+    logic [9:0]            head;
+    logic                  head_stby, head_pol, head_blank;
+    logic [7:0]            head_code;
+    logic                  run;
+    logic                  hold, hold_next;
+    logic                  stby_1;
+    logic                  cleared;
+    logic                  pol_next;
+    logic [7:0]            code_next;
 
-    always_comb begin
-        case (lag)
-            2'd1:    begin head = sample_1; behind = sample;   end
-            2'd2:    begin head = sample_2; behind = sample_1; end
-            default: begin head = sample;   behind = sample;   end
-        endcase
+    assign sample = {stby, pol, code};
+
+    assign queued = {history, sample};
+
+    for (genvar k = 0; k <= DEPTH; k++) begin : blank_flags
+        assign queued_blank[k] = queued[k][9] || queued[k][7:0] == '0;
     end
 
-    assign {head_pol, head_code}     = head;
-    assign {behind_pol, behind_code} = behind;
+    // A head at code 0 or in standby moves on to the last sample of its run of such samples,
+    // which pays back the clocks that earlier changes owe. Each run keeps one clock, and two
+    // around a change of polarity.
+    always_comb begin
+        head_index = lag;
+        run        = 1'b1;
+        for (int k = DEPTH; k >= 0; k--) begin
+            if (k <= lag) begin
+                run = run && queued_blank[k];
+                if (run)
+                    head_index = LAG_BITS'(k);
+            end
+        end
+    end
 
-    // The register has held code 0 for a clock after a hold or after an edge that sampled
-    // stby high, and pol_q may then move at once.
-    assign cleared = hold || stby_1;
+    assign head = queued[head_index];
+    assign {head_stby, head_pol, head_code} = head;
+    assign head_blank = head_stby || head_code == '0;
 
-    // With two clocks already owed, a further wait drops the head sample. Only a host
-    // that changes polarity again before four clocks at code 0 gets there.
+    // The register has held code 0 for a clock after a hold or after loading a standby
+    // sample, and pol_q may then move at once.
     //
-    // A sampled stby loads code 0 and empties the history, so pol_q follows the live pol.
     // When stby and pol change at the same edge on entry, pol_q moves one edge later with
     // stby_q, because the clock before held a live code. When they change at the same edge
-    // on exit, pol_q moves at that edge as stby_q falls and the new code waits one clock,
-    // because P4 needs code 0 in the clock after a pol_q move. That phase is delayed by one
-    // clock and keeps all its clocks.
+    // on exit, pol_q moves at that edge as stby_q falls and the live code waits one clock,
+    // because P4 needs code 0 in the clock after a pol_q move.
+    assign cleared = hold || stby_1;
+
+    // A live head that meets a change waits for it. With the history full it is dropped,
+    // which a host that leaves five clocks at code 0 or in standby between pulses never reaches.
     always_comb begin
-        code_next = head_code;
+        code_next = head_stby ? '0 : head_code;
         pol_next  = pol_q;
         hold_next = 1'b0;
-        lag_next  = lag;
+        lag_next  = head_index;
 
-        if (stby) begin
-            code_next = '0;
-            lag_next  = '0;
-            if (pol != pol_q) begin
-                if (cleared)
-                    pol_next = pol;
-                else
-                    hold_next = 1'b1;
-            end
-        end else if (head_pol != pol_q) begin
+        if (head_pol != pol_q) begin
             code_next = '0;
             if (cleared)
                 pol_next = head_pol;
             else
                 hold_next = 1'b1;
-            if (head_code != '0 && lag != 2'd2)
-                lag_next = lag + 2'd1;
-        end else if (lag != 2'd0 && head_code == '0 && behind_code == '0 && behind_pol == pol_q) begin
-            lag_next = lag - 2'd1;
+            if (!head_blank && head_index != LAG_BITS'(DEPTH))
+                lag_next = head_index + 1'b1;
         end
     end
 
@@ -99,21 +107,19 @@ module sink_logic (
     // and a bench or a host that never drives STBY needs no wake after the release.
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) begin
-            sample_1 <= '0;
-            sample_2 <= '0;
-            lag      <= '0;
-            hold     <= 1'b0;
-            stby_1   <= 1'b0;
-            pol_q    <= 1'b0;
-            stby_q   <= 1'b0;
+            history <= '0;
+            lag     <= '0;
+            hold    <= 1'b0;
+            stby_1  <= 1'b0;
+            pol_q   <= 1'b0;
+            stby_q  <= 1'b0;
         end else begin
-            sample_1 <= sample;
-            sample_2 <= sample_1;
-            lag      <= lag_next;
-            hold     <= hold_next;
-            stby_1   <= stby;
-            pol_q    <= pol_next;
-            stby_q   <= stby && stby_1;
+            history <= {history[DEPTH-2:0], sample};
+            lag     <= lag_next;
+            hold    <= hold_next;
+            stby_1  <= head_stby;
+            pol_q   <= pol_next;
+            stby_q  <= head_stby && stby_1;
         end
     end
 
