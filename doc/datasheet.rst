@@ -43,15 +43,15 @@ Pins
    * - CODE[7:0]
      - digital input
      - VDD levels
-     - sampled at the rising CLK edge, IOUT follows from that edge, or up to two edges later after a change of POL
+     - sampled at the rising CLK edge, IOUT follows from that edge, or up to four edges later after a change of POL
    * - POL
      - digital input
      - VDD levels, 0 sinks and 1 sources
-     - sampled at the rising CLK edge. On a change the logic loads code 0 with the old polarity, changes polarity one edge later and then loads the waiting codes, so a phase is delayed and never shortened
+     - sampled at the rising CLK edge. On a change the logic loads code 0 with the old polarity, changes polarity one edge later and then loads the waiting codes, so a phase is delayed by up to four clocks and never shortened. Every clock of a biphasic pulse of either phase order and any gap is kept when at least five clocks at code 0 or in standby come between pulses
    * - STBY
      - digital input
      - VDD levels, 1 for standby
-     - sampled at the rising CLK edge. The first edge that samples it high loads code 0 and the next one turns the bias off. The edge that samples it low turns the bias on and loads the live code. The reference generator outside the IP should stop with it
+     - sampled at the rising CLK edge and taken in turn after any codes still owed from a change of POL. The first edge that takes it high loads code 0 and the next one turns the bias off. The edge that takes it low turns the bias on and loads the live code. The reference generator outside the IP should stop with it
 
 Operating conditions
 --------------------
@@ -104,14 +104,16 @@ While RST_N is low the register holds code 0, and IOUT carries only the bleeder 
 
 With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off and IOUT draws less than 5 uA while either supply ramps up over 1 us or 10 us. Neither supply order pushes more than 1 uA into VDD. VSH and VPC come from a rhigh string on VDDH with a MIM across each unit, so they keep their shares of VDDH even when VDDH steps in 10 ns, in either supply order and in either direction. In the whole run of commit 9e5a4d1 (extracted core, with the polarity block and the source mirror as schematics) every hv device stays at 2.76 V or less against the kit's 3.0 V. During such an edge the electrode charges the junctions on the IOUT pin, the source mirror's output among them, with up to 210 uA on a rising edge and 930 uA on a falling one for about 10 ns. With VDD down, 100 ns later IOUT carries less than 0.1 uA. With VDD up, CORE_OUT charges to its code-0 level through the output stack once VGH rises, and IOUT carries up to 3.1 uA about 200 ns after the edge (``doc/design_notes.rst``). The 1 us ramps draw up to 4.7 uA through IOUT at fast, the charge of the source mirror's output side.
 
-In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, and the codes presented meanwhile follow up to two clocks late, so neither phase of a pulse is shortened.
+In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, so neither phase of a pulse is shortened.
+
+A host that changes POL with code 0 at least two clocks before the first code of the next phase meets no delay. One that changes it later owes up to two clocks, and the codes and STBY samples presented meanwhile wait in a four-sample history and follow up to four clocks late. The clocks at code 0 or in standby that come next pay the delay back, so the interphase gap can be shorter than presented by as many clocks as the first phase waited, though never below two clocks, and a standby that starts while clocks are owed starts that many clocks late and is as many clocks shorter. Every clock of a biphasic pulse of either phase order and any gap is kept when at least five clocks at code 0 or in standby come between pulses, and the logic bench runs every pulse it checks with exactly five. A host that leaves fewer, or changes POL more than twice within a pulse, can fill the history, and the logic then drops a code rather than change polarity under it. A pulse with no gap from rest in its second phase's polarity owes the most, four clocks, and in the whole run of commit ebc85c2 it leaves 0.094 % of one phase's charge on the electrode at typical (``biphasic_no_gap_residual``).
 
 In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.5 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.26 V, and the supplies then give 5.4 to 10.6 uW besides the 3.2 to 4.2 uW that the reference generator spends into the pin. On waking, IREF charges VBN's 45 to 62 pF of unit gates, and the whole DAC takes 2.3 to 2.5 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row. Three wake boosts in the bias block were tried and taken out again (``doc/design_notes.rst``), and the row stands in ``signoff/pending``. Entering or leaving standby at code 0 moves at most 0.25 pC into the electrode. All standby figures here come from the whole run of commit 9e5a4d1.
 
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 9e5a4d1 in a clean clone through ``.ci/run`` (``make datasheet`` on that run's build folder). Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit ebc85c2 in a clean clone through ``.ci/run`` (``doc/results.py``, the table half of ``make datasheet``, on that run's build folder). Every figure that the run of commit 9e5a4d1 also gave came out the same, since the circuits did not change between them, and only the logic's rows moved. Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the four drawn analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only) and the polarity block and the source mirror as schematics. The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -206,7 +208,7 @@ Supply ripple by path
 Logic
 -----
 
-The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its standby register (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table come from the whole run of commit 9e5a4d1 and agree with these.
+The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its four-sample polarity history (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table come from the whole run of commit ebc85c2 and agree with these.
 
 .. list-table::
    :header-rows: 1
@@ -214,12 +216,12 @@ The figures below come from the ``logic`` and ``flow`` benches run alone on the 
 
    * - check
      - result
-   * - decoder and register bench, every code in order and in three fixed-seed random orders, random resets and standby pulses
-     - no failure in 179865 checks, 49928 of them on the polarity sequence and 86257 on standby
+   * - decoder and register bench, every code in order and in three fixed-seed random orders, random resets and standby pulses, 10080 directed biphasic pulses from rest in either polarity
+     - no failure in 546729 checks, 309520 of them on the polarity sequence, 36642 on standby and 156887 on the order of the loaded codes
    * - reset test, release at twelve offsets around the clock edge, each from power-up
      - no unknown bit in 823788 sampled bits, POL_Q and STBY_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 6.18 ns worst setup slack (slow, from a code port into the polarity sequencer), 0.102 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 213 cells besides the fillers
+     - 5.13 ns worst setup slack (slow, from a code port into the polarity sequencer), 0.094 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 362 cells besides the fillers
 
 Curves
 ------
@@ -274,7 +276,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 9e5a4d1 each of the six failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit ebc85c2 each of the seven failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -294,13 +296,16 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project. In 
      - ``protection_hv_rating``, 3.06 V at every corner
    * - ``decoder_early_unary.patch``
      - unary cell k on from code 16k in place of 16(k+1)
-     - ``logic_bench``, 13485 failures
+     - ``logic_bench``, 376855 failures
    * - ``pol_same_edge.patch``
      - the polarity register moves at the same edge as code 0 is loaded, in place of one edge later
-     - ``logic_bench``, 500 failures
+     - ``logic_bench``, 11033 failures
    * - ``stby_same_edge.patch``
      - the standby register rises at the same edge as code 0 is loaded, in place of one edge later
-     - ``logic_bench``, 3106 failures
+     - ``logic_bench``, 5537 failures
+   * - ``shallow_history.patch``
+     - the polarity history two samples deep in place of four
+     - ``logic_bench``, 2418 failures
 
 What was not run
 ----------------
@@ -310,6 +315,7 @@ What was not run
 - LVS of the routed logic was not run, and the flow times both corners on one parasitic extraction.
 - The polarity block and the source mirror are schematics in every whole-DAC bench.
 - The wake bench runs in sink polarity only.
+- The whole-DAC pulse with no gap (``biphasic_no_gap``) runs at typical only and in one phase order. The other host sequences, standby right after a delayed phase among them, run in the logic bench alone.
 - The mirror's pole at code 1 is 56 to 147 ns against the 25 ns of its budget, and no row measures source steps at small codes (``signoff/pending``).
 - The rating rows leave out drain to body and source to body of the hv devices, which the kit limits to 1.6 V and which the electrode pin exceeds by construction, on the sink stacks' NMOS and on the source output cascode's PMOS alike.
 - VDDH edges faster than 10 ns were not simulated.

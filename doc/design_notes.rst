@@ -178,38 +178,26 @@ Mirror sigma against its pole
 Standby in the logic
 --------------------
 
-``sink_logic`` samples ``stby`` at each rising edge beside ``code`` and ``pol`` and drives the registered ``stby_q``, which becomes the DAC's STBY once cascode_bias has its standby switches. While a sampled ``stby`` is high the register holds code 0, and ``stby_q`` trails the code by one edge on entry only.
+``sink_logic`` samples ``stby`` at each rising edge beside ``code`` and ``pol`` and drives the registered ``stby_q``, which becomes the DAC's STBY once cascode_bias has its standby switches. While the register takes samples with ``stby`` high it holds code 0, and ``stby_q`` trails the code by one edge on entry only. With no clock owed behind a change of polarity, each edge takes the sample that it samples.
 
-=======================================  ================  ==========
-edge                                     code register     ``stby_q``
-=======================================  ================  ==========
-first edge that samples ``stby`` high    code 0            low
-each further edge with ``stby`` high     code 0            high
-first edge that samples ``stby`` low     the live code     low
-=======================================  ================  ==========
+=====================================  ================  ==========
+edge                                   code register     ``stby_q``
+=====================================  ================  ==========
+first edge that takes ``stby`` high    code 0            low
+each further edge with ``stby`` high   code 0            high
+first edge that takes ``stby`` low     the live code     low
+=====================================  ================  ==========
 
 So the bias never collapses under a live code, and the live code meets the bias at the edge where STBY falls, which is where the wake row starts its 1 us. A one-clock pulse of ``stby`` loads code 0 for one clock and leaves ``stby_q`` low.
 
-Standby also empties the polarity sequencer's history, so a code that waited behind a change of polarity before standby is never loaded after it. In standby ``pol_q`` follows ``pol`` at the next edge, because the register has already held code 0 for a clock, which is all that case P4 asks for. Two edges needed a choice.
+``stby`` travels through the polarity sequencer's history with the codes, so a standby that starts while clocks are owed is taken after them (next section). In standby ``pol_q`` follows ``pol`` at the next edge, because the register has already held code 0 for a clock, which is all that case P4 asks for. Two edges needed a choice.
 
 - When ``stby`` rises with a change of ``pol``, the entry edge loads code 0 with the old polarity and ``pol_q`` moves one edge later together with ``stby_q``, because the clock before the entry held a live code.
 - When ``stby`` falls with a change of ``pol``, ``pol_q`` moves at the exit edge as ``stby_q`` falls and the live code waits one clock, because P4 needs code 0 in the clock after a move of ``pol_q``. That phase is delayed by one clock and keeps all its clocks.
 
 ``stby_q`` resets low. The bias then runs through reset as it did before standby existed, and a host or a bench that never drives STBY needs no wake after the release. A host that wants the DAC in standby from power-up holds ``stby`` high through reset, and ``stby_q`` rises at the second edge after the register is freed, with code 0 already loaded at the first.
 
-The logic bench checks in every clock that the code is 0 after each edge that sampled ``stby`` high, that ``stby_q`` matches its reference after the edge and before the next one, and that ``stby_q`` rises only with code 0 in the clock before and at its edge. It runs random ``stby`` pulses through a third shuffled order of the codes under the reference model, every standby window inside the gap of a biphasic pulse with both phases counted, directed entries and exits with and without a change of polarity and with codes waiting, and 600 random groups of ``pol``, ``stby`` and codes. The reset test counts unknown bits on ``stby_q`` too. ``signoff sim signoff/sustain_sink.toml logic --corner tt --out build/logic`` gave these figures.
-
-================================  ==========
-figure                            value
-================================  ==========
-bench checks                      179865
-of them on standby                86257
-of them on the polarity sequence  49928
-rises of ``stby_q``               689
-bench failures                    0
-reset test, sampled bits          823788
-reset test, unknown bits          0
-================================  ==========
+The logic bench checks that the code is 0 after each edge that samples ``stby`` high with no live code owed and in every clock with ``stby_q`` high, that ``stby_q`` rises only with code 0 in the clock before and at its edge, and, while ``pol`` stays 0, that ``stby_q`` matches its reference after the edge and before the next one. It runs random ``stby`` pulses through a third shuffled order of the codes under the reference model, every standby window inside the gap of a biphasic pulse and from the first three clocks of the rest after it, directed entries and exits with and without a change of polarity and with codes waiting, and 600 random groups of ``pol``, ``stby`` and codes. The reset test counts unknown bits on ``stby_q`` too. The figures of the last run are in the next section.
 
 Codes missed under standby pulses
    The first bench ran the random ``stby`` pulses through all three orders of the codes. Two codes were then never loaded outside reset and standby, and the bench counted them as failures. The pulses now run through a fourth order of their own, so the ascending order and the first two shuffles load every code as before.
@@ -217,12 +205,61 @@ Codes missed under standby pulses
 STBY without an input delay
    The first flow run left ``stby`` out of the SDC's data inputs, so no path from that port was timed and ``stby_1``, which it feeds alone, had no setup or hold check. No flow figure showed it. ``flow/sink_logic.sdc`` now gives ``stby`` the 2 ns input delay of ``code`` and ``pol``, and the checked register inputs rose from 43 to 44 at both corners with the same slacks.
 
+Owed clocks of the polarity sequencer
+-------------------------------------
+
+A change of ``pol`` costs two clocks at code 0, one with the old polarity and one at the edge that moves ``pol_q`` (case P4). When the host presents the change with the first code of a phase, the register owes those two clocks, and the samples that arrive meanwhile wait in the sequencer's history until clocks at code 0 pay the delay back. A pulse with no gap, from rest in its second phase's polarity, owes two clocks at each of its two changes.
+
+The first sequencer kept two samples of ``pol`` and ``code`` and dropped one owed clock for each pair of code-0 samples at its head. It lost clocks of a phase in two ordinary host sequences.
+
+- A second change while two clocks were owed could not add to the delay, so each head sample that had to wait for it was dropped. A pulse with no gap from rest in its second phase's polarity kept 18 of the 20 clocks of its second phase.
+- A sampled ``stby`` loaded code 0 at once and emptied the history, so the owed samples of a delayed phase were never loaded. ``stby`` right after such a phase left 16 to 19 of its 20 clocks.
+
+Neither showed in the benches. Every directed pulse of the logic bench rested in its first phase's polarity and was followed by six clocks at code 0, and standby ran only inside the gap. The whole-DAC ``biphasic`` bench rests in the first phase's polarity and changes ``pol`` with the first code 0 of a four-clock gap, so it never owes a clock.
+
+We first made the benches show the fault. The logic bench runs every directed pulse from rest in either polarity, with exactly five clocks at code 0 between pulses, gaps of 0 to 4 clocks, ``pol`` with the phase's first code or at any place in the gap, standby inside the gap, and standby from the first, second or third clock of the rest after the pulse. A scoreboard checks that every live code sampled outside standby is loaded once, in order, with its polarity and within four clocks of its edge. The new whole-DAC bench ``biphasic_no_gap`` runs a full-scale source phase and sink phase of 20 clocks each with no gap, from rest in sink polarity, at typical. On the first sequencer the logic bench failed 13914 of 540140 checks, and ``biphasic_no_gap`` left 9.92 % of a phase's charge on the electrode, with the sink phase at 2290.6 pC against the source phase's 2539.4 pC.
+
+The sequencer now works as follows.
+
+- The history holds four samples of ``stby``, ``pol`` and ``code``, enough for both changes of a pulse.
+- ``stby`` travels in the history with the codes, so a standby is taken after the codes still owed, and its clocks pay the delay back like clocks at code 0.
+- A head sample at code 0 or in standby moves on to the last sample of its run of such samples in the history. A run of them pays back the whole delay in one step and keeps one clock, or two around a change of polarity.
+- A live head that meets a change waits for it, and only a full history drops it.
+
+We chose the last rule with a Python model of the sequencer, run outside the project over at least 20000 random host sequences of three pulses each, with phases of 1 to 20 clocks, gaps of 0 to 5 clocks and standby windows in the rest. The model gave the least number of clocks at code 0 or in standby between pulses that loses no clock. Dropping only repeats of the head sample needed nine or more, because a short standby in the rest stopped the drain. Dropping any code-0 or standby sample of the head's polarity needed seven, or six when the edge that moves ``pol_q`` dropped them too. Moving on to the last sample of the run, whatever its polarity, needs five, and the bench passes with five on the RTL.
+
+The rule has three effects that the datasheet states.
+
+- Every clock of a biphasic pulse of either phase order and any gap is kept when at least five clocks at code 0 or in standby separate pulses. The bench runs exactly five.
+- The interphase gap can be shorter than presented by as many clocks as the first phase waited, never below two clocks, so the second phase starts on time. The bench checks both limits.
+- A standby that starts while clocks are owed is taken that many clocks late and shortened by as many, so one of at most the owed clocks plus one passes as code 0 with ``stby_q`` low.
+
+A host that leaves fewer than five clocks between pulses, or changes ``pol`` more than twice within a pulse, can fill the history, and the sequencer then drops the live head rather than move ``pol_q`` under a live code. The bench's random sequences break the bound on purpose, and it counts and prints the codes that they lose as ``random_dropped_codes`` without failing.
+
+The four-sample history brings the logic from 45 to 68 flops. The figures of the new sequencer come from ``signoff sim signoff/sustain_sink.toml logic --corner tt --out build/logic`` and from ``signoff sim`` of ``biphasic_no_gap`` at tt. Those of the first sequencer come from the same bench and reset test run in Icarus on its RTL, and from the same ``biphasic_no_gap`` run.
+
+=======================================  ===============  ===============
+figure                                   first sequencer  now
+=======================================  ===============  ===============
+logic bench checks                       540140           546729
+of them on the polarity sequence         308728           309520
+of them on standby                       38158            36642
+of them on the order of loaded codes     149574           156887
+directed pulses                          10080            10080
+rises of ``stby_q``                      6575             4835
+codes lost in the random sequences       421              200
+logic bench failures                     13914            0
+reset test, sampled bits                 823788           823788
+reset test, unknown bits                 0                0
+``biphasic_no_gap`` residual at tt       9.92 %           0.094 %
+=======================================  ===============  ===============
+
 Logic flow
 ----------
 
 ``sh flow/run.sh`` takes ``sink_logic`` through the kit's stock OpenROAD flow scripts on the sg13g2 standard cells, from the SystemVerilog through yosys's slang front end to a routed, filled layout. It then times the routed design at the slow and the fast corner, one corner per OpenROAD session, and prints the five flow figures. The ``flow`` bench of ``signoff/sustain_sink.toml`` runs the same script, and ``make flow`` runs that bench. The flow works in ``$SIGNOFF_DIR`` under signoff and in ``/tmp/sustain_sink_flow`` otherwise, so nothing lands in the repository or in the flow scripts' own tree.
 
-We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the polarity sequencer, the decoder, the register and the port budgets of 2 ns on each side still leave more than 6 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
+We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the polarity sequencer, the decoder, the register and the port budgets of 2 ns on each side still leave more than 5 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
 
 The constraints in ``flow/sink_logic.sdc`` are these.
 
@@ -232,11 +269,11 @@ item                        value
 clock                       ``clk``, 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold
 on-chip variation           early 0.95 and late 1.05, on cell and net delays
 code, pol, stby, outputs    2 ns input and output delay, sg13g2_buf_4 driving, 10 fF load
-synchronised reset          recovery and removal from ``reset_sync[1]`` to the 43 clears
+synchronised reset          recovery and removal from ``reset_sync[1]`` to the 66 clears
 ``rst_n``                   false path
 ==========================  ==========================================================
 
-``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 43 registers of the polarity sequencer, the standby registers and the output register, and OpenSTA times it with recovery and removal checks at both corners.
+``rst_n`` clears both synchroniser stages asynchronously, and its release can only reach the first stage's output, where the second stage takes up any metastability. Its paths are therefore false. The release that matters runs from the second stage to the asynchronous clears of the 66 registers of the polarity sequencer, the standby registers and the output register, and OpenSTA times it with recovery and removal checks at both corners.
 
 The flow follows signoff's notes for this kit. It repairs both corners at once (``CORNERS = slow fast``, with a 0.1 ns hold and setup margin), builds the clock tree with clusters of at most 8 sinks, lays tracks at 0.48 um by 0.42 um, routes with a layer adjustment of 0.3 and fills with the filler cells alone. Timing repair after the tree runs from ``flow/post_cts.tcl``, which reads the SDC again with the clock propagated. The fillers go in before detailed routing, so that the router's last count covers them.
 
@@ -247,14 +284,14 @@ The last run of the ``flow`` bench gave these figures.
 =====================  ==========  ==========  =========
 figure                 slow        fast        reported
 =====================  ==========  ==========  =========
-setup slack            6.182 ns    7.142 ns    6.182 ns
-hold slack             0.316 ns    0.102 ns    0.102 ns
+setup slack            5.134 ns    6.715 ns    5.134 ns
+hold slack             0.305 ns    0.094 ns    0.094 ns
 derate                 5.000 %     5.000 %     5.000 %
 DRC violations                                 0
 antenna violations                             0
 =====================  ==========  ==========  =========
 
-The worst setup slack is the path from the ``code[5]`` port to the sequencer's ``lag[1]`` at slow, and the worst hold slack is the history's ``sample_1[8]`` feeding ``sample_2[8]`` at fast. Hold repair after the clock tree stops at its 0.1 ns margin on that path, and the routed parasitics leave 0.102 ns. The routed block is 144.3 um square with 213 standard cells besides the fillers (4044 um2 of cells), and the bench took about a minute on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+The worst setup slack is the path from the ``code[5]`` port to the sequencer's ``lag[0]`` at slow, and the worst hold slack is the history's ``history[14]`` feeding ``history[24]`` directly at fast. Hold repair after the clock tree aims at a 0.1 ns margin, and the routed design leaves 0.094 ns on that path. The routed block is 170.3 um square with 362 standard cells besides the fillers (6459 um2 of cells, 68 of them flops), and the bench took about two minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
 
 Yield model and agreement run
 -----------------------------

@@ -285,7 +285,7 @@ The landed design with the compensated divider was read again, and its edge runs
 Second polarity
 ---------------
 
-The plan of the sourcing polarity and of standby came with its own review. Each case below names what covers it.
+The plan of the sourcing polarity and of standby came with its own review, and P7 was found later in the landed logic. Each case below names what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,8 @@ The plan of the sourcing polarity and of standby came with its own review. Each 
    * - P4
      - POL presented with the first source code shortens the source phase by one clock.
      - minor
-     - The logic loads code 0 with the old polarity, changes polarity one clock later and delays the waiting codes, so a phase is never shortened.
-     - ``logic_bench`` checks equal phase lengths, also with standby in the gap and at a change of polarity, and ``pol_same_edge.patch`` is a planted slip in the hold that the bench catches. ``biphasic`` runs a pulse with the logic in the loop.
+     - The logic loads code 0 with the old polarity, changes polarity one clock later and loads the waiting codes and STBY samples from a four-sample history, up to four clocks late. Clocks at code 0 or in standby pay the delay back, so no phase is shortened when at least five of them come between pulses.
+     - ``logic_bench`` runs 10080 directed pulses from rest in either polarity with gaps of 0 to 4 clocks and standby in the gap and after the pulse, and checks every loaded code against a scoreboard. ``pol_same_edge.patch`` and ``shallow_history.patch`` are planted slips that it catches. ``biphasic`` and ``biphasic_no_gap`` run pulses with the logic in the loop.
    * - P5
      - Standby with IREF left on sinks 16 uA at VDD.
      - minor
@@ -326,4 +326,9 @@ The plan of the sourcing polarity and of standby came with its own review. Each 
      - minor
      - Source compliance starts at 0.2 V.
      - ``source_compliance`` from 0.2 V to VDDH - 1.0 V.
+   * - P7
+     - A second change of POL while clocks were owed, or STBY after a delayed phase, dropped owed clocks (9.9 % residual, no gap, typical).
+     - serious
+     - Four-sample history, STBY taken in turn.
+     - ``logic_bench``, ``biphasic_no_gap_residual``.
 

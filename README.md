@@ -28,11 +28,11 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | polarity | spice/polarity.spice | passes VGH to the output cascode (VGO) in sink polarity or to the source stack's cascode (VGR) in source polarity, and holds the other gate at VSS (schematic) |
 | source_mirror | spice/source_mirror.spice | the source stack, twin of the output stack, from CORE_OUT to the diode of a cascoded 1:1 hv PMOS mirror on VDDH that returns the array's current to IOUT, with a compensated rhigh divider for its gates (schematic) |
 | dac_core | spice/dac_core.spice | wiring only |
-| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, the polarity register POL_Q, which changes only while code 0 is loaded, and the standby register STBY_Q, the DAC's STBY, which rises one clock after STBY has loaded code 0 and falls with the first live code |
+| sink_logic | rtl/sink_logic.sv | 4-to-15 thermometer decoder ahead of a 19-bit register, reset released through a two-stage synchroniser, the polarity register POL_Q, which changes only while code 0 is loaded and keeps the codes and STBY samples of a change waiting in a four-sample history, and the standby register STBY_Q, the DAC's STBY, which rises one clock after STBY has loaded code 0 and falls with the first live code |
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 9e5a4d1 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit ebc85c2 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -50,6 +50,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | source against sink at codes 1, 16, 128 and 255, beyond 1 % plus 0.25 LSB | at most 0 uA | -0.26 uA | extracted core |
 | source compliance, IOUT 0.2 V to VDDH - 1.0 V | at most 0.25 LSB | 0.039 LSB | extracted core |
 | biphasic pulse at full scale, residual charge | at most 1 % | 0.054 % | extracted core |
+| biphasic pulse with no gap from rest in its second phase's polarity, residual charge, typical | at most 1 % | 0.094 % | extracted core |
 | source step settling, code 0 to 255 | at most 250 ns | 50 ns | extracted core |
 | polarity change at code 0, charge into the electrode | at most 1 pC | 0.20 pC | extracted core |
 | power at code 255 in source polarity, typical | at most 2.0 mW | 1.83 mW | extracted core |
@@ -62,9 +63,9 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 | IBG at typical | 15.5 to 16.5 uA | 16.36 uA | extracted bias block |
 | switch-gate crossing at typical | at least 0.8 V | 0.86 V | extracted switch driver |
 
-Every row is met in both polarities and in standby but one. The wake from standby to full scale takes 2.3 to 2.5 us against 1 us, and `signoff/pending` keeps it with its three recorded attempts, so `signoff run` of the whole DAC ends SIGNOFF OPEN, not SIGNOFF PASS. The same list holds the source mirror's pole against its budget and two misses at the crossings. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Six planted faults, two in the circuits, one in the layout and three in the logic, each fail their row in `signoff run`.
+Every row is met in both polarities and in standby but one. The wake from standby to full scale takes 2.3 to 2.5 us against 1 us, and `signoff/pending` keeps it with its three recorded attempts, so `signoff run` of the whole DAC ends SIGNOFF OPEN, not SIGNOFF PASS. The same list holds the source mirror's pole against its budget and two misses at the crossings. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Seven planted faults, two in the circuits, one in the layout and four in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 1106 s (18.4 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 110.6 minutes, so a 2-core machine needs about 55 minutes. The targets are 25 minutes of wall time and 160 minutes of summed run time. `doc/ci_time.md` gives the minutes of every run. The clean-clone runs of commits 0d1ca7a and 9218a12 had taken 48 and 50 minutes on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 987 s (16.4 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 101.5 minutes, so a 2-core machine needs about 51 minutes. The targets are 25 minutes of wall time and 160 minutes of summed run time. `doc/ci_time.md` gives the minutes of every run. The clean-clone run of commit 9e5a4d1 had taken 18.4 minutes, and those of commits 0d1ca7a and 9218a12 48 and 50 minutes, on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 1ddf5d6): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). The sink rows, the source rows, the biphasic pulse and the standby rows held there on the extracted core, apart from the wake row, which misses at every corner, and two exceptions that `signoff/pending` lists. The power-up bench drew 5.42 uA through IOUT at ff_cold_low and 5.30 uA at ff_passive_wcs against the 5 uA row, the charge of the source mirror's output side during the 1 us ramps, and the standby bench found no operating point in sink polarity at ss_passive_bcs. The tightest figures besides were the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the source output cascode's drain to source at 2.80 V with IOUT at 0.2 V. The largest hv figure of any VDDH edge was 2.76 V. `corners/crossings.md` has every figure.
 
