@@ -221,7 +221,7 @@ The figures below come from the ``logic`` and ``flow`` benches run alone on the 
    * - reset test, release at twelve offsets around the clock edge, each from power-up
      - no unknown bit in 823788 sampled bits, POL_Q and STBY_Q among them
    * - stock OpenROAD flow, 10 ns clock, slow and fast corners, 5 % derate
-     - 5.13 ns worst setup slack (slow, from a code port into the polarity sequencer), 0.094 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 362 cells besides the fillers
+     - 4.91 ns worst setup slack (slow, from a code port through the polarity sequencer into the output register), 0.099 ns worst hold slack (fast, in the sequencer's history), no DRC or antenna violation, 354 cells besides the fillers
 
 Curves
 ------

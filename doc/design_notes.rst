@@ -259,7 +259,7 @@ Logic flow
 
 ``sh flow/run.sh`` takes ``sink_logic`` through the kit's stock OpenROAD flow scripts on the sg13g2 standard cells, from the SystemVerilog through yosys's slang front end to a routed, filled layout. It then times the routed design at the slow and the fast corner, one corner per OpenROAD session, and prints the five flow figures. The ``flow`` bench of ``signoff/sustain_sink.toml`` runs the same script, and ``make flow`` runs that bench. The flow works in ``$SIGNOFF_DIR`` under signoff and in ``/tmp/sustain_sink_flow`` otherwise, so nothing lands in the repository or in the flow scripts' own tree.
 
-We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the polarity sequencer, the decoder, the register and the port budgets of 2 ns on each side still leave more than 5 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
+We close the logic at a 10 ns clock period (100 MHz). The code changes at 2 MS/s, so the DAC alone would allow 500 ns, but the host may clock the register from its own faster clock rather than from a 2 MHz strobe. At 10 ns the polarity sequencer, the decoder, the register and the port budgets of 2 ns on each side still leave 4.9 ns of setup slack at the slow corner, so the period costs nothing in area and covers any host clock up to 100 MHz.
 
 The constraints in ``flow/sink_logic.sdc`` are these.
 
@@ -284,14 +284,14 @@ The last run of the ``flow`` bench gave these figures.
 =====================  ==========  ==========  =========
 figure                 slow        fast        reported
 =====================  ==========  ==========  =========
-setup slack            5.134 ns    6.715 ns    5.134 ns
-hold slack             0.305 ns    0.094 ns    0.094 ns
+setup slack            4.908 ns    6.623 ns    4.908 ns
+hold slack             0.308 ns    0.099 ns    0.099 ns
 derate                 5.000 %     5.000 %     5.000 %
 DRC violations                                 0
 antenna violations                             0
 =====================  ==========  ==========  =========
 
-The worst setup slack is the path from the ``code[5]`` port to the sequencer's ``lag[0]`` at slow, and the worst hold slack is the history's ``history[14]`` feeding ``history[24]`` directly at fast. Hold repair after the clock tree aims at a 0.1 ns margin, and the routed design leaves 0.094 ns on that path. The routed block is 170.3 um square with 362 standard cells besides the fillers (6459 um2 of cells, 68 of them flops), and the bench took about two minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
+The worst setup slack is the path from the ``code[3]`` port through the sequencer to the output register's ``therm[1]`` at slow, and the worst hold slack is the history's ``history[6]`` feeding ``history[16]`` directly at fast. Hold repair after the clock tree aims at a 0.1 ns margin, and the routed design leaves 0.099 ns on that path. The routed block is 169.0 um square with 354 standard cells besides the fillers (6359 um2 of cells, 68 of them flops), and the bench took about two minutes on two cores. The flow's extraction rules hold one parasitic corner, so both corners are timed with the same SPEF. LVS of the routed logic was not run.
 
 Yield model and agreement run
 -----------------------------

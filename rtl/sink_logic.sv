@@ -73,7 +73,7 @@ module sink_logic (
 
     assign head = queued[head_index];
     assign {head_stby, head_pol, head_code} = head;
-    assign head_blank = head_stby || head_code == '0;
+    assign head_blank = queued_blank[head_index];
 
     // The register has held code 0 for a clock after a hold or after loading a standby
     // sample, and pol_q may then move at once.
