@@ -106,14 +106,14 @@ With VDD down, the VGH bias and the IBG leg are off, so both hv cascodes are off
 
 In source polarity (POL high) the polarity block passes VGH to the source stack's cascode and grounds the output cascode's gate, so the array's current leaves CORE_OUT through the source stack into the diode of an hv PMOS mirror on VDDH, whose output returns it to IOUT 1:1. No second array is drawn, so array mismatch cancels between the phases of a biphasic pulse, and the ratio of the sourced to the sunk current rests on the mirror alone. The source compliance runs from 0.2 V to VDDH - 1.0 V. A change of POL takes effect one clock after the logic has loaded code 0, so neither phase of a pulse is shortened.
 
-A host that changes POL with code 0 at least two clocks before the first code of the next phase meets no delay. One that changes it later owes up to two clocks, and the codes and STBY samples presented meanwhile wait in a four-sample history and follow up to four clocks late. The clocks at code 0 or in standby that come next pay the delay back, so the interphase gap can be shorter than presented by as many clocks as the first phase waited, though never below two clocks, and a standby that starts while clocks are owed starts that many clocks late and is as many clocks shorter. Every clock of a biphasic pulse of either phase order and any gap is kept when at least five clocks at code 0 or in standby come between pulses, and the logic bench runs every pulse it checks with exactly five. A host that leaves fewer, or changes POL more than twice within a pulse, can fill the history, and the logic then drops a code rather than change polarity under it. A pulse with no gap from rest in its second phase's polarity owes the most, four clocks, and in the whole run of commit ebc85c2 it leaves 0.094 % of one phase's charge on the electrode at typical (``biphasic_no_gap_residual``).
+A host that changes POL with code 0 at least two clocks before the first code of the next phase meets no delay. One that changes it later owes up to two clocks, and the codes and STBY samples presented meanwhile wait in a four-sample history and follow up to four clocks late. The clocks at code 0 or in standby that come next pay the delay back, so the interphase gap can be shorter than presented by as many clocks as the first phase waited, though never below two clocks, and a standby that starts while clocks are owed starts that many clocks late and is as many clocks shorter. Every clock of a biphasic pulse of either phase order and any gap is kept when at least five clocks at code 0 or in standby come between pulses, and the logic bench runs every pulse it checks with exactly five. A host that leaves fewer, or changes POL more than twice within a pulse, can fill the history, and the logic then drops a code rather than change polarity under it. A pulse with no gap from rest in its second phase's polarity owes the most, four clocks, and in the whole run of commit 1313912 it leaves 0.094 % of one phase's charge on the electrode at typical (``biphasic_no_gap_residual``).
 
 In standby (STBY high) the bias block pulls VBN and VBC to VSS, which stops every unit, both bleeders and IBG. VGH then falls to 0 V through its resistor, both hv stacks and the source stack turn off, and IOUT carries less than 0.002 uA anywhere from 0 V to VDDH at 85 C. The two rhigh dividers on VDDH are all that still draws current, 4.7 to 8.5 uW at 85 C with IREF off. If IREF is left on in standby, it flows through the bias block's VBN switch to VSS with the IREF pin at 0.20 to 0.26 V, and the supplies then give 5.4 to 10.6 uW besides the 3.2 to 4.2 uW that the reference generator spends into the pin. On waking, IREF charges VBN's 45 to 62 pF of unit gates, and the whole DAC takes 2.3 to 2.5 us from STBY falling to full scale within 0.5 LSB, against the 1 us of its row. Three wake boosts in the bias block were tried and taken out again (``doc/design_notes.rst``), and the row stands in ``signoff/pending``. Entering or leaving standby at code 0 moves at most 0.25 pC into the electrode. All standby figures here come from the whole run of commit 9e5a4d1.
 
 Results
 -------
 
-The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit ebc85c2 in a clean clone through ``.ci/run`` (``doc/results.py``, the table half of ``make datasheet``, on that run's build folder). Every figure that the run of commit 9e5a4d1 also gave came out the same, since the circuits did not change between them, and only the logic's rows moved. Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
+The table holds every row of the specification and every row that the project adds, with its limit and its figure at each corner, from the whole run of commit 1313912 in a clean clone through ``.ci/run`` (``doc/results.py``, the table half of ``make datasheet``, on that run's build folder). Every figure that the run of commit 9e5a4d1 also gave came out the same, since the circuits did not change between them, and only the logic's rows moved. Rows with several fixed-seed mismatch samples give the range of the samples. The last column says where the figure comes from.
 
 - **extracted core**: the whole DAC in ngspice, with the four drawn analog blocks (unit array, cascode bias, switch driver and protection block) from their Magic extraction (capacitance only) and the polarity block and the source mirror as schematics. The top-level gate lines between the drivers and the array, which no drawn cell holds, keep their 6 fF estimates, the logic buffers are the kit's cells at transistor level, and the logic is RTL.
 - **extracted**: the drawn block alone, from its extraction.
@@ -208,7 +208,7 @@ Supply ripple by path
 Logic
 -----
 
-The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its four-sample polarity history (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table come from the whole run of commit ebc85c2 and agree with these.
+The figures below come from the ``logic`` and ``flow`` benches run alone on the logic with its four-sample polarity history (``signoff sim signoff/sustain_sink.toml logic --corner tt`` and ``signoff sim signoff/sustain_sink.toml flow --corner tt``). The flow rows of the results table come from the whole run of commit 1313912 and agree with these.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ The bias block is mostly the 60 pF of the VDDF filter, eight MIMs of 70.7 um squ
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit ebc85c2 each of the seven failed its row, as the table says.
+Each fault is a patch that ``signoff run`` applies to a copy of the project. In the whole run of commit 1313912 each of the seven failed its row, as the table says.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 ## Results
 
-`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit ebc85c2 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
+`doc/datasheet.rst` holds the results table, with every row of the specification and of the project at each corner, and the main curves. It names the run behind each figure and says whether the figure comes from the model, from the whole DAC on the extracted core, from a drawn block alone or from the logic. In short, from the whole run of commit 1313912 in a clean clone, where the extracted core is the whole DAC with the four drawn analog blocks (unit array, cascode bias, switch drivers and protection block) from their extraction and the polarity block and the source mirror as schematics:
 
 | row | limit | worst over the corners | from |
 |---|---|---|---|
@@ -65,7 +65,7 @@ Every block exists as transistors, and the logic runs in the loop through Icarus
 
 Every row is met in both polarities and in standby but one. The wake from standby to full scale takes 2.3 to 2.5 us against 1 us, and `signoff/pending` keeps it with its three recorded attempts, so `signoff run` of the whole DAC ends SIGNOFF OPEN, not SIGNOFF PASS. The same list holds the source mirror's pole against its budget and two misses at the crossings. The four drawn cells pass their own configurations with zero DRC errors and an LVS match. The logic passes its bench and reset test, and the stock OpenROAD flow routes it with no violation and no negative slack at 10 ns. Seven planted faults, two in the circuits, one in the layout and four in the logic, each fail their row in `signoff run`.
 
-A whole `make test` took 987 s (16.4 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 101.5 minutes, so a 2-core machine needs about 51 minutes. The targets are 25 minutes of wall time and 160 minutes of summed run time. `doc/ci_time.md` gives the minutes of every run. The clean-clone run of commit 9e5a4d1 had taken 18.4 minutes, and those of commits 0d1ca7a and 9218a12 48 and 50 minutes, on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
+A whole `make test` took 993 s (16.6 minutes) of wall time in that run, on this machine's 8 cores with nothing else running, and its simulation and tool runs added up to 99.8 minutes, so a 2-core machine needs about 50 minutes. The targets are 25 minutes of wall time and 160 minutes of summed run time. `doc/ci_time.md` gives the minutes of every run. The clean-clone run of commit 9e5a4d1 had taken 18.4 minutes, and those of commits 0d1ca7a and 9218a12 48 and 50 minutes, on the same 8 cores. The agreement and core-node benches now step the codes as one transient staircase each in place of 256 operating points with gmin stepping, and the ramp, ripple, power and power-up benches take longer time steps or ngspice's default truncation tolerance where their figures stay put (`doc/design_notes.rst`).
 
 We also ran each block's shortest benches once at the crossings of the specification's ranges (`make corners`, outside CI, on the circuits of commit 1ddf5d6): slow process at 85 C, fast process hot and cold at 1.08 V, sf and fs at 85 C with 1.08 V and VDDH 3.6 V, and the passives against the transistors (wcs with ff, bcs with ss). The sink rows, the source rows, the biphasic pulse and the standby rows held there on the extracted core, apart from the wake row, which misses at every corner, and two exceptions that `signoff/pending` lists. The power-up bench drew 5.42 uA through IOUT at ff_cold_low and 5.30 uA at ff_passive_wcs against the 5 uA row, the charge of the source mirror's output side during the 1 us ramps, and the standby bench found no operating point in sink polarity at ss_passive_bcs. The tightest figures besides were the core node over the codes at 0.84 V and the CORE_OUT peak of the full-scale step at 0.88 V, both at ss and 85 C with 1.08 V, and the source output cascode's drain to source at 2.80 V with IOUT at 0.2 V. The largest hv figure of any VDDH edge was 2.76 V. `corners/crossings.md` has every figure.
 
